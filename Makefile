@@ -1,0 +1,39 @@
+# gorvik: busdrv on sky130A
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+LEAVES := pair_unit mim_unit
+LIB := $(wildcard lib/gorvik/*.tcl)
+
+# Prints how long a stage took; the stage's exit code passes through
+STAGE = tclsh bin/stage
+
+.PHONY: all leaves signoff test tcltest check-mim clean
+
+all: leaves signoff
+
+leaves: $(LEAVES:%=build/layout/%.mag)
+
+build/layout/%.mag: layout/leaf/%.tcl spec/leaf_sizes.tcl $(LIB)
+	mkdir -p build
+	$(MAGIC) $< </dev/null >build/$*.magic.log 2>&1 || { cat build/$*.magic.log; exit 1; }
+	test -f $@
+
+signoff: leaves
+	$(STAGE) signoff signoff run signoff/busdrv.toml -v
+
+check-mim: leaves
+	$(STAGE) mim-check sh -c 'signoff extract signoff/busdrv.toml mim_unit && bin/gorvik mimcheck'
+
+tcltest:
+	$(STAGE) tcltest tclsh tests/all.tcl
+
+test: clean
+	$(STAGE) leaf-cells $(MAKE) --no-print-directory leaves
+	$(MAKE) --no-print-directory tcltest
+	$(MAKE) --no-print-directory check-mim
+	$(MAKE) --no-print-directory signoff
+
+clean:
+	rm -rf build

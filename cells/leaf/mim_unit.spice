@@ -1,0 +1,5 @@
+* mim_unit: one cap_mim_m3_1 unit of the compensation arrays
+
+.subckt mim_unit TOP BOT
+XC1 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+.ends mim_unit

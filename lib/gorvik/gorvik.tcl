@@ -1,0 +1,34 @@
+namespace eval gorvik {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable kit sky130A
+}
+namespace eval gorvik::cmd {}
+
+# The commands of bin/gorvik are the procs in gorvik::cmd
+proc gorvik::commands {} {
+    lmap name [info procs ::gorvik::cmd::*] {namespace tail $name}
+}
+
+# OPTIONS
+# Parses "-name value" pairs against a dict of defaults; an unknown or
+# valueless option is an error.
+proc gorvik::options {defaults arguments} {
+    if {[llength $arguments] % 2 != 0} {
+        error "options come in pairs: $arguments"
+    }
+    set result $defaults
+    foreach {name value} $arguments {
+        set key [string range $name 1 end]
+        if {[string index $name 0] ne "-" || ![dict exists $defaults $key]} {
+            error "unknown option $name, known: [join [lmap k [dict keys $defaults] {string cat - $k}] {, }]"
+        }
+        dict set result $key $value
+    }
+    return $result
+}
+
+foreach part {sizes leaf mim} {
+    source [file join [file dirname [info script]] $part.tcl]
+}
+
+package provide gorvik 0.1

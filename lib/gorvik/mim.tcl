@@ -1,0 +1,306 @@
+namespace eval gorvik::mim {
+    variable limit 10           ;# percent, either side of the hand value
+    variable frequency 1e6      ;# Hz
+    variable device sky130_fd_pr__cap_mim_m3_1
+
+    # models_global.spice evaluates parameters from the fet and resistor
+    # parameter files, so the capacitor file alone does not load.
+    variable models {
+        continuous/parameters_fet_tt.spice
+        continuous/parameters_res_nom.spice
+        continuous/parameters_cap_nom.spice
+        continuous/models_global.spice
+        continuous/models_capacitors.spice
+    }
+}
+
+# DENSITIES
+proc gorvik::mim::densities {path} {
+    if {![file readable $path]} {
+        error "densities file $path is missing or unreadable"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set result {}
+    foreach name {camimc cpmimc} {
+        if {![regexp -line "^\\+?\\s*$name\\s*=\\s*(\\S+)" $text -> value]} {
+            error "densities file $path has no $name value"
+        }
+        if {![string is double -strict $value] || !($value > 0) || $value == Inf} {
+            error "densities file $path: $name = '$value' is not a positive number"
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
+# HAND CALCULATION
+# w and l in um, the result in F
+proc gorvik::mim::hand {w l densities} {
+    dict with densities {
+        expr {$camimc * $w * $l + $cpmimc * 2 * ($w + $l)}
+    }
+}
+
+# COMPARISON
+proc gorvik::mim::judge {measured hand} {
+    variable limit
+    set percent [expr {100.0 * ($measured - $hand) / $hand}]
+    list $percent [expr {abs($percent) <= $limit ? "pass" : "fail"}]
+}
+
+# NETLIST
+# Returns the ports of subcircuit mim_unit. Every line is checked here,
+# because ngspice reads a garbled value such as w=1O as w=1 without a message.
+proc gorvik::mim::ports {path} {
+    variable device
+    if {![file readable $path]} {
+        error "netlist $path is missing or unreadable"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    # JOIN CONTINUATIONS
+    set lines {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[regexp {^\s*(\*|$)} $line]} continue
+        if {[regexp {^\s*\+(.*)$} $line -> rest]} {
+            if {![llength $lines]} {
+                error "netlist $path line $number: continuation with no line before it"
+            }
+            lset lines end 1 "[lindex $lines end 1] $rest"
+            continue
+        }
+        lappend lines [list $number [string trim $line]]
+    }
+
+    # SUBCIRCUIT
+    set numeric {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?(meg|mil|[fpnumkgt])?$}
+    set ports {}
+    set state before
+    set found 0
+    foreach entry $lines {
+        lassign $entry at line
+        set words [regexp -all -inline {\S+} $line]
+        set where "netlist $path line $at"
+        switch -- $state {
+            before {
+                if {[string tolower [lindex $words 0]] ne ".subckt" || [lindex $words 1] ne "mim_unit"} {
+                    error "$where: unparsed line outside subcircuit mim_unit: $line"
+                }
+                set ports [lrange $words 2 end]
+                set state inside
+            }
+            inside {
+                set kind [string tolower [string index $line 0]]
+                if {[string tolower [lindex $words 0]] eq ".ends"} {
+                    set state after
+                } elseif {$kind in {c r} && [llength $words] == 4} {
+                    if {![regexp -nocase $numeric [lindex $words 3]]} {
+                        error "$where: value '[lindex $words 3]' is not a number: $line"
+                    }
+                } elseif {$kind eq "x"} {
+                    set first [lsearch -glob $words *=*]
+                    if {$first < 0} {
+                        set first [llength $words]
+                    }
+                    if {$first < 3} {
+                        error "$where: instance with no nodes: $line"
+                    }
+                    set model [lindex $words $first-1]
+                    set parameters {}
+                    foreach pair [lrange $words $first end] {
+                        if {![regexp {^(\w+)=(.*)$} $pair -> key value] || ![regexp -nocase $numeric $value]} {
+                            error "$where: parameter '$pair' is not name=number: $line"
+                        }
+                        dict set parameters $key $value
+                    }
+                    if {$model eq $device} {
+                        if {$first != 4 || ![dict exists $parameters w] || ![dict exists $parameters l]} {
+                            error "$where: $device needs two nodes, w and l: $line"
+                        }
+                        incr found
+                    }
+                } else {
+                    error "$where: unparsed line in subcircuit mim_unit: $line"
+                }
+            }
+            after {
+                error "$where: unparsed line after subcircuit mim_unit: $line"
+            }
+        }
+    }
+    if {$state eq "before"} {
+        error "netlist $path has no subcircuit mim_unit"
+    }
+    if {$state eq "inside"} {
+        error "netlist $path: subcircuit mim_unit has no .ends"
+    }
+    if {!$found} {
+        error "netlist $path has no $device device in mim_unit"
+    }
+    if {[lsort $ports] ne {BOT TOP}} {
+        error "netlist $path: mim_unit has ports '$ports', expected TOP and BOT"
+    }
+    return $ports
+}
+
+# MODELS
+proc gorvik::mim::models {combined} {
+    variable models
+    set library [file join $combined sky130.lib.spice]
+    if {![file readable $library]} {
+        error "kit library $library is missing or unreadable"
+    }
+    set channel [open $library r]
+    set text [read $channel]
+    close $channel
+
+    set result {}
+    set included {}
+    set state before
+    foreach line [split $text \n] {
+        if {$state eq "before"} {
+            if {[regexp {^\.lib\s+tt\s*$} $line]} {
+                set state inside
+            }
+            continue
+        }
+        if {[regexp {^\.endl\s+tt\s*$} $line]} {
+            set state after
+            break
+        }
+        if {[regexp {^\.param\s} $line]} {
+            lappend result $line
+        } elseif {[regexp {^\.include\s+(\S+)} $line -> name] && $name in $models} {
+            set path [file join $combined $name]
+            if {![file readable $path]} {
+                error "kit model file $path is missing or unreadable"
+            }
+            lappend result ".include \"$path\""
+            lappend included $name
+        }
+    }
+    if {$state ne "after"} {
+        error "kit library $library has no complete .lib tt section"
+    }
+    foreach name $models {
+        if {$name ni $included} {
+            error "kit library $library: the tt section does not include $name"
+        }
+    }
+    return $result
+}
+
+# MEASUREMENT
+# C is taken from the current in the 0 V source on BOT. The substrate's
+# capacitance returns through the netlist's own ground, so it is left out.
+proc gorvik::mim::measure {netlist folder combined} {
+    variable frequency
+    set ports [ports $netlist]
+    set deck [models $combined]
+
+    file delete -force $folder
+    file mkdir $folder
+    set nodes [lmap port $ports {string tolower $port}]
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set ngbehavior=hsa\nset num_threads=1"
+    close $channel
+    set channel [open [file join $folder deck.cir] w]
+    puts $channel "* mimcheck of mim_unit"
+    puts $channel [join $deck \n]
+    puts $channel ".include \"[file normalize $netlist]\""
+    puts $channel "XDUT $nodes mim_unit"
+    puts $channel "VTOP top 0 dc 0 ac 1"
+    puts $channel "VBOT bot 0 dc 0"
+    puts $channel ".control"
+    puts $channel "ac lin 1 $frequency $frequency"
+    puts $channel "let cmeasured = mag(i(VBOT)) / (2 * pi * $frequency)"
+    puts $channel "print cmeasured"
+    puts $channel ".endc"
+    puts $channel ".end"
+    close $channel
+
+    # RUN
+    set log [file join $folder ngspice.log]
+    set here [pwd]
+    try {
+        cd $folder
+        set code [catch {exec ngspice -b deck.cir >& ngspice.log} message]
+    } finally {
+        cd $here
+    }
+    if {$code} {
+        if {![file exists $log]} {
+            error "ngspice did not run in $folder: $message"
+        }
+        error "ngspice failed in $folder, see $log: [string trim [firstErrors $log $message]]"
+    }
+
+    # RESULT
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    if {[regexp -nocase -line {^.*(error|fatal).*$} $text line]} {
+        error "ngspice reported an error in $folder: $line"
+    }
+    set results [regexp -all -inline -line {^cmeasured = .*$} $text]
+    if {[llength $results] != 1} {
+        error "ngspice gave no single result line in $folder, see $log"
+    }
+    if {![regexp {^cmeasured = (\S+)$} [lindex $results 0] -> value]
+            || ![string is double -strict $value] || !($value > 0)} {
+        error "unparsed result line in $folder: [lindex $results 0]"
+    }
+    return $value
+}
+
+proc gorvik::mim::firstErrors {log fallback} {
+    set channel [open $log r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set errors [lmap line [lsearch -all -inline -regexp -nocase $lines {error|fatal}] {string trim $line}]
+    if {![llength $errors]} {
+        return $fallback
+    }
+    join [lrange $errors 0 2] {; }
+}
+
+# CHECK
+proc gorvik::mim::check {netlist sizesfile densitiesfile combined folder} {
+    variable limit
+    set sizes [gorvik::sizes::check [gorvik::sizes::read $sizesfile] mim_unit $sizesfile]
+    set w [dict get $sizes w]
+    set l [dict get $sizes l]
+    set hand [hand $w $l [densities $densitiesfile]]
+    set measured [measure $netlist $folder $combined]
+    lassign [judge $measured $hand] percent verdict
+    set line [format "mim_unit: extracted %.1f fF, hand %.1f fF (w %g l %g), error %.1f %%, limit %g %%: %s" \
+        [expr {$measured * 1e15}] [expr {$hand * 1e15}] $w $l $percent $limit $verdict]
+    if {$verdict ne "pass"} {
+        error $line
+    }
+    return $line
+}
+
+proc gorvik::cmd::mimcheck args {
+    set options [gorvik::options {
+        netlist build/extracted/mim_unit.spice
+        sizes spec/leaf_sizes.tcl
+    } $args]
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set, so the kit's densities and models cannot be found"
+    }
+    set combined [file join $::env(PDK_ROOT) $::gorvik::kit libs.tech combined]
+    puts [gorvik::mim::check \
+        [file join $::gorvik::root [dict get $options netlist]] \
+        [file join $::gorvik::root [dict get $options sizes]] \
+        [file join $combined rescap res_typical__cap_typical__lin.spice] \
+        $combined \
+        [file join $::gorvik::root build run mimcheck]]
+}

@@ -1,0 +1,78 @@
+# gorvik
+
+gorvik sizes analog blocks on SKY130 from the ACM all-region MOSFET model and carries them through layout and sign-off. The first block is busdrv, the class AB column-bus driver at the end of each column of a column-parallel imager readout. It sits beside the row decoders and the counter logic, so supply rejection comes first in its design. Its specification is signoff/busdrv.limits.toml, a locked copy that the project never edits.
+
+busdrv is a folded-cascode amplifier with an nMOS input pair, cascoded Miller compensation and a push-pull output whose quiescent current is held by a minimum-current selector. It follows Class AB CMOS Operational Amplifier for Low Supply Voltage (thesis), section 4.3, adapted to 1.8 V and a resistive load.
+
+| Port | Type | Description |
+|---|---|---|
+| VDD | supply | 1.8 V |
+| VSS | supply | 0 V, also the substrate |
+| INP, INN | input | non-inverting and inverting inputs, common mode 0.9 V |
+| OUT | output | column-bus output, 5 pF in parallel with 10 kOhm to 0.9 V |
+| IBIAS | input | 5 uA bias reference, sourced into the pin from VDD |
+| VDDO, VSSO | supply | sources of the output devices MP and MN, joined to VDD and VSS at the level above |
+| SO, SI | internal | line S cut in two, from the selectors and to the gates of M9 and M10, joined at the level above |
+
+VDDO and VSSO let a bench measure each output device's current on the extracted netlist, where device names are renumbered. SO and SI let the classab bench place its loop probe on the extracted netlist. Every bench joins each pair through a 0 V source.
+
+## What is built now
+
+Only the first two leaf cells exist. The ACM extraction, the sizing, the benches and the block's schematic and layout are not built yet, and each stands as a row of signoff/pending.
+
+| Leaf | Content | Layout | Schematic |
+|---|---|---|---|
+| pair_unit | one nfet_01v8 input-pair unit (2 fingers of 5/1 um), a dummy gate at each end and a substrate tap | layout/leaf/pair_unit.tcl | cells/leaf/pair_unit.spice |
+| mim_unit | one cap_mim_m3_1 unit of 10 x 10 um | layout/leaf/mim_unit.tcl | cells/leaf/mim_unit.spice |
+
+The dummies' gates and outer diffusions are tied to the tap (port B), so the schematic lists them as two devices from S to B. The unit sizes come from spec/leaf_sizes.tcl, a provisional file that `gorvik size` will write once it exists. The schematics are written apart from the layout, and signoff's LVS holds the two together.
+
+The leaf scripts run in Magic with the kit's rc file and take their inputs from the environment.
+
+| Variable | Default | Meaning |
+|---|---|---|
+| GORVIK_SIZES | spec/leaf_sizes.tcl | sizes file, a dict of cell name to parameters in um |
+| GORVIK_OUT | build/layout | folder that receives CELL.mag and CELL.gds |
+| PDK | sky130A | kit; every other name is refused |
+
+A missing, non-numeric, negative or below-minimum size, or another kit, stops the script with a message naming the cell and the value, exit code 1 and no view written. A view from an earlier run is left as it was.
+
+## Use
+
+    make            # builds the leaf cells and runs signoff on them
+    make test       # from a clean build: leaf cells, the tcltest suite, the MIM check, signoff run
+
+`make test` fails when any of its stages fails. It builds every layout from source into build/, runs tests/all.tcl (which ends with the line `N passed, N failed`), checks the MIM unit's extracted capacitance against a hand calculation (doc/mim_check.md), and runs `signoff run signoff/busdrv.toml` whole. Each stage prints its wall time. .ci/run installs the Debian packages it needs, then calls `make test` with an empty HOME and prints signoff/pending.
+
+## Sign-off
+
+The project needs the `signoff` command of this machine. It judges DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and Netgen), extraction and the specification's rows. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row, cell and fault not built yet. A row leaves that list as soon as nothing fails under it.
+
+## Tools and packages
+
+| Tool | Version here | Used for |
+|---|---|---|
+| tclsh with tcltest | 8.6.16, tcltest 2.5.9 (Debian tcl8.6) | gorvik, the test suite |
+| Magic | 8.3.629 | leaf layouts, extraction inside signoff |
+| Netgen | 1.5.321 | LVS inside signoff |
+| ngspice | 45 | the MIM check, later every bench |
+| KLayout | 0.30.8 | the kit's DRC deck inside signoff |
+| sky130A | sky130_fd_pr under PDK_ROOT | every device |
+| GNU Make | 4.4.1 (Debian make) | the build |
+
+Every tool the specification names is served on this machine, so no substitute is used. Magic, Netgen, ngspice, KLayout, signoff and the kit come with the machine image and have no Debian package.
+
+## Layout of the repository
+
+| Folder | Content |
+|---|---|
+| bin/ | `gorvik`, the command; `stage`, which times a build stage |
+| lib/gorvik/ | the Tcl package `gorvik` (`package require gorvik` with lib/ on auto_path) |
+| spec/ | sizing inputs, for now the provisional leaf sizes |
+| devices/ | the ACM parameter table, once extracted |
+| cells/ | schematics |
+| layout/leaf/ | leaf cells in Magic Tcl |
+| benches/ | ngspice benches, none yet |
+| signoff/ | the locked limits, the configuration and the pending list |
+| tests/ | tcltest files, their inputs in tests/cases/, listed misses in tests/misses |
+| doc/ | design notes and the design review |
