@@ -2,7 +2,7 @@ package require tcltest 2.5
 namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-set scratch [file join $root build test range]
+set scratch [file join $root build test range.[pid]]
 
 # LEAVES ACROSS THEIR SIZE RANGE
 # Each case is drawn by its leaf script, renamed to a cell of its own and

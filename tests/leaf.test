@@ -2,7 +2,7 @@ package require tcltest 2.5
 namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-set scratch [file join $root build test leaf]
+set scratch [file join $root build test leaf.[pid]]
 
 # Runs one leaf script in Magic with the given sizes text and kit, in a fresh
 # output folder, and returns its exit code, its error lines and the files left.

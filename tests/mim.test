@@ -6,7 +6,7 @@ package require gorvik
 
 cd $root
 set cases [file join $root tests cases]
-set scratch [file join $root build test mim]
+set scratch [file join $root build test mim.[pid]]
 set combined [file join $::env(PDK_ROOT) sky130A libs.tech combined]
 set densities [file join $combined rescap res_typical__cap_typical__lin.spice]
 set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
@@ -114,9 +114,9 @@ test mim-4.2 {the run folder holds one thread's deck and its log} -body {
 # TWICE THE AREA
 # The unit is drawn at 14.142 x 14.142 um and extracted in a project root of
 # its own, once for both tests.
+set double [file join $root build test mim_double.[pid]]
 proc doubled {} {
-    global root cases rc
-    set double [file join $root build test mim_double]
+    global root cases rc double
     set netlist [file join $double build extracted mim_unit.spice]
     if {[info exists ::doubled]} {
         return $netlist
@@ -152,4 +152,5 @@ test mim-5.2 {the same unit passes against its own sizes} -body {
         [file join $scratch check.doubled]
 } -match glob -result {mim_unit: extracted * fF, hand 410.7 fF (w 14.142 l 14.142), error * %, limit 10 %: pass}
 
+file delete -force $scratch $double
 cleanupTests

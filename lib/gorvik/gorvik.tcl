@@ -27,6 +27,17 @@ proc gorvik::options {defaults arguments} {
     return $result
 }
 
+# Returns a file's text; what names the file in the error when it can't be read
+proc gorvik::readfile {path what} {
+    if {![file readable $path]} {
+        error "$what $path is missing or unreadable"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 foreach part {sizes leaf mim} {
     source [file join [file dirname [info script]] $part.tcl]
 }

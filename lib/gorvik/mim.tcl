@@ -16,12 +16,7 @@ namespace eval gorvik::mim {
 
 # DENSITIES
 proc gorvik::mim::densities {path} {
-    if {![file readable $path]} {
-        error "densities file $path is missing or unreadable"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [gorvik::readfile $path "densities file"]
 
     set result {}
     foreach name {camimc cpmimc} {
@@ -56,12 +51,7 @@ proc gorvik::mim::judge {measured hand} {
 # because ngspice reads a garbled value such as w=1O as w=1 without a message.
 proc gorvik::mim::ports {path} {
     variable device
-    if {![file readable $path]} {
-        error "netlist $path is missing or unreadable"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [gorvik::readfile $path "netlist"]
 
     # JOIN CONTINUATIONS
     set lines {}
@@ -154,12 +144,7 @@ proc gorvik::mim::ports {path} {
 proc gorvik::mim::models {combined} {
     variable models
     set library [file join $combined sky130.lib.spice]
-    if {![file readable $library]} {
-        error "kit library $library is missing or unreadable"
-    }
-    set channel [open $library r]
-    set text [read $channel]
-    close $channel
+    set text [gorvik::readfile $library "kit library"]
 
     set result {}
     set included {}
@@ -243,9 +228,7 @@ proc gorvik::mim::measure {netlist folder combined} {
     }
 
     # RESULT
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
+    set text [gorvik::readfile $log "ngspice log"]
     if {[regexp -nocase -line {^.*(error|fatal).*$} $text line]} {
         error "ngspice reported an error in $folder: $line"
     }
@@ -261,9 +244,7 @@ proc gorvik::mim::measure {netlist folder combined} {
 }
 
 proc gorvik::mim::firstErrors {log fallback} {
-    set channel [open $log r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [gorvik::readfile $log "ngspice log"] \n]
     set errors [lmap line [lsearch -all -inline -regexp -nocase $lines {error|fatal}] {string trim $line}]
     if {![llength $errors]} {
         return $fallback

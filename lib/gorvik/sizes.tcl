@@ -12,12 +12,7 @@ namespace eval gorvik::sizes {
 # The file is a Tcl dict of cell name to parameter dict, with # comment lines.
 # It is parsed as data and never evaluated, so a stray command cannot run.
 proc gorvik::sizes::read {path} {
-    if {![file readable $path]} {
-        error "sizes file $path is missing or unreadable"
-    }
-    set channel [open $path r]
-    set text [::read $channel]
-    close $channel
+    set text [gorvik::readfile $path "sizes file"]
 
     set body {}
     foreach line [split $text \n] {

@@ -44,7 +44,7 @@ The extracted netlist holds the device and a wiring capacitance `Cw0` of 9.49 fF
 
 `Cw0` grows with the plate area (18.36 fF in the twice-area unit), and it matches the metal 4 over metal 3 overlap of Magic's sky130A extraction rules (84.03 aF/um^2 over the 100 um^2 plate, plus fringe). Over the capacitor that metal 4 is the top plate's own connection, shielded from metal 3 by the MIM plate, so the overlap is most likely counted a second time on top of the device. Extracted benches would then see about 4.6 % more compensation capacitance than the silicon has. This was read from the tech file and the two netlists, and not measured. The 10 % check holds either way, and the sizing of CC1 and CC2 must allow for it.
 
-The twice-area unit is drawn by `tests/mim.test` from `tests/cases/mim_double/sizes.tcl` (w = l = 14.142 um, which Magic draws as 14.14 um) and extracted with `signoff extract` in its own root `build/test/mim_double/`. The row above is from `bin/gorvik mimcheck -netlist build/test/mim_double/build/extracted/mim_unit.spice` after that test, so it is judged against the nominal 10 x 10 um hand value. Against its own sizes the same netlist passes (hand 410.7 fF, error 3.9 %, test mim-5.2).
+The twice-area unit is drawn by `tests/mim.test` from `tests/cases/mim_double/sizes.tcl` (w = l = 14.142 um, which Magic draws as 14.14 um) and extracted with `signoff extract` in a project root of its own under `build/test/`. Its row above is the message of test mim-5.1, which runs the same check on that netlist against the nominal 10 x 10 um hand value. Against its own sizes the same netlist passes (hand 410.7 fF, error 3.9 %, test mim-5.2).
 
 ## Tests
 
