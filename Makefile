@@ -9,9 +9,9 @@ LIB := $(wildcard lib/gorvik/*.tcl)
 # Prints how long a stage took; the stage's exit code passes through
 STAGE = tclsh bin/stage
 
-.PHONY: all leaves signoff test tcltest check-mim clean
+.PHONY: all leaves devices acmcheck commit-devices signoff test tcltest check-mim clean
 
-all: leaves signoff
+all: leaves devices signoff
 
 leaves: $(LEAVES:%=build/layout/%.mag)
 
@@ -20,7 +20,19 @@ build/layout/%.mag: layout/leaf/%.tcl spec/leaf_sizes.tcl $(LIB)
 	$(MAGIC) $< </dev/null >build/$*.magic.log 2>&1 || { cat build/$*.magic.log; exit 1; }
 	test -f $@
 
-signoff: leaves
+# The ACM table of nfet_01v8 and pfet_01v8 at every corner of the limits
+devices:
+	$(STAGE) extract bin/gorvik extract -out build/devices/sky130_acm.tcl
+
+# The second simulation of the table at tt_27; tests/acmcheck.test runs it too
+acmcheck: devices
+	$(STAGE) acmcheck bin/gorvik acmcheck -table build/devices/sky130_acm.tcl
+
+# Copies the table just built over the committed one; never run by CI
+commit-devices: devices
+	cp build/devices/sky130_acm.tcl devices/sky130_acm.tcl
+
+signoff: leaves devices
 	$(STAGE) signoff signoff run signoff/busdrv.toml -v
 
 check-mim: leaves
@@ -31,6 +43,7 @@ tcltest:
 
 test: clean
 	$(STAGE) leaf-cells $(MAKE) --no-print-directory leaves
+	$(MAKE) --no-print-directory devices
 	$(MAKE) --no-print-directory tcltest
 	$(MAKE) --no-print-directory check-mim
 	$(MAKE) --no-print-directory signoff

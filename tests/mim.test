@@ -17,16 +17,16 @@ proc femto {farad} {
 }
 
 proc measure {name} {
-    global cases scratch combined
-    gorvik::mim::measure [file join $cases $name] [file join $scratch $name] $combined
+    global cases scratch
+    gorvik::mim::measure [file join $cases $name] [file join $scratch $name]
 }
 
 proc check {netlist {densitiesfile {}}} {
-    global densities nominal combined scratch
+    global densities nominal scratch
     if {$densitiesfile eq ""} {
         set densitiesfile $densities
     }
-    gorvik::mim::check $netlist $nominal $densitiesfile $combined \
+    gorvik::mim::check $netlist $nominal $densitiesfile \
         [file join $scratch check.[file tail $netlist]]
 }
 
@@ -83,7 +83,7 @@ test mim-3.4 {a netlist with no mim_unit subcircuit} -body {
 
 test mim-3.5 {an ngspice error names the run folder} -body {
     measure mim_unknown_subcircuit.spice
-} -returnCodes error -match glob -result "ngspice failed in [file join $scratch mim_unknown_subcircuit.spice], see *"
+} -returnCodes error -match glob -result "ngspice * in [file join $scratch mim_unknown_subcircuit.spice]*"
 
 test mim-3.6 {a garbled densities file} -body {
     check [file join $cases mim_device.spice] [file join $cases mim_densities_garbled.spice]
@@ -148,7 +148,7 @@ test mim-5.1 {a unit of twice the area fails against the nominal sizes} -body {
 } -match regexp -result {^mim_unit: extracted 4\d\d\.\d fF, hand 207\.6 fF \(w 10 l 10\), error (9\d|10\d)\.\d %, limit 10 %: fail$}
 
 test mim-5.2 {the same unit passes against its own sizes} -body {
-    gorvik::mim::check [doubled] [file join $cases mim_double sizes.tcl] $densities $combined \
+    gorvik::mim::check [doubled] [file join $cases mim_double sizes.tcl] $densities \
         [file join $scratch check.doubled]
 } -match glob -result {mim_unit: extracted * fF, hand 410.7 fF (w 14.142 l 14.142), error * %, limit 10 %: pass}
 

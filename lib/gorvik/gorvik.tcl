@@ -38,7 +38,7 @@ proc gorvik::readfile {path what} {
     return $text
 }
 
-foreach part {sizes leaf mim} {
+foreach part {sizes leaf acm limits spice mim extract acmcheck} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 

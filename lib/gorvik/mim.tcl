@@ -5,13 +5,8 @@ namespace eval gorvik::mim {
 
     # models_global.spice evaluates parameters from the fet and resistor
     # parameter files, so the capacitor file alone does not load.
-    variable models {
-        continuous/parameters_fet_tt.spice
-        continuous/parameters_res_nom.spice
-        continuous/parameters_cap_nom.spice
-        continuous/models_global.spice
-        continuous/models_capacitors.spice
-    }
+    variable models {parameters_fet_tt parameters_res_nom parameters_cap_nom models_global models_capacitors}
+    variable result
 }
 
 # DENSITIES
@@ -140,126 +135,58 @@ proc gorvik::mim::ports {path} {
     return $ports
 }
 
-# MODELS
-proc gorvik::mim::models {combined} {
-    variable models
-    set library [file join $combined sky130.lib.spice]
-    set text [gorvik::readfile $library "kit library"]
-
-    set result {}
-    set included {}
-    set state before
-    foreach line [split $text \n] {
-        if {$state eq "before"} {
-            if {[regexp {^\.lib\s+tt\s*$} $line]} {
-                set state inside
-            }
-            continue
-        }
-        if {[regexp {^\.endl\s+tt\s*$} $line]} {
-            set state after
-            break
-        }
-        if {[regexp {^\.param\s} $line]} {
-            lappend result $line
-        } elseif {[regexp {^\.include\s+(\S+)} $line -> name] && $name in $models} {
-            set path [file join $combined $name]
-            if {![file readable $path]} {
-                error "kit model file $path is missing or unreadable"
-            }
-            lappend result ".include \"$path\""
-            lappend included $name
-        }
-    }
-    if {$state ne "after"} {
-        error "kit library $library has no complete .lib tt section"
-    }
-    foreach name $models {
-        if {$name ni $included} {
-            error "kit library $library: the tt section does not include $name"
-        }
-    }
-    return $result
-}
-
 # MEASUREMENT
 # C is taken from the current in the 0 V source on BOT. The substrate's
 # capacitance returns through the netlist's own ground, so it is left out.
-proc gorvik::mim::measure {netlist folder combined} {
+proc gorvik::mim::measure {netlist folder} {
     variable frequency
+    variable models
+    variable result
     set ports [ports $netlist]
-    set deck [models $combined]
-
-    file delete -force $folder
-    file mkdir $folder
-    set nodes [lmap port $ports {string tolower $port}]
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set ngbehavior=hsa\nset num_threads=1"
-    close $channel
-    set channel [open [file join $folder deck.cir] w]
-    puts $channel "* mimcheck of mim_unit"
-    puts $channel [join $deck \n]
-    puts $channel ".include \"[file normalize $netlist]\""
-    puts $channel "XDUT $nodes mim_unit"
-    puts $channel "VTOP top 0 dc 0 ac 1"
-    puts $channel "VBOT bot 0 dc 0"
-    puts $channel ".control"
-    puts $channel "ac lin 1 $frequency $frequency"
-    puts $channel "let cmeasured = mag(i(VBOT)) / (2 * pi * $frequency)"
-    puts $channel "print cmeasured"
-    puts $channel ".endc"
-    puts $channel ".end"
-    close $channel
-
-    # RUN
-    set log [file join $folder ngspice.log]
-    set here [pwd]
-    try {
-        cd $folder
-        set code [catch {exec ngspice -b deck.cir >& ngspice.log} message]
-    } finally {
-        cd $here
-    }
-    if {$code} {
-        if {![file exists $log]} {
-            error "ngspice did not run in $folder: $message"
-        }
-        error "ngspice failed in $folder, see $log: [string trim [firstErrors $log $message]]"
-    }
-
-    # RESULT
-    set text [gorvik::readfile $log "ngspice log"]
-    if {[regexp -nocase -line {^.*(error|fatal).*$} $text line]} {
-        error "ngspice reported an error in $folder: $line"
-    }
-    set results [regexp -all -inline -line {^cmeasured = .*$} $text]
-    if {[llength $results] != 1} {
-        error "ngspice gave no single result line in $folder, see $log"
-    }
-    if {![regexp {^cmeasured = (\S+)$} [lindex $results 0] -> value]
-            || ![string is double -strict $value] || !($value > 0)} {
-        error "unparsed result line in $folder: [lindex $results 0]"
-    }
-    return $value
+    set corner {name tt_27 process tt temp 27 res typ cap typ}
+    set lines [list "* mimcheck of mim_unit"]
+    lappend lines {*}[gorvik::spice::models $corner $models]
+    lappend lines ".include \"[file normalize $netlist]\"" \
+        "xdut [join [lmap port $ports {string tolower $port}]] mim_unit" \
+        "vtop top 0 dc 0 ac 1" "vbot bot 0 dc 0" .end
+    set result {}
+    gorvik::spice::run [list [dict create folder $folder deck [join $lines \n] \
+        driver gorvik::mim::driver]]
+    return $result
 }
 
-proc gorvik::mim::firstErrors {log fallback} {
-    set lines [split [gorvik::readfile $log "ngspice log"] \n]
-    set errors [lmap line [lsearch -all -inline -regexp -nocase $lines {error|fatal}] {string trim $line}]
-    if {![llength $errors]} {
-        return $fallback
+proc gorvik::mim::driver {step output} {
+    variable frequency
+    variable result
+    switch -- $step {
+        0 {
+            return [list "ac lin 1 $frequency $frequency" \
+                "let cmeasured = mag(i(vbot)) / (2 * pi * $frequency)" "print cmeasured"]
+        }
+        1 {
+            set lines [regexp -all -inline -line {^cmeasured = .*$} $output]
+            if {[llength $lines] != 1} {
+                error "ngspice printed [llength $lines] result lines, one was expected"
+            }
+            if {![regexp {^cmeasured = (\S+)$} [lindex $lines 0] -> value]
+                    || ![string is double -strict $value] || !($value > 0)} {
+                error "unparsed result line: [lindex $lines 0]"
+            }
+            set result $value
+            return done
+        }
     }
-    join [lrange $errors 0 2] {; }
+    error "mimcheck has no step $step"
 }
 
 # CHECK
-proc gorvik::mim::check {netlist sizesfile densitiesfile combined folder} {
+proc gorvik::mim::check {netlist sizesfile densitiesfile folder} {
     variable limit
     set sizes [gorvik::sizes::check [gorvik::sizes::read $sizesfile] mim_unit $sizesfile]
     set w [dict get $sizes w]
     set l [dict get $sizes l]
     set hand [hand $w $l [densities $densitiesfile]]
-    set measured [measure $netlist $folder $combined]
+    set measured [measure $netlist $folder]
     lassign [judge $measured $hand] percent verdict
     set line [format "mim_unit: extracted %.1f fF, hand %.1f fF (w %g l %g), error %.1f %%, limit %g %%: %s" \
         [expr {$measured * 1e15}] [expr {$hand * 1e15}] $w $l $percent $limit $verdict]
@@ -274,14 +201,9 @@ proc gorvik::cmd::mimcheck args {
         netlist build/extracted/mim_unit.spice
         sizes spec/leaf_sizes.tcl
     } $args]
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set, so the kit's densities and models cannot be found"
-    }
-    set combined [file join $::env(PDK_ROOT) $::gorvik::kit libs.tech combined]
     puts [gorvik::mim::check \
         [file join $::gorvik::root [dict get $options netlist]] \
         [file join $::gorvik::root [dict get $options sizes]] \
-        [file join $combined rescap res_typical__cap_typical__lin.spice] \
-        $combined \
+        [file join [gorvik::spice::combined] rescap res_typical__cap_typical__lin.spice] \
         [file join $::gorvik::root build run mimcheck]]
 }

@@ -1,0 +1,3 @@
+# Written for tests/acm.test: not a Tcl dict.
+kit sky130A
+window {0.3

@@ -1,0 +1,2 @@
+# Written for tests/extract.test: no corner at all.
+kind = "analog"

@@ -1,0 +1,15 @@
+# Written for tests/extract.test: a corner with no temperature.
+kind = "analog"
+
+[[corner]]
+name = "tt_27"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[corner]]
+name = "ss_85"
+process = "ss"
+vdd = 1.8
+res = "high"
+cap = "high"

@@ -1,0 +1,338 @@
+package require tcltest 2.5
+namespace import tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require gorvik
+
+cd $root
+set cases [file join $root tests cases]
+set scratch [file join $root build test extract.[pid]]
+set gorvik [list tclsh [file join $root bin gorvik]]
+set phit [gorvik::acm::phit 27]
+
+# Columns vg id gm gmbs of a sweep in tests/cases/fit
+proc sweep {name} {
+    set columns {{} {} {} {}}
+    set channel [open [file join $::cases fit $name]]
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^\s*(#|$)} $line]} continue
+        set index 0
+        foreach word [regexp -all -inline {\S+} $line] {
+            lset columns $index end+1 $word
+            incr index
+        }
+    }
+    close $channel
+    return $columns
+}
+
+proc fitted {name} {
+    lassign [sweep $name] vg id gm gmbs
+    gorvik::extract::fit $vg $id $gm $gmbs $::phit
+}
+
+# Runs bin/gorvik; returns the exit code and what it printed
+proc gorvik {args} {
+    if {[catch {exec {*}$::gorvik {*}$args 2>@1} output options]} {
+        set status [dict get $options -errorcode]
+        if {[lindex $status 0] ne "CHILDSTATUS"} {
+            error $output
+        }
+        regsub {\nchild process exited abnormally$} $output {} output
+        return [list [lindex $status 2] $output]
+    }
+    list 0 $output
+}
+
+# PICKING
+test extract-1.1 {the worst of 2 and -5 is -5, second} -body {
+    gorvik::extract::worst {2 -5}
+} -result {-5 1}
+
+test extract-1.2 {the worst of -5 and 2 is -5, first} -body {
+    gorvik::extract::worst {-5 2}
+} -result {-5 0}
+
+test extract-1.3 {the worst of 5 and -2 is 5, first} -body {
+    gorvik::extract::worst {5 -2}
+} -result {5 0}
+
+test extract-1.4 {the worst of -2 and 5 is 5, second} -body {
+    gorvik::extract::worst {-2 5}
+} -result {5 1}
+
+test extract-1.5 {nothing to pick from} -body {
+    gorvik::extract::worst {}
+} -returnCodes error -result {no values to pick the worst of}
+
+test extract-1.6 {the median of an odd count} -body {
+    gorvik::extract::median {3 1 2}
+} -result 2
+
+test extract-1.7 {the median of an even count} -body {
+    gorvik::extract::median {4 1 3 2}
+} -result 2.5
+
+test extract-1.8 {the gate voltage at a current between two points, in log current} -body {
+    format %.4f [gorvik::extract::gateat {0.1 0.2 0.3} {1e-9 1e-8 1e-7} 1e-8]
+} -result 0.2000
+
+test extract-1.9 {a current the sweep never reaches} -body {
+    gorvik::extract::gateat {0.1 0.2} {1e-9 1e-8} 1e-6
+} -returnCodes error -result {the sweep never reaches 1e-06 A}
+
+# FIT ON THE MODEL ITSELF
+# A sweep computed from the ACM equations with n = 1.5, IS = 1 uA and
+# VT0 = 0.6 V must give back those values with no error.
+proc model {n is vt0} {
+    set columns {{} {} {} {}}
+    for {set k 0} {$k <= 240} {incr k} {
+        set vg [expr {0.2 + 0.005 * $k}]
+        set level [gorvik::acm::finv [expr {($vg - $vt0) / ($n * $::phit) + 1.0}]]
+        set id [expr {$is * $level}]
+        set gm [expr {[gorvik::acm::gmid $n $level $::phit] * $id}]
+        foreach index {0 1 2 3} value [list $vg $id $gm [expr {0.25 * $gm}]] {
+            lset columns $index end+1 $value
+        }
+    }
+    return $columns
+}
+
+test extract-2.1 {the fit gives back n, IS and VT0 of a model sweep} -body {
+    lassign [model 1.5 1e-6 0.6] vg id gm gmbs
+    set fit [gorvik::extract::fit $vg $id $gm $gmbs $phit]
+    list [format %.4f [dict get $fit n]] [format %.3g [dict get $fit is]] [format %.4f [dict get $fit vt0]] \
+        [format %.2f [dict get $fit gm_error]] [format %.2f [expr {1e3 * [dict get $fit vg_error]}]] \
+        [format %.3f [dict get $fit nb]]
+} -result {1.5000 1e-06 0.6000 0.00 0.00 1.250}
+
+# LINEAR METHOD ON THE MODEL
+# The same model at VDS = phi_t/2: ID = IS (if - ir), gm = (gms - gmd)/n.
+# The plateau window reaches if = 0.003 here, which puts n 0.1 % high.
+proc linearmodel {n is vt0} {
+    set columns {{} {} {}}
+    for {set k 0} {$k <= 300} {incr k} {
+        set v [expr {0.005 * $k}]
+        set pinch [expr {($v - $vt0) / $n}]
+        set forward [gorvik::acm::finv [expr {$pinch / $::phit + 1.0}]]
+        set reverse [gorvik::acm::finv [expr {($pinch - $::phit / 2.0) / $::phit + 1.0}]]
+        set g [gorvik::acm::conductances $is $n $forward $reverse $::phit]
+        foreach index {0 1 2} value [list $v [expr {$is * ($forward - $reverse)}] [dict get $g gm]] {
+            lset columns $index end+1 $value
+        }
+    }
+    return $columns
+}
+
+proc summary {linear} {
+    list [format %.2f [dict get $linear n]] [format %.3g [dict get $linear is]] [format %.3f [dict get $linear vt0]]
+}
+
+test extract-2.2 {the thesis method gives back n, IS and VT0 of a model sweep} -body {
+    lassign [linearmodel 1.5 1e-6 0.6] vg id gm
+    summary [gorvik::extract::linear $vg $id $gm $phit]
+} -result {1.50 1e-06 0.600}
+
+# A one-point spike of three times gm/ID inside the plateau window, as
+# nfet_01v8 showed near 90 pA at -20 C, must move VT0 by less than 1 mV.
+test extract-2.3 {a spike in the plateau leaves VT0 within 1 mV} -body {
+    lassign [linearmodel 1.5 1e-6 0.6] vg id gm
+    set index [lsearch -bisect -real $id 1e-9]
+    lset gm $index [expr {3.0 * [lindex $gm $index]}]
+    set linear [gorvik::extract::linear $vg $id $gm $phit]
+    list [expr {abs([dict get $linear vt0] - 0.6) < 0.001}] [expr {[dict get $linear spread] > 100}]
+} -result {1 1}
+
+test extract-2.4 {a sweep with too few points in the plateau window is refused} -body {
+    lassign [linearmodel 1.5 1e-6 0.6] vg id gm
+    set keep [lmap i $id {expr {$i < 1e-10 || $i > 3e-9}}]
+    set pick {}
+    foreach list [list $vg $id $gm] {
+        lappend pick [lmap value $list flag $keep {
+            if {!$flag} continue
+            set value
+        }]
+    }
+    gorvik::extract::linear {*}$pick $phit
+} -returnCodes error -result {linear sweep has 0 points between 1e-10 and 3e-09 A, at least 5 are needed}
+
+# FIT ON RECORDED SWEEPS
+# tests/cases/fit/generate.tcl recorded nfet_01v8 L = 1 W = 5 at tt_27 and bent it.
+test extract-3.1 {the recorded sweep is accepted} -body {
+    set fit [gorvik::extract::judge [fitted sweep.tsv]]
+    expr {abs([dict get $fit gm_error]) < 10 && abs([dict get $fit vg_error]) < 0.010}
+} -result 1
+
+# The minimax fit leaves equal errors of both signs; which one is reported
+# turns on the last digit, so the sign is not tested.
+test extract-3.2 {gm/ID bent to 10.5 % is refused} -body {
+    gorvik::extract::judge [fitted gm_10p5.tsv]
+} -returnCodes error -match regexp -result {^fit refused: worst gm/ID error -?10\.50 % is past 10 %$}
+
+test extract-3.3 {gm/ID bent to 9.5 % is accepted} -body {
+    format %.2f [expr {abs([dict get [gorvik::extract::judge [fitted gm_9p5.tsv]] gm_error])}]
+} -result 9.50
+
+test extract-3.4 {VG bent to 10.5 mV is refused} -body {
+    gorvik::extract::judge [fitted vg_10p5.tsv]
+} -returnCodes error -result {fit refused: worst gate voltage error 10.50 mV is past 10 mV}
+
+test extract-3.5 {VG bent to 9.5 mV is accepted} -body {
+    format %.2f [expr {1e3 * [dict get [gorvik::extract::judge [fitted vg_9p5.tsv]] vg_error]}]
+} -result 9.50
+
+test extract-3.6 {a window with too few points: every 40th point of the sweep} -body {
+    lassign [sweep sweep.tsv] vg id gm gmbs
+    set pick {}
+    foreach list [list $vg $id $gm $gmbs] {
+        lappend pick [lmap {value} $list {
+            if {[incr count([llength $pick])] % 40} continue
+            set value
+        }]
+    }
+    gorvik::extract::fit {*}$pick $phit
+} -returnCodes error -result {sweep has 9 points with current, at least 10 are needed}
+
+test extract-3.7 {a sweep that spans less than the window, VG from 0.8 to 0.9 V} -body {
+    lassign [sweep sweep.tsv] vg id gm gmbs
+    gorvik::extract::fit [lrange $vg 160 180] [lrange $id 160 180] [lrange $gm 160 180] [lrange $gmbs 160 180] $phit
+} -returnCodes error -match glob -result {sweep from * to * A does not span the window of levels 0.3 to 30}
+
+test extract-3.8 {unequal columns} -body {
+    gorvik::extract::fit {0 0.1} {1e-9} {1e-8 1e-7} {1e-9 1e-8} $phit
+} -returnCodes error -result {sweep has 1 id values for 2 gate voltages}
+
+foreach {number gm vg verdict} {
+    1 10.01 0.0 refused
+    2 -10.01 0.0 refused
+    3 9.99 0.0 accepted
+    4 0.0 0.01001 refused
+    5 0.0 -0.01001 refused
+    6 0.0 0.00999 accepted
+} {
+    test extract-4.$number "the limits: gm/ID error $gm %, gate voltage error $vg V" -body {
+        expr {[catch {gorvik::extract::judge [dict create gm_error $gm vg_error $vg]}] ? "refused" : "accepted"}
+    } -result $verdict
+}
+
+# NGSPICE OUTPUT
+foreach {number file message} {
+    1 garbled_number.txt {ngspice data file */garbled_number.txt line 3: '2.0e-9x' is not a number}
+    2 short_row.txt {ngspice data file */short_row.txt line 3 has 1 values for 2 names}
+    3 no_rows.txt {ngspice data file */no_rows.txt has no data rows}
+    4 absent.txt {ngspice data file */absent.txt is missing or unreadable}
+} {
+    test extract-5.$number "a bad ngspice data file: $file" -body {
+        gorvik::spice::table [file join $cases spice $file]
+    } -returnCodes error -match glob -result $message
+}
+
+test extract-5.5 {a good data file} -body {
+    gorvik::spice::table [file join $cases spice good.txt]
+} -result {v-sweep {0.0 0.1} vs_x#branch {1.0e-9 2.0e-9}}
+
+# A resistor deck; the driver's steps are given as a list
+proc steps {list step output} {
+    if {$step < [llength $list]} {
+        return [lindex $list $step]
+    }
+    return done
+}
+
+proc job {name list} {
+    dict create folder [file join $::scratch $name] \
+        deck "* test\nv1 a 0 1\nr1 a 0 1k\n.end" \
+        driver [list steps $list]
+}
+
+proc readsout {step output} {
+    if {$step == 0} {
+        return [list "dc v1 0 1 0.5"]
+    }
+    gorvik::spice::table out.txt
+    return done
+}
+
+test extract-5.6 {a run that writes no output is an error naming its folder} -body {
+    gorvik::spice::run [list [dict create folder [file join $scratch nooutput] \
+        deck "* test\nv1 a 0 1\nr1 a 0 1k\n.end" driver readsout]]
+} -returnCodes error -match glob -result "in [file join $scratch nooutput]: ngspice data file out.txt is missing or unreadable"
+
+test extract-5.7 {a vector ngspice lacks is an error naming the folder} -body {
+    gorvik::spice::run [list [job novector [list {"dc v1 0 1 0.5" "wrdata out.txt v(nonode)"}]]]
+} -returnCodes error -match glob -result "ngspice reported an error in [file join $scratch novector] at step 1: *"
+
+test extract-5.8 {a deck ngspice cannot read is an error naming the folder} -body {
+    gorvik::spice::run [list [dict create folder [file join $scratch baddeck] \
+        deck "* test\nq1 a b c nomodel\n.end" driver [list steps {{"op"}}]]]
+} -returnCodes error -match glob -result "*[file join $scratch baddeck]*"
+
+test extract-5.9 {a good run} -body {
+    gorvik::spice::run [list [job good [list {"set wr_vecnames" "set wr_singlescale" "dc v1 0 1 0.5" "wrdata out.txt i(v1)"}]]]
+    set data [gorvik::spice::table [file join $scratch good out.txt]]
+    list [dict keys $data] [lmap v [dict get $data v-sweep] {expr {$v + 0.0}}] [lmap i [dict get $data i(v1)] {expr {1e3 * $i + 0.0}}]
+} -result {{v-sweep i(v1)} {0.0 0.5 1.0} {0.0 -0.5 -1.0}}
+
+# COMMAND
+test extract-6.1 {an unknown device} -body {
+    gorvik extract -devices nofet -corners tt_27 -out build/test/nofet.tcl
+} -result {1 {gorvik extract: unknown device nofet, known: nfet_01v8, pfet_01v8}}
+
+test extract-6.2 {a length off the table's bins} -body {
+    gorvik extract -lengths 0.7 -corners tt_27 -out build/test/l07.tcl
+} -result {1 {gorvik extract: unknown length 0.7 um, known: 0.5, 1, 2, 4}}
+
+test extract-6.3 {a finger width off the table's bins} -body {
+    gorvik extract -widths 2 -corners tt_27 -out build/test/w2.tcl
+} -result {1 {gorvik extract: unknown finger width 2 um, known: 1, 3, 5}}
+
+test extract-6.4 {the kit nokit} -body {
+    gorvik extract -kit nokit -out build/test/nokit.tcl
+} -result {1 {gorvik extract: kit nokit is not supported, only sky130A is extracted}}
+
+test extract-6.5 {a corner the limits lack} -body {
+    gorvik extract -corners tt_99 -out build/test/tt99.tcl
+} -result {1 {gorvik extract: unknown corner tt_99, known: tt_27, tt_m20, tt_85, ss_m20, ss_85, ff_m20, ff_85, sf_m20, sf_85, fs_m20, fs_85}}
+
+test extract-6.6 {one device at two corners of a limits file of its own} -body {
+    set out [file join $scratch two.tcl]
+    lassign [gorvik extract -limits tests/cases/limits/two_corners.toml -devices pfet_01v8 \
+        -lengths 2 -widths 3 -out [file join build test extract.[pid] two.tcl]] code output
+    set table [gorvik::acm::load $out]
+    set channel [open $out]
+    set first [gets $channel]
+    close $channel
+    list $code [lsort [dict keys [dict get $table entries]]] [string match "# Generated by bin/gorvik extract*" $first] \
+        [regexp -line {^extract: ss_85 done \(\d of 2\)$} $output]
+} -result {0 {{pfet_01v8 2 3 ss_85} {pfet_01v8 2 3 tt_27}} 1 1}
+
+test extract-6.7 {a failed write leaves the earlier table whole} -body {
+    set out [file join $scratch kept.tcl]
+    set channel [open $out w]
+    puts -nonewline $channel "earlier table"
+    close $channel
+    catch {gorvik::extract::write {kit sky130A} $out}
+    list [gorvik::readfile $out table] [glob -nocomplain $out.*]
+} -result {{earlier table} {}}
+
+# LIMITS FILE
+foreach {number file message} {
+    1 unparsed.toml {limits file */unparsed.toml line 8: unparsed line: temp 27}
+    2 bad_process.toml {limits file */bad_process.toml: corner ss_85 has process 'nokit', known: tt, ss, ff, sf, fs}
+    3 duplicate_key.toml {limits file */duplicate_key.toml line 9: key temp given twice}
+    4 res_alone.toml {limits file */res_alone.toml: corner ss_85 moves only one of res and cap}
+    5 no_temp.toml {limits file */no_temp.toml: a corner has no temp: *}
+    6 no_corner.toml {limits file */no_corner.toml has no \[\[corner\]\]}
+    7 absent.toml {limits file */absent.toml is missing or unreadable}
+} {
+    test extract-7.$number "a bad limits file: $file" -body {
+        gorvik::limits::corners [file join $cases limits $file]
+    } -returnCodes error -match glob -result $message
+}
+
+test extract-7.8 {the corners of a good limits file} -body {
+    gorvik::limits::corners [file join $cases limits two_corners.toml]
+} -result {{name tt_27 process tt vdd 1.8 temp 27 res typ cap typ} {name ss_85 process ss vdd 1.8 temp 85 res high cap high}}
+
+file delete -force $scratch
+cleanupTests
