@@ -5,6 +5,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 LEAVES := pair_unit mim_unit
 LIB := $(wildcard lib/gorvik/*.tcl)
+DEVICES := build/devices/sky130_acm.tcl
 
 # Prints how long a stage took; the stage's exit code passes through
 STAGE = tclsh bin/stage
@@ -21,16 +22,18 @@ build/layout/%.mag: layout/leaf/%.tcl spec/leaf_sizes.tcl $(LIB)
 	test -f $@
 
 # The ACM table of nfet_01v8 and pfet_01v8 at every corner of the limits
-devices:
-	$(STAGE) extract bin/gorvik extract -out build/devices/sky130_acm.tcl
+devices: $(DEVICES)
+
+$(DEVICES): $(LIB) signoff/busdrv.limits.toml
+	$(STAGE) extract bin/gorvik extract -out $@
 
 # The second simulation of the table at tt_27; tests/acmcheck.test runs it too
 acmcheck: devices
-	$(STAGE) acmcheck bin/gorvik acmcheck -table build/devices/sky130_acm.tcl
+	$(STAGE) acmcheck bin/gorvik acmcheck -table $(DEVICES)
 
 # Copies the table just built over the committed one; never run by CI
 commit-devices: devices
-	cp build/devices/sky130_acm.tcl devices/sky130_acm.tcl
+	cp $(DEVICES) devices/sky130_acm.tcl
 
 signoff: leaves devices
 	$(STAGE) signoff signoff run signoff/busdrv.toml -v

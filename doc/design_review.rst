@@ -26,11 +26,15 @@ How the table is kept
   run, and the row in ``signoff/pending`` that stands for it where there is
   one. When the test is built, the column names the test instead.
 
+A later review of the changed plan found cases C-1 to C-5. C-1 and C-4 came
+with the ACM extraction and have rows below. C-2, C-3 and C-5 belong to the
+sizing and the operating point, and get their rows when those are built.
+
 So far the project holds the repository, the ``pair_unit`` and ``mim_unit``
-leaf layouts with their DRC, LVS and PEX through ``signoff run``, and a hand
-check of the MIM unit's capacitance. Of the last column only the mismatch rows
-of R2-2 and the ports of R2-1 are written, and no test or run in it exists
-yet.
+leaf layouts with their DRC, LVS and PEX through ``signoff run``, a hand check
+of the MIM unit's capacitance, and the ACM table with its second simulation at
+tt (doc/acm.md). Of the last column the mismatch rows of R2-2, the ports of
+R2-1 and the tests of R1-7, R1-8, C-1 and C-4 are written, and part of R1-5.
 
 Findings
 --------
@@ -120,12 +124,15 @@ Findings
        design A is kept apart from the check's A, and VDS of M9 and M10 comes
        from the table. The sizing checks that VDS9 + VDS7 fits under VGS of MN
        at ff and fs 85 C.
-     - Covered by a prediction row for the gds of each device
-       (``gorvik:size:extract``, ``gorvik:size:predict``). A tcltest compares
+     - The table of gds/ID and gms/ID against VDS at five inversion levels is
+       built for every corner, length and finger width
+       (``devices/sky130_acm.tcl``). The tests acmcheck-3.* hold VDSsat at A =
+       10 of every device at tt to a drain sweep within 15 %, with the pfet at
+       if = 1 as listed misses. Still to come are a prediction row for the
+       gds of each device (``gorvik:size:predict``), a tcltest that compares
        the predicted VDS9 with a drain sweep at ff 85 C
-       (``gorvik:size:equations``). The loop bench measures the gain at ff_85
-       and fs_85 after extraction (``busdrv:spec:gain*``). None of these is
-       built yet.
+       (``gorvik:size:equations``), and the gain at ff_85 and fs_85 after
+       extraction (``busdrv:spec:gain*``).
    * - R1-6
      - imin_ratio needs the output devices' currents. On the extracted netlist
        the devices are renumbered and @m[...] works only on the schematic, so
@@ -142,11 +149,14 @@ Findings
        sits at the 1 pA default abstol (Isq 15 % low at ss -20 C).
      - medium
      - The maximum is the median over a window of 100 pA to 3 nA, with abstol
-       at 1e-15. A sweep whose plateau varies by more than 2 % is refused.
-     - Built with the ACM extraction (``gorvik:size:extract``). A tcltest reads
-       a recorded sweep with a planted spike, where VT must move by less than 1
-       mV. A sweep with no plateau and a garbled file must both fail. It is not
-       built yet.
+       at 1e-15. The pfet then turned out to have no plateau at all (its gm/ID
+       varies by 13 to 41 % in the window), so the sizing uses a fit in
+       moderate inversion instead, and this method's figures and plateau
+       spread are only reported beside.
+     - Test extract-2.3 plants a spike of three times gm/ID in a model sweep
+       and VT0 moves by less than 1 mV. A sweep with no point in the window
+       (extract-2.4) and garbled ngspice data (extract-5.1 to 5.4) are
+       refused.
    * - R1-8
      - Loading the kit through ``.lib`` of libs.tech/ngspice takes 14 to 17 s a
        process. With one device a run, extraction needs 15 core-minutes and the
@@ -156,10 +166,10 @@ Findings
      - Models are loaded from libs.tech/combined section by section (0.4 s).
        One process runs a whole corner, and all prediction sweeps run in one
        process.
-     - CI prints each stage's wall time against its budget. The stages to be
-       timed are built with the extraction and the prediction check
-       (``gorvik:size:extract``, ``gorvik:size:predict``). None of these is
-       built yet.
+     - The extraction loads the models section by section and runs one
+       process a corner. CI prints its wall time as ``stage extract`` (16.5 s
+       for all eleven corners in a .ci/run on a clean clone). The prediction
+       sweeps are timed when they are built (``gorvik:size:predict``).
    * - R1-9
      - In a cascoded-Miller loop, CC at a quarter of its size can leave 50 to
        54 degrees of phase margin when the design has 82 to 105. The planted
@@ -221,3 +231,28 @@ Findings
        full sink, not at rest.
      - Covered by the classab bench (``gorvik:bench:classab``). It is not built
        yet.
+   * - C-1
+     - The gate-side fit gets gm right, but its n (about 1.5 nfet, 1.95 pfet)
+       is far above 1 + gmb/gm (about 1.23 and 1.25). Used on the source side
+       it puts gms, the VGS shift for a lifted source and the source-side
+       level too high, and VDSsat at A = 10 too low. A generator sized on it
+       leaves about 0.45 V on M9 and M10.
+     - high
+     - The table keeps nb, the median of 1 + gmb/gm, beside n. gms = nb gm,
+       the VGS shift is (nb - 1) VSB, and VDSsat and (3.7) take the
+       source-side level if_s from gms/ID.
+     - The planted bug ``tests/patches/nb_as_n.patch`` writes n as nb, and
+       test acmcheck-4.3 must then fail gms, the VGS shift and VDSsat. At L =
+       1, W = 5 it gave gms 18 to 29 % (nfet) and 46 to 65 % (pfet) high, and
+       a shift of 181 and 339 mV against 73 to 76 and 84 to 88 mV in ngspice.
+       With nb the same figures pass (acmcheck-3.*).
+   * - C-4
+     - The model bins follow finger width, not total width. A table taken at
+       one width fails devices drawn with another. At L = 1 um the pfet's
+       VT0 is 1.024 V with 1 um fingers and 1.084 V with 5 um fingers.
+     - medium
+     - The table is keyed by length and finger width (1, 3 and 5 um, one in
+       each width bin), and the leaves draw only finger widths in it.
+     - Test acmcheck-5.1 checks 1 um devices against the 5 um entries at L =
+       1 um, and VGS must fail for both devices. The tests acmcheck-3.* check
+       each width against its own entry.

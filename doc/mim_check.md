@@ -17,7 +17,7 @@ For the nominal 10 x 10 um unit this gives 200 fF of area and 7.6 fF of perimete
 
 ## Measurement
 
-The check writes a deck into `build/run/mimcheck/`, which is emptied first, and runs `ngspice -b` there with `num_threads=1` and the kit's `ngbehavior=hsa` in the folder's `.spiceinit`. The models are taken from the `.lib tt` section of `combined/sky130.lib.spice`, in its order. The deck keeps the section's `.param` switch lines and only these include files:
+The check writes a deck into `build/run/mimcheck/`, which is emptied first, and runs ngspice there through the project's runner (`lib/gorvik/spice.tcl`, the one the ACM extraction uses), with `num_threads=1` and the kit's `ngbehavior=hsa` in the folder's `.spiceinit`. The models are taken from the `.lib tt` section of `combined/sky130.lib.spice`, in its order. The deck keeps the section's `.param` switch lines and only these include files:
 
 - `continuous/parameters_fet_tt.spice`
 - `continuous/parameters_res_nom.spice`
@@ -25,11 +25,11 @@ The check writes a deck into `build/run/mimcheck/`, which is emptied first, and 
 - `continuous/models_global.spice`
 - `continuous/models_capacitors.spice`
 
-The fet and resistor parameter files are needed because `models_global.spice` evaluates parameters from them. For the device alone (`tests/cases/mim_device.spice`) a deck that loads the whole tt section with `.lib` gave the same 206.045 fF as these five files, but took 4.2 s, while a whole `bin/gorvik mimcheck` run took 0.08 s.
+The fet and resistor parameter files are needed because `models_global.spice` evaluates parameters from them. For the device alone (`tests/cases/mim_device.spice`) a deck that loads the whole tt section with `.lib` gave the same 206.045 fF as these five files, but took 4.2 s, while a whole `bin/gorvik mimcheck` run took 0.08 s with `ngspice -b` and 0.07 s on the runner.
 
 TOP is driven with 1 V AC and BOT is held at 0 V through a 0 V source. The capacitance is C = |I| / (2 pi f) at 1 MHz, with I the current in the source on BOT. The current of the substrate capacitances returns through the netlist's own ground rather than through that source, so only the capacitance between TOP and BOT is measured.
 
-The netlist is read by the check before ngspice sees it. It must contain a subcircuit `mim_unit` with ports TOP and BOT and at least one `sky130_fd_pr__cap_mim_m3_1` device, and every line must be a comment, an R or C element, or an X instance with numeric parameters. This is strict because ngspice reads a garbled value such as `w=1O` as `w=1` without a message. A missing file, an ngspice error, a missing result or an unparsed result line fails the check, and the message names the run folder.
+The netlist is read by the check before ngspice sees it. It must contain a subcircuit `mim_unit` with ports TOP and BOT and at least one `sky130_fd_pr__cap_mim_m3_1` device, and every line must be a comment, an R or C element, or an X instance with numeric parameters. This is strict because ngspice reads a garbled value such as `w=1O` as `w=1` without a message. A missing file, an ngspice error line, an ngspice that ends early, a missing result or an unparsed result line fails the check, and the message names the run folder.
 
 ## Results
 
