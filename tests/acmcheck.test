@@ -37,6 +37,11 @@ foreach {number figure measured predicted verdict} {
     12 vdssat 0.1 0.11501 fail
     13 vdssat 0.1 0.08499 fail
     14 vdssat 0.1 0.11499 pass
+    15 gds_id 0.2 0.21001 fail
+    16 gds_id 0.2 0.18999 fail
+    17 gds_id 0.2 0.20999 pass
+    18 gms_id 20 21.001 fail
+    19 gms_id 20 19.001 pass
 } {
     test acmcheck-1.$number "$figure: ngspice $measured, table $predicted" -body {
         lindex [gorvik::acmcheck::row $figure $measured $predicted] end
@@ -56,6 +61,18 @@ test acmcheck-2.3 {a sweep with no output conductance} -body {
     gorvik::acmcheck::crossing {0.05 0.1} {1 2} {0 0} {1 0} 10
 } -returnCodes error -result {gds is 0 at VDS = 0.1 V}
 
+test acmcheck-2.4 {the gds table at a level and a VDS of its grid} -body {
+    gorvik::acmcheck::tabulated {gds_id {{1 2} {3 4}} gms_id {{10 20} {30 40}}} {{1 10} {0.1 0.5}} 10 0.5
+} -result {4 40}
+
+test acmcheck-2.5 {a level the gds table lacks} -body {
+    gorvik::acmcheck::tabulated {gds_id {{1 2} {3 4}} gms_id {{10 20} {30 40}}} {{1 10} {0.1 0.5}} 3 0.5
+} -returnCodes error -result {the ACM table has no gds row at level 3, it has: 1, 10}
+
+test acmcheck-2.6 {a VDS the gds table lacks} -body {
+    gorvik::acmcheck::tabulated {gds_id {{1 2} {3 4}} gms_id {{10 20} {30 40}}} {{1 10} {0.1 0.5}} 10 0.3
+} -returnCodes error -result {the ACM table has no gds column at VDS = 0.3 V, it has: 0.1, 0.5}
+
 # SECOND SIMULATION AT TT
 # The table of tt_27 is extracted into the scratch folder and checked once;
 # each test holds one device, length and width to every figure at every level.
@@ -69,7 +86,7 @@ foreach device $gorvik::extract::devices {
     foreach length $gorvik::extract::lengths {
         foreach width $gorvik::extract::widths {
             test acmcheck-3.[gorvik::extract::tag $device $length $width] \
-                "$device L = $length W = $width at tt_27: gm, VGS, gms, VGS shift and VDSsat" -body {
+                "$device L = $length W = $width at tt_27: gm, VGS, gms, VGS shift, VDSsat, gds/ID and gms/ID" -body {
                 set failed {}
                 foreach row $rows {
                     lassign $row d l w level figure measured predicted error limit verdict

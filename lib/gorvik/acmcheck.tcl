@@ -5,8 +5,9 @@ namespace eval gorvik::acmcheck {
     variable gain 10                    ;# gms/gds where VDSsat is read
     variable servo 1000                 ;# V/V of the gate servo
     variable sweepstep 0.002            ;# V, drain sweep
-    variable limits {gm 10.0 vgs 0.010 gms 10.0 shift 0.010 vdssat 15.0}
-    variable units {gm % vgs V gms % shift V vdssat %}
+    variable tablevds 0.5               ;# V, where the gds table is checked
+    variable limits {gm 10.0 vgs 0.010 gms 10.0 shift 0.010 vdssat 15.0 gds_id 5.0 gms_id 5.0}
+    variable units {gm % vgs V gms % shift V vdssat % gds_id % gms_id %}
 }
 
 proc gorvik::acmcheck::name {device length width level} {
@@ -45,7 +46,8 @@ proc gorvik::acmcheck::header {corner} {
 #   a  source at 0, drain at VDS: gm, VGS, gms = gm + gmbs + gds
 #   b  source lifted to 0.35 V, drain at VDS above it: the VGS shift
 # A third copy in a circuit of its own has its gate held at a's gate voltage
-# and its drain swept, for VDSsat where gms/gds = 10. The drain sweep runs
+# and its drain swept, for VDSsat where gms/gds = 10 and for gds/ID and
+# gms/ID at 0.5 V against the table's row of the level. The drain sweep runs
 # apart because every sweep point of a circuit with the servos needed source
 # stepping. The pfet runs mirrored, every node voltage negated, bulk at 0.
 proc gorvik::acmcheck::deck {corner points} {
@@ -114,12 +116,12 @@ proc gorvik::acmcheck::vectors {points copy} {
         if {$copy eq "servo"} {
             lappend result v(ga_$name) v(gb_$name)
             set copies a
-        } else {
-            set copies c
-        }
-        foreach c $copies {
             foreach p {gm gmbs gds} {
-                lappend result "[inner $device $c $name]\[$p\]"
+                lappend result "[inner $device a $name]\[$p\]"
+            }
+        } else {
+            foreach p {gm gmbs gds id} {
+                lappend result "[inner $device c $name]\[$p\]"
             }
         }
     }
@@ -169,9 +171,24 @@ proc gorvik::acmcheck::row {figure measured predicted} {
     list $figure $measured $predicted $error $limit [expr {abs($error) <= $limit ? "pass" : "fail"}]
 }
 
-proc gorvik::acmcheck::judge {corner points servo sweep} {
+# The table's gds/ID and gms/ID at a level and a VDS of its grid
+proc gorvik::acmcheck::tabulated {entry grid level vds} {
+    lassign $grid levels points
+    set row [lsearch -real -exact $levels $level]
+    set column [lsearch -real -exact $points $vds]
+    if {$row < 0} {
+        error "the ACM table has no gds row at level $level, it has: [join $levels {, }]"
+    }
+    if {$column < 0} {
+        error "the ACM table has no gds column at VDS = $vds V, it has: [join $points {, }]"
+    }
+    list [lindex [dict get $entry gds_id] $row $column] [lindex [dict get $entry gms_id] $row $column]
+}
+
+proc gorvik::acmcheck::judge {corner grid points servo sweep} {
     variable lift
     variable gain
+    variable tablevds
     set phit [gorvik::acm::phit [dict get $corner temp]]
     set rows {}
     set vd [column $sweep drain.txt v-sweep]
@@ -185,8 +202,13 @@ proc gorvik::acmcheck::judge {corner points servo sweep} {
             }
             set vgs [expr {abs([lindex [column $servo servo.txt v(ga_$name)] 0])}]
             set lifted [expr {abs([lindex [column $servo servo.txt v(gb_$name)] 0]) - $lift}]
-            set sweepcolumns [lmap p {gm gmbs gds} {column $sweep drain.txt "[inner $device c $name]\[$p\]"}]
-            set vdssat [crossing $vd {*}$sweepcolumns $gain]
+            set sweepcolumns [lmap p {gm gmbs gds id} {column $sweep drain.txt "[inner $device c $name]\[$p\]"}]
+            set vdssat [crossing $vd {*}[lrange $sweepcolumns 0 2] $gain]
+            set magnitude [lmap v $vd {expr {abs($v)}}]
+            lassign [lmap column $sweepcolumns {
+                expr {abs([gorvik::extract::interpolate $magnitude $column $tablevds])}
+            }] gmat gmbsat gdsat idat
+            lassign [tabulated $entry $grid $level $tablevds] gdsid gmsid
         } message]} {
             error "$where: $message"
         }
@@ -195,13 +217,15 @@ proc gorvik::acmcheck::judge {corner points servo sweep} {
         set vt0 [dict get $entry vt0]
         set current [expr {$level * [gorvik::acm::specific $entry $length $width]}]
         set predicted [expr {[gorvik::acm::gmid $n $level $phit] * $current}]
-        foreach figure {gm vgs gms shift vdssat} \
-                measured [list $gm $vgs [expr {$gm + $gmbs + $gds}] [expr {$lifted - $vgs}] $vdssat] \
+        foreach figure {gm vgs gms shift vdssat gds_id gms_id} \
+                measured [list $gm $vgs [expr {$gm + $gmbs + $gds}] [expr {$lifted - $vgs}] $vdssat \
+                    [expr {$gdsat / $idat}] [expr {($gmat + $gmbsat + $gdsat) / $idat}]] \
                 model [list $predicted \
                     [gorvik::acm::vgs $vt0 $n $nb $level 0 $phit] \
                     [expr {$nb * $predicted}] \
                     [expr {($nb - 1.0) * $lift}] \
-                    [gorvik::acm::vdssat [gorvik::acm::sidelevel $n $nb $level $phit] $gain $phit]] {
+                    [gorvik::acm::vdssat [gorvik::acm::sidelevel $n $nb $level $phit] $gain $phit] \
+                    $gdsid $gmsid] {
             lappend rows [list $device $length $width $level {*}[row $figure $measured $model]]
         }
     }
@@ -211,7 +235,7 @@ proc gorvik::acmcheck::judge {corner points servo sweep} {
 # RUN
 # Step 0 solves the servos, step 1 loads the sweep circuit with the gates the
 # servos found and sweeps the drains, step 2 judges.
-proc gorvik::acmcheck::driver {corner points step output} {
+proc gorvik::acmcheck::driver {corner grid points step output} {
     variable sweepstep
     variable drain
     variable result
@@ -235,7 +259,7 @@ proc gorvik::acmcheck::driver {corner points step output} {
                 "dc vsw 0 [expr {$drain + 0.2}] $sweepstep" "wrdata drain.txt [join $sweep]"]
         }
         2 {
-            set result [judge $corner $points [gorvik::spice::table servo.txt] [gorvik::spice::table drain.txt]]
+            set result [judge $corner $grid $points [gorvik::spice::table servo.txt] [gorvik::spice::table drain.txt]]
             return done
         }
     }
@@ -250,9 +274,10 @@ proc gorvik::acmcheck::run {table corner folder} {
     }
     set description [dict merge [dict get $corners $corner] [dict create name $corner]]
     set points [points $table $corner]
+    set grid [list [dict get $table levels] [dict get $table vds]]
     set result {}
     gorvik::spice::run [list [dict create folder $folder deck [deck $description $points] \
-        driver [list gorvik::acmcheck::driver $description $points]]]
+        driver [list gorvik::acmcheck::driver $description $grid $points]]]
     if {![llength $result]} {
         error "acmcheck produced no figures in $folder"
     }

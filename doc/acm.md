@@ -70,7 +70,7 @@ The long-channel ACM model has no output conductance in saturation, so the table
 
 ## Second simulation at tt
 
-`bin/gorvik acmcheck` checks the table against ngspice at tt_27 for every device, length and width at if = 1, 3, 10 and 30. Each device is biased at the current of the level, Isq (W/L) if, by a current source into its drain, and a voltage-controlled source of gain 1000 drives its gate so that its drain sits at 1 V. A second copy runs with its source 0.35 V above the bulk and its drain at 1.35 V. A third copy, in a circuit of its own, has its gate held at the first copy's gate voltage and its drain swept, and VDSsat is read where gms/gds rises through 10. The drain sweep runs apart because with the servos in the same circuit every sweep point needed source stepping, and that run was stopped unfinished after ten minutes.
+`bin/gorvik acmcheck` checks the table against ngspice at tt_27 for every device, length and width at if = 1, 3, 10 and 30. Each device is biased at the current of the level, Isq (W/L) if, by a current source into its drain, and a voltage-controlled source of gain 1000 drives its gate so that its drain sits at 1 V. A second copy runs with its source 0.35 V above the bulk and its drain at 1.35 V. A third copy, in a circuit of its own, has its gate held at the first copy's gate voltage and its drain swept. VDSsat is read where gms/gds rises through 10, and gds/ID and gms/ID at VDS = 0.5 V are set against the table's row of the level. The drain sweep runs apart because with the servos in the same circuit every sweep point needed source stepping, and that run was stopped unfinished after ten minutes.
 
 | Figure | ngspice | Table | Limit |
 |---|---|---|---|
@@ -79,8 +79,9 @@ The long-channel ACM model has no output conductance in saturation, so the table
 | gms | gm + gmbs + gds | nb gm of the table | 10 % |
 | VGS shift | VGS of the lifted copy minus VGS | (nb - 1) 0.35 V | 10 mV |
 | VDSsat | VDS where gms/gds = 10 | (3.5) at if_s, A = 10 | 15 % |
+| gds/ID, gms/ID | at VDS = 0.5 V in the drain sweep | the table's row of the level | 5 % |
 
-`bin/gorvik acmcheck -table devices/sky130_acm.tcl` on the committed table (480 figures, about 11 s in one process) passed 468 of them. Errors are the table's value relative to ngspice's.
+`bin/gorvik acmcheck -table devices/sky130_acm.tcl` on the committed table (672 figures, about 16 s in one process) passed 660 of them. Errors are the table's value relative to ngspice's.
 
 | Figure | nfet_01v8 | pfet_01v8 |
 |---|---|---|
@@ -89,6 +90,10 @@ The long-channel ACM model has no output conductance in saturation, so the table
 | gms | -5.6 to +5.8 % | -7.3 to +6.0 % |
 | VGS shift | +4.0 to +8.5 mV | +4.1 to +10.3 mV |
 | VDSsat | -9.7 to +14.2 % | -11.4 to +24.2 % |
+| gds/ID | -0.09 to +0.18 % | -0.56 to +0.20 % |
+| gms/ID | +0.07 to +0.24 % | +0.06 to +0.26 % |
+
+The gds table and this sweep find each level's gate voltage in different ways (interpolation in the saturation sweep against the servo). The 5 % limit catches a factor of 2, but a row or column out of place only where its neighbour differs by more than 5 % at 0.5 V, which is not everywhere. At tt_27 the neighbouring VDS points differ by at least 3.3 %, and for the pfet at L = 4, W = 3 the rows of if = 1 and 3 are equal at 0.5 V.
 
 The twelve misses are listed in `tests/misses` with their figures. Eleven are the pfet's VDSsat at if = 1, where (3.5) gives 104 to 110 mV against 86 to 91 mV in ngspice at every size but L = 1, W = 1. The cause is (3.5) at low levels for this device and not nb. For L = 0.5, W = 1, the if_s that ngspice's own gms/ID gives (6.7) still yields 105.6 mV against 91.2 mV (a one-off calculation in tclsh from the check's figures). The twelfth is the VGS shift of the pfet at L = 0.5, W = 1 and if = 30, 86.7 mV against 76.4 mV, because nb is taken at VSB = 0 and the body effect flattens as VSB grows. Both misses put the table's value above ngspice's, so a headroom check made with them leaves more room than the device needs.
 
