@@ -273,6 +273,27 @@ test extract-5.9 {a good run} -body {
     list [dict keys $data] [lmap v [dict get $data v-sweep] {expr {$v + 0.0}}] [lmap i [dict get $data i(v1)] {expr {1e3 * $i + 0.0}}]
 } -result {{v-sweep i(v1)} {0.0 0.5 1.0} {0.0 -0.5 -1.0}}
 
+# MODELS
+test extract-5.10 {the ss corner's FET files with res and cap high, in the section's order} -body {
+    set lines [gorvik::spice::models {name ss_85 process ss temp 85 vdd 1.8 res high cap high} \
+        [gorvik::extract::modelfiles {process ss res high cap high}]]
+    lmap line $lines {
+        if {[regexp {^\.include "(.*)"$} $line -> path]} {
+            file tail $path
+        } else {
+            lindex $line 1
+        }
+    }
+} -result {MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1 parameters_fet_ss.spice parameters_res_high.spice parameters_cap_high.spice models_global.spice models_fet.spice}
+
+test extract-5.11 {a section the kit lacks} -body {
+    gorvik::spice::models {name x process nokit res typ cap typ}
+} -returnCodes error -match glob -result {kit library */sky130.lib.spice has no section nokit}
+
+test extract-5.12 {a file the section does not include} -body {
+    gorvik::spice::models {name x process tt res typ cap typ} {parameters_fet_tt models_nofet}
+} -returnCodes error -match glob -result {kit library */sky130.lib.spice: section tt does not include models_nofet}
+
 # COMMAND
 test extract-6.1 {an unknown device} -body {
     gorvik extract -devices nofet -corners tt_27 -out build/test/nofet.tcl

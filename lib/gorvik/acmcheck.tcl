@@ -223,7 +223,7 @@ proc gorvik::acmcheck::judge {corner grid points servo sweep} {
                 model [list $predicted \
                     [gorvik::acm::vgs $vt0 $n $nb $level 0 $phit] \
                     [expr {$nb * $predicted}] \
-                    [expr {($nb - 1.0) * $lift}] \
+                    [expr {[gorvik::acm::vgs $vt0 $n $nb $level $lift $phit] - [gorvik::acm::vgs $vt0 $n $nb $level 0 $phit]}] \
                     [gorvik::acm::vdssat [gorvik::acm::sidelevel $n $nb $level $phit] $gain $phit] \
                     $gdsid $gmsid] {
             lappend rows [list $device $length $width $level {*}[row $figure $measured $model]]
