@@ -273,6 +273,14 @@ test extract-5.9 {a good run} -body {
     list [dict keys $data] [lmap v [dict get $data v-sweep] {expr {$v + 0.0}}] [lmap i [dict get $data i(v1)] {expr {1e3 * $i + 0.0}}]
 } -result {{v-sweep i(v1)} {0.0 0.5 1.0} {0.0 -0.5 -1.0}}
 
+# The source on the resistor can never meet the switched current, so no
+# operating point exists and the sweep is aborted.
+test extract-5.13 {a sweep with no solution is an error naming the folder} -body {
+    gorvik::spice::run [list [dict create folder [file join $scratch nosolution] \
+        deck "* test\nv1 b 0 1\nr1 b a 1k\nb1 a 0 i=(v(a) > 0.5 ? 2e-3 : -2e-3)\n.end" \
+        driver [list steps {{"dc v1 0 1 0.1"}}]]]
+} -returnCodes error -match glob -result "ngspice reported an error in [file join $scratch nosolution] at step 1: *"
+
 # MODELS
 test extract-5.10 {the ss corner's FET files with res and cap high, in the section's order} -body {
     set lines [gorvik::spice::models {name ss_85 process ss temp 85 vdd 1.8 res high cap high} \

@@ -120,21 +120,30 @@ proc gorvik::extract::gateat {vg id current} {
 proc gorvik::extract::trial {id gmid phit is} {
     variable window
     lassign $window low high
+
+    # WINDOW
+    # id is sorted, so the points in the window are one run of it; the run's
+    # ends are found by bisection and then settled by the exact test below.
+    set count [llength $id]
+    set first [expr {max(0, [lsearch -bisect -real $id [expr {$low * $is}]])}]
+    while {$first > 0 && [lindex $id $first-1] / $is >= $low} {incr first -1}
+    while {$first < $count && [lindex $id $first] / $is < $low} {incr first}
+    set last [lsearch -bisect -real $id [expr {$high * $is}]]
+    while {$last + 1 < $count && [lindex $id $last+1] / $is <= $high} {incr last}
+    while {$last >= 0 && [lindex $id $last] / $is > $high} {incr last -1}
+    if {$last < $first} {
+        return [list Inf 0 0]
+    }
+
     set least Inf
     set most 0
-    set points {}
-    foreach current $id ratio $gmid {
+    foreach current [lrange $id $first $last] ratio [lrange $gmid $first $last] {
         set level [expr {$current / $is}]
-        if {$level < $low || $level > $high} continue
         set pointwise [expr {2.0 / ($phit * (1.0 + sqrt(1.0 + $level))) / $ratio}]
         if {$pointwise < $least} {set least $pointwise}
         if {$pointwise > $most} {set most $pointwise}
-        lappend points $current
     }
-    if {![llength $points]} {
-        return [list Inf 0 0]
-    }
-    list [expr {($most - $least) / ($most + $least)}] [expr {($most + $least) / 2.0}] [llength $points]
+    list [expr {($most - $least) / ($most + $least)}] [expr {($most + $least) / 2.0}] [expr {$last - $first + 1}]
 }
 
 proc gorvik::extract::fit {vg id gm gmbs phit} {
@@ -157,7 +166,9 @@ proc gorvik::extract::fit {vg id gm gmbs phit} {
     }
     set vg [lmap point $keep {lindex $point 0}]
     set id [lmap point $keep {lindex $point 1}]
-    set gmid [lmap point $keep {lindex $point 4}]
+    set sorted [lsort -real -index 1 $keep]
+    set ids [lmap point $sorted {lindex $point 1}]
+    set gmid [lmap point $sorted {lindex $point 4}]
     if {[llength $id] < $least} {
         error "sweep has [llength $id] points with current, at least $least are needed"
     }
@@ -175,7 +186,7 @@ proc gorvik::extract::fit {vg id gm gmbs phit} {
         set trials 200
         for {set k 0} {$k <= $trials} {incr k} {
             set logis [expr {$from + ($to - $from) * $k / double($trials)}]
-            lassign [trial $id $gmid $phit [expr {exp($logis)}]] error n points
+            lassign [trial $ids $gmid $phit [expr {exp($logis)}]] error n points
             if {$points < $least} continue
             if {![llength $best] || $error < [lindex $best 0]} {
                 set best [list $error $n $logis $points]

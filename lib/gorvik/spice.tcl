@@ -209,7 +209,7 @@ proc gorvik::spice::readable {id pipe} {
 # An error line in ngspice's output, or the empty string
 proc gorvik::spice::errorline {output} {
     foreach line [split $output \n] {
-        if {[regexp -nocase {\m(error|fatal)\M|could not find|unknown (command|device|parameter)|no such vector|is not a vector|singular matrix|timestep too small|cannot be (found|open)} $line]} {
+        if {[regexp -nocase {\m(error|fatal|aborted)\M|could not find|unknown (command|device|parameter)|no such vector|is not a vector|singular matrix|timestep too small|cannot be (found|open)} $line]} {
             return [string trim $line]
         }
     }
