@@ -111,7 +111,7 @@ C-4 is shown by the table at tt_27 and by test acmcheck-5.1. At L = 1 um, VT0 of
 
 ## Run time
 
-The whole table (2 devices, 11 corners, 4 lengths, 3 finger widths, 264 entries) took 13.7 s with `GORVIK_JOBS=2` and 12.3 s with 8 processes on the project machine, and both tables were byte for byte the committed one. The machine reports 8 processors, but the 8-process run used 1.6 cores on average. One corner alone takes 2.1 s, of which the fits, run in the Tcl process between ngspice steps, take about 0.3 s. CI prints the time of its extraction as `stage extract`.
+The whole table (2 devices, 11 corners, 4 lengths, 3 finger widths, 264 entries) took 14.6 s with `GORVIK_JOBS=2` and 13.2 s with 8 processes on the project machine (20 s of processor time each), and both tables were byte for byte the committed one. The machine reports 8 processors, but the 8-process run kept only 1.5 of them busy on average. One corner alone takes 2.1 s, of which the fits, run in the Tcl process between ngspice steps, take about 0.3 s. CI prints the time of its extraction as `stage extract`.
 
 ## Commands
 
