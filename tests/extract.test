@@ -202,6 +202,27 @@ test extract-3.8 {unequal columns} -body {
     gorvik::extract::fit {0 0.1} {1e-9} {1e-8 1e-7} {1e-9 1e-8} $phit
 } -returnCodes error -result {sweep has 1 id values for 2 gate voltages}
 
+# The bent sweep written as ngspice's data file, read by the extraction's
+# own step, so that the refusal names what it refuses.
+test extract-3.9 {a refused fit names the device, length, width and corner} -body {
+    lassign [sweep gm_10p5.tsv] vg id gm gmbs
+    set folder [file join $scratch refused]
+    file mkdir $folder
+    set channel [open [file join $folder saturation.txt] w]
+    puts $channel "v-sweep [join [gorvik::extract::vectors nfet_01v8 1 5]]"
+    foreach v $vg i $id g $gm b $gmbs {
+        puts $channel "$v $i $g $b 0"
+    }
+    close $channel
+    file copy [file join $folder saturation.txt] [file join $folder linear.txt]
+    cd $folder
+    try {
+        gorvik::extract::driver 1 {name tt_27 process tt temp 27 vdd 1.8 res typ cap typ} nfet_01v8 1 5 1 {}
+    } finally {
+        cd $root
+    }
+} -returnCodes error -match regexp -result {^nfet_01v8 L=1 W=5 at tt_27: fit refused: worst gm/ID error -?10\.50 % is past 10 %$}
+
 foreach {number gm vg verdict} {
     1 10.01 0.0 refused
     2 -10.01 0.0 refused
