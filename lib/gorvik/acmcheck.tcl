@@ -115,7 +115,6 @@ proc gorvik::acmcheck::vectors {points copy} {
         set name [name $device $length $width $level]
         if {$copy eq "servo"} {
             lappend result v(ga_$name) v(gb_$name)
-            set copies a
             foreach p {gm gmbs gds} {
                 lappend result "[inner $device a $name]\[$p\]"
             }
@@ -126,14 +125,6 @@ proc gorvik::acmcheck::vectors {points copy} {
         }
     }
     return $result
-}
-
-proc gorvik::acmcheck::column {data path vector} {
-    set key [string tolower $vector]
-    if {![dict exists $data $key]} {
-        error "ngspice data file $path has no column $vector"
-    }
-    dict get $data $key
 }
 
 # The first drain voltage where gms/gds rises through the gain, interpolated
@@ -191,20 +182,20 @@ proc gorvik::acmcheck::judge {corner grid points servo sweep} {
     variable tablevds
     set phit [gorvik::acm::phit [dict get $corner temp]]
     set rows {}
-    set vd [column $sweep drain.txt v-sweep]
+    set vd [gorvik::spice::column $sweep drain.txt v-sweep]
+    set magnitude [lmap v $vd {expr {abs($v)}}]
     foreach point $points {
         lassign $point device length width level entry
         set name [name $device $length $width $level]
         set where "$device L=$length W=$width if=$level"
         if {[catch {
             foreach p {gm gmbs gds} {
-                set $p [expr {abs([lindex [column $servo servo.txt "[inner $device a $name]\[$p\]"] 0])}]
+                set $p [expr {abs([lindex [gorvik::spice::column $servo servo.txt "[inner $device a $name]\[$p\]"] 0])}]
             }
-            set vgs [expr {abs([lindex [column $servo servo.txt v(ga_$name)] 0])}]
-            set lifted [expr {abs([lindex [column $servo servo.txt v(gb_$name)] 0]) - $lift}]
-            set sweepcolumns [lmap p {gm gmbs gds id} {column $sweep drain.txt "[inner $device c $name]\[$p\]"}]
+            set vgs [expr {abs([lindex [gorvik::spice::column $servo servo.txt v(ga_$name)] 0])}]
+            set lifted [expr {abs([lindex [gorvik::spice::column $servo servo.txt v(gb_$name)] 0]) - $lift}]
+            set sweepcolumns [lmap p {gm gmbs gds id} {gorvik::spice::column $sweep drain.txt "[inner $device c $name]\[$p\]"}]
             set vdssat [crossing $vd {*}[lrange $sweepcolumns 0 2] $gain]
-            set magnitude [lmap v $vd {expr {abs($v)}}]
             lassign [lmap column $sweepcolumns {
                 expr {abs([gorvik::extract::interpolate $magnitude $column $tablevds])}
             }] gmat gmbsat gdsat idat
@@ -217,13 +208,14 @@ proc gorvik::acmcheck::judge {corner grid points servo sweep} {
         set vt0 [dict get $entry vt0]
         set current [expr {$level * [gorvik::acm::specific $entry $length $width]}]
         set predicted [expr {[gorvik::acm::gmid $n $level $phit] * $current}]
+        set resting [gorvik::acm::vgs $vt0 $n $nb $level 0 $phit]
         foreach figure {gm vgs gms shift vdssat gds_id gms_id} \
                 measured [list $gm $vgs [expr {$gm + $gmbs + $gds}] [expr {$lifted - $vgs}] $vdssat \
                     [expr {$gdsat / $idat}] [expr {($gmat + $gmbsat + $gdsat) / $idat}]] \
                 model [list $predicted \
-                    [gorvik::acm::vgs $vt0 $n $nb $level 0 $phit] \
+                    $resting \
                     [expr {$nb * $predicted}] \
-                    [expr {[gorvik::acm::vgs $vt0 $n $nb $level $lift $phit] - [gorvik::acm::vgs $vt0 $n $nb $level 0 $phit]}] \
+                    [expr {[gorvik::acm::vgs $vt0 $n $nb $level $lift $phit] - $resting}] \
                     [gorvik::acm::vdssat [gorvik::acm::sidelevel $n $nb $level $phit] $gain $phit] \
                     $gdsid $gmsid] {
             lappend rows [list $device $length $width $level {*}[row $figure $measured $model]]
@@ -249,7 +241,7 @@ proc gorvik::acmcheck::driver {corner grid points step output} {
             set servo [gorvik::spice::table servo.txt]
             set gates [lmap point $points {
                 lassign $point device length width level
-                lindex [column $servo servo.txt v(ga_[name $device $length $width $level])] 0
+                lindex [gorvik::spice::column $servo servo.txt v(ga_[name $device $length $width $level])] 0
             }]
             set channel [open sweep.cir w]
             puts $channel [sweepdeck $corner $points $gates]
@@ -292,12 +284,7 @@ proc gorvik::acmcheck::write {rows path} {
         lappend lines [join [list $device $length $width $level $figure \
             [format %.5g $measured] [format %.5g $model] [format %.4g $error] $limit $verdict] \t]
     }
-    set path [file normalize $path]
-    file mkdir [file dirname $path]
-    set channel [open $path.[pid] w]
-    puts $channel [join $lines \n]
-    close $channel
-    file rename -force $path.[pid] $path
+    gorvik::writefile $path [join $lines \n]
 }
 
 proc gorvik::cmd::acmcheck args {

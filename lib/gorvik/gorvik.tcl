@@ -38,6 +38,18 @@ proc gorvik::readfile {path what} {
     return $text
 }
 
+# Writes a file through a scratch file beside it, renamed at the end, so a
+# failed write leaves an earlier file as it was
+proc gorvik::writefile {path text} {
+    set path [file normalize $path]
+    file mkdir [file dirname $path]
+    set scratch $path.[pid]
+    set channel [open $scratch w]
+    puts $channel $text
+    close $channel
+    file rename -force $scratch $path
+}
+
 foreach part {sizes leaf acm limits spice mim extract acmcheck} {
     source [file join [file dirname [info script]] $part.tcl]
 }

@@ -276,6 +276,15 @@ proc gorvik::spice::finish {id pipe} {
     incr state(running) -1
 }
 
+# One column of a data file that table read; names match in lower case
+proc gorvik::spice::column {data path vector} {
+    set key [string tolower $vector]
+    if {![dict exists $data $key]} {
+        error "ngspice data file $path has no column $vector"
+    }
+    dict get $data $key
+}
+
 # DATA
 # Reads a file that wrdata wrote with wr_vecnames and wr_singlescale set: a
 # header of vector names and rows of numbers. Returns a dict of name to list.
