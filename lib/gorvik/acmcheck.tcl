@@ -243,9 +243,7 @@ proc gorvik::acmcheck::driver {corner grid points step output} {
                 lassign $point device length width level
                 lindex [gorvik::spice::column $servo servo.txt v(ga_[name $device $length $width $level])] 0
             }]
-            set channel [open sweep.cir w]
-            puts $channel [sweepdeck $corner $points $gates]
-            close $channel
+            gorvik::writefile sweep.cir [sweepdeck $corner $points $gates]
             set sweep [vectors $points sweep]
             return [list "source sweep.cir" "save [join $sweep]" \
                 "dc vsw 0 [expr {$drain + 0.2}] $sweepstep" "wrdata drain.txt [join $sweep]"]

@@ -148,12 +148,9 @@ proc gorvik::spice::start {job} {
     set folder [file normalize [dict get $job folder]]
     file delete -force $folder
     file mkdir $folder
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel [join [lmap line [split [string trim $init] \n] {string trim $line}] \n]
-    close $channel
-    set channel [open [file join $folder deck.cir] w]
-    puts $channel [dict get $job deck]
-    close $channel
+    gorvik::writefile [file join $folder .spiceinit] \
+        [join [lmap line [split [string trim $init] \n] {string trim $line}] \n]
+    gorvik::writefile [file join $folder deck.cir] [dict get $job deck]
 
     set here [pwd]
     cd $folder
