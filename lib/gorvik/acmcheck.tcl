@@ -65,8 +65,8 @@ proc gorvik::acmcheck::deck {corner points} {
     set nodesets {}
     foreach point $points {
         lassign $point device length width level entry
-        set side [expr {[string index $device 0] eq "n" ? "" : "p"}]
-        set sign [expr {$side eq "" ? 1 : -1}]
+        set side [gorvik::extract::side $device]
+        set sign [gorvik::extract::sign $device]
         set name [name $device $length $width $level]
         set current [expr {$level * [gorvik::acm::specific $entry $length $width]}]
         set model [gorvik::extract::model $device]
@@ -99,7 +99,7 @@ proc gorvik::acmcheck::sweepdeck {corner points gates} {
     lappend lines "vsw sw 0 0" "esp swp 0 sw 0 -1"
     foreach point $points gate $gates {
         lassign $point device length width level
-        set side [expr {[string index $device 0] eq "n" ? "" : "p"}]
+        set side [gorvik::extract::side $device]
         set name [name $device $length $width $level]
         lappend lines "vc_$name gc_$name 0 [format %.9f $gate]" \
             "xc_$name sw$side gc_$name 0 0 [gorvik::extract::model $device] w=$width l=$length nf=1"

@@ -23,6 +23,16 @@ proc gorvik::extract::model {device} {
     return sky130_fd_pr__$device
 }
 
+# Polarity: 1 for the nfet, -1 for the pfet. The decks run the pfet mirrored,
+# every node voltage negated, on nodes whose names end in the side "p".
+proc gorvik::extract::sign {device} {
+    expr {[string index $device 0] eq "n" ? 1 : -1}
+}
+
+proc gorvik::extract::side {device} {
+    expr {[sign $device] > 0 ? "" : "p"}
+}
+
 proc gorvik::extract::vectors {device length width} {
     set tag [tag $device $length $width]
     set inner "@m.$tag.m[model $device]"
@@ -313,7 +323,7 @@ proc gorvik::extract::deck {corner devices lengths widths} {
     lappend lines ".options abstol=1e-15" ".temp [dict get $corner temp]"
     lappend lines "vg g 0 0" "vd d 0 1" "egp gp 0 g 0 -1" "edp dp 0 d 0 -1"
     foreach device $devices {
-        set side [expr {[string index $device 0] eq "n" ? "" : "p"}]
+        set side [side $device]
         foreach length $lengths {
             foreach width $widths {
                 set tag [tag $device $length $width]
@@ -366,7 +376,7 @@ proc gorvik::extract::driver {key corner devices lengths widths step output} {
             set gates [lmap level $levels {list}]
             set vg [lmap v [dict get $saturation v-sweep] {expr {abs($v)}}]
             foreach device $devices {
-                set sign [expr {[string index $device 0] eq "n" ? 1 : -1}]
+                set sign [sign $device]
                 foreach length $lengths {
                     foreach width $widths {
                         set where "$device L=$length W=$width at [dict get $corner name]"
