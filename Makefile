@@ -10,9 +10,9 @@ DEVICES := build/devices/sky130_acm.tcl
 # Prints how long a stage took; the stage's exit code passes through
 STAGE = tclsh bin/stage
 
-.PHONY: all leaves devices acmcheck commit-devices signoff test tcltest check-mim clean
+.PHONY: all leaves devices acmcheck commit-devices cells cellcheck commit-cells signoff test tcltest check-mim clean
 
-all: leaves devices signoff
+all: leaves devices cells signoff
 
 leaves: $(LEAVES:%=build/layout/%.mag)
 
@@ -35,7 +35,20 @@ acmcheck: devices
 commit-devices: devices
 	cp $(DEVICES) devices/sky130_acm.tcl
 
-signoff: leaves devices
+# The cascode generator and selector cells, typed out from spec/busdrv.tcl and
+# the table just built
+cells: devices
+	$(STAGE) cells bin/gorvik cells -table $(DEVICES) -out build/cells
+
+# Their ngspice check; tests/cells.test runs it too
+cellcheck: cells
+	$(STAGE) cellcheck bin/gorvik cellcheck -table $(DEVICES) -cells build/cells
+
+# Copies the cells just built over the committed ones; never run by CI
+commit-cells: cells
+	cp build/cells/*.spice cells/
+
+signoff: leaves devices cells
 	$(STAGE) signoff signoff run signoff/busdrv.toml -v
 
 check-mim: leaves
@@ -47,6 +60,7 @@ tcltest:
 test: clean
 	$(STAGE) leaf-cells $(MAKE) --no-print-directory leaves
 	$(MAKE) --no-print-directory devices
+	$(MAKE) --no-print-directory cells
 	$(MAKE) --no-print-directory tcltest
 	$(MAKE) --no-print-directory check-mim
 	$(MAKE) --no-print-directory signoff

@@ -161,6 +161,9 @@ proc gorvik::acm::load {path} {
             error "ACM table $path has no $key"
         }
     }
+    if {[dict get $body kit] ne $::gorvik::kit} {
+        error "ACM table $path is of kit [dict get $body kit], only $::gorvik::kit is supported"
+    }
     set levels [dict get $body levels]
     set vds [dict get $body vds]
     dict for {key entry} [dict get $body entries] {

@@ -50,7 +50,7 @@ proc gorvik::writefile {path text} {
     file rename -force $scratch $path
 }
 
-foreach part {sizes leaf acm limits spice mim extract acmcheck} {
+foreach part {sizes leaf acm limits spice mim extract acmcheck cascode selector cells} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 
