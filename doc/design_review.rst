@@ -29,12 +29,16 @@ How the table is kept
 A later review of the changed plan found cases C-1 to C-5. C-1 and C-4 came
 with the ACM extraction and have rows below. C-2, C-3 and C-5 belong to the
 sizing and the operating point, and get their rows when those are built.
+Rows E-1 and E-2 are cases that the cascode generator and selector work found
+in its own ngspice runs.
 
 So far the project holds the repository, the ``pair_unit`` and ``mim_unit``
 leaf layouts with their DRC, LVS and PEX through ``signoff run``, a hand check
-of the MIM unit's capacitance, and the ACM table with its second simulation at
-tt (doc/acm.md). Of the last column the mismatch rows of R2-2, the ports of
-R2-1 and the tests of R1-7, R1-8, C-1 and C-4 are written, and part of R1-5.
+of the MIM unit's capacitance, the ACM table with its second simulation at tt
+(doc/acm.md), and the cascode generator and selector cells with their ngspice
+checks (doc/cascode.md, doc/selector.md). Of the last column the mismatch rows
+of R2-2, the ports of R2-1 and the tests of R1-7, R1-8, C-1, C-4, E-1 and E-2
+are written, and parts of R1-1, R1-5 and R2-3.
 
 Findings
 --------
@@ -59,11 +63,16 @@ Findings
      - The tool derives the split selector's relation from (A2.1) of the same
        annex and sizes IQ from it. It also predicts the idle current at full
        sink and at full source.
-     - Built with the sizing equations (``gorvik:size:equations``). A tcltest
-       requires the same idle current with iP and iN swapped under the split
-       relation. The swing bench then holds imin_ratio against the prediction
-       at each corner (``gorvik:bench:imin_ratio``). None of these is built
-       yet.
+     - ``gorvik selector`` solves (A2.7) as the thesis states it, the unsplit
+       circuit's own relation and the split relation (doc/selector.md). Tests
+       in tests/selector.test require the same idle current with iP and iN
+       swapped under the split relation, and the thesis form's asymmetry at
+       the swing rows' currents. Tests cells-6.1 to cells-6.6 hold each stack
+       circuit to its relation in ngspice at tt_27 (within 4.5 %), and the
+       cells-3 tests hold the selector cell's idle currents at full sink and
+       full source to the prediction at tt_27 and ss_m20 (within 11 %). The
+       swing bench must still hold imin_ratio against the prediction at each
+       corner (``gorvik:bench:imin_ratio``). See also E-1.
    * - R1-2
      - The class AB control is a second feedback loop that the plan neither
        sized nor measured. In the mid band the cascoded capacitors move MP and
@@ -128,11 +137,16 @@ Findings
        built for every corner, length and finger width
        (``devices/sky130_acm.tcl``). The tests acmcheck-3.* hold VDSsat at A =
        10 of every device at tt to a drain sweep within 15 %, with the pfet at
-       if = 1 as listed misses. Still to come are a prediction row for the
-       gds of each device (``gorvik:size:predict``), a tcltest that compares
-       the predicted VDS9 with a drain sweep at ff 85 C
-       (``gorvik:size:equations``), and the gain at ff_85 and fs_85 after
-       extraction (``busdrv:spec:gain*``).
+       if = 1 as listed misses. ``gorvik cascode`` keeps the design A (1000)
+       apart from the check A (20) and reads gms/gds and the VDS margin from
+       the table. The cells-3 tests run each generator cell, whose driven
+       device stands for M9 or M3 at the mirrors' density, at tt_27, ss_m20
+       and ff_85, and hold its VDS within 15 % of the prediction, its gms/gds
+       to at least 20 and the table's gms/gds at that VDS within 10 %
+       (doc/cascode.md). Still to come are a prediction row for the gds of
+       each device and VDS9 + VDS7 under VGS of MN (``gorvik:size:predict``),
+       and the gain at ff_85 and fs_85 after extraction
+       (``busdrv:spec:gain*``).
    * - R1-6
      - imin_ratio needs the output devices' currents. On the extracted netlist
        the devices are renumbered and @m[...] works only on the schematic, so
@@ -229,8 +243,12 @@ Findings
        inverting configuration, and the least margin over the three states must
        be at least 55 degrees. MD's current floor is set at its idle current at
        full sink, not at rest.
-     - Covered by the classab bench (``gorvik:bench:classab``). It is not built
-       yet.
+     - MD's floor is MP's idle current at full sink over the MP to MD ratio.
+       The cells-3 tests hold MP's idle current at full sink in the selector
+       cell to the split relation's prediction (21.95 uA in ngspice against
+       20.84 uA at tt_27, so MD carries 2.7 uA). The class AB loop at the
+       three states is covered by the classab bench
+       (``gorvik:bench:classab``), which is not built yet.
    * - C-1
      - The gate-side fit gets gm right, but its n (about 1.5 nfet, 1.95 pfet)
        is far above 1 + gmb/gm (about 1.23 and 1.25). Used on the source side
@@ -245,7 +263,10 @@ Findings
        test acmcheck-4.3 must then fail gms, the VGS shift and VDSsat. At L =
        1, W = 5 it gave gms 18 to 29 % (nfet) and 46 to 65 % (pfet) high, and
        a shift of 181 and 339 mV against 73 to 76 and 84 to 88 mV in ngspice.
-       With nb the same figures pass (acmcheck-3.*).
+       With nb the same figures pass (acmcheck-3.*). The planted bug
+       ``tests/patches/cascode_gate_level.patch`` sizes and predicts the
+       cascode generator at the gate-side level, and test cells-4.1 must then
+       fail the VDS of both generator cells at all three corners.
    * - C-4
      - The model bins follow finger width, not total width. A table taken at
        one width fails devices drawn with another. At L = 1 um the pfet's
@@ -256,3 +277,32 @@ Findings
      - Test acmcheck-5.1 checks 1 um devices against the 5 um entries at L =
        1 um, and VGS must fail for both devices. The tests acmcheck-3.* check
        each width against its own entry.
+   * - E-1
+     - The first review solved (A2.7) with iN taken as the current of M4, the
+       diode of the IN copy. Derived from (A2.1) for the circuit of figure
+       4.2(b), the relation is f(iP) + f(iN - iB) = f(iN) + f(iB) with iN the
+       current of M4, so the iN of (A2.7) is the reverse level of M1, iN - iB.
+       In ngspice at tt_27 the unsplit stacks fed with 17.5 and 1.09 uA pass
+       1.05 uA, the relation gives 1.09 uA, and (A2.7) read as the review read
+       it gives 5.8 uA. The 0.02 to 0.09 IQ of R1-1 at full source therefore
+       does not describe the unsplit circuit, whose idle current stays at 0.54
+       to 0.60 IQ at the swing rows' currents.
+     - medium
+     - The tool keeps (A2.7) as the thesis states it and adds the unsplit
+       circuit's relation beside it. busdrv uses the split selector, sized
+       from its own relation, as R1-1 asks.
+     - Tests cells-6.1 to cells-6.3 hold the unsplit stacks to the unsplit
+       relation within 10 %, and cells-6.7 requires (A2.7) read with iN as
+       M4's current to miss them by more than a factor of 2.
+   * - E-2
+     - The generator's series devices drawn as one finger of another length
+       (L = 4 um against the unit's 1 um, r taken from the two entries'
+       specific currents) put the nfet's VDS 20 % under the prediction at
+       tt_27 and 34 % under it at ss_m20. The devices sit in another model
+       bin whose source side differs from the unit's.
+     - medium
+     - MB5, MB7 and MA7 are drawn as parallel chains of the unit in series,
+       r = parallel/chain, all in the unit's bin.
+     - The cells-3 tests hold VDS within 15 % at tt_27, ss_m20 and ff_85
+       (worst +10.2 %, nfet at ff_85). The first version's figures are from a
+       run that was not committed.

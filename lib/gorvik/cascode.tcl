@@ -43,16 +43,21 @@ proc gorvik::cascode::ratio {alpha} {
 }
 
 # The fraction parallel/chain, both at most mostfingers, nearest to r in
-# log; equal distances keep the shorter chain
+# log; equal distances keep the shorter chain. The two whole counts either
+# side of r times the chain are both tried, because rounding picks the
+# nearest in linear terms.
 proc gorvik::cascode::fraction {r} {
     variable mostfingers
     gorvik::acm::positive "ratio r" $r
     set best {}
     for {set chain 1} {$chain <= $mostfingers} {incr chain} {
-        set parallel [expr {min($mostfingers, max(1, round($r * $chain)))}]
-        set distance [expr {abs(log(double($parallel) / $chain / $r))}]
-        if {![llength $best] || $distance < [lindex $best 2]} {
-            set best [list $parallel $chain $distance]
+        set below [expr {int(floor($r * $chain))}]
+        foreach parallel [list $below [expr {$below + 1}]] {
+            set parallel [expr {min($mostfingers, max(1, $parallel))}]
+            set distance [expr {abs(log(double($parallel) / $chain / $r))}]
+            if {![llength $best] || $distance < [lindex $best 2]} {
+                set best [list $parallel $chain $distance]
+            }
         }
     }
     lrange $best 0 1
@@ -71,8 +76,10 @@ proc gorvik::cascode::gatelevel {n nb ifs} {
     expr {$root * $root - 1.0}
 }
 
-# gds/ID and gms/ID at a gate-side level and a VDS, interpolated in log level
-# between the table's rows and linearly in VDS
+# gds/ID and gms/ID at a gate-side level and a VDS. The logarithm of each
+# value is interpolated linearly in log level between the table's rows and
+# linearly in VDS, which follows gds near saturation far closer than the
+# values themselves.
 proc gorvik::cascode::tabulated {entry levels grid level vds} {
     if {$level < [lindex $levels 0] || $level > [lindex $levels end]} {
         error "level [format %.4g $level] lies outside the table's levels [lindex $levels 0] to [lindex $levels end]"
@@ -91,7 +98,7 @@ proc gorvik::cascode::tabulated {entry levels grid level vds} {
         set rows [dict get $entry $name]
         foreach row [lrange $rows $upper-1 $upper] {
             foreach value $row {
-                if {!($value > 0)} {
+                if {![string is double -strict $value] || !($value > 0)} {
                     error "the table's $name holds $value, not a positive number"
                 }
             }
@@ -111,12 +118,13 @@ proc gorvik::cascode::gain {entry levels grid level vds} {
 }
 
 # The least VDS of the grid range where the table's gms/gds reaches a gain,
-# interpolated between grid points
+# interpolated between grid points. A ratio within 1e-12 of the gain counts
+# as reaching it, because the logarithms of the table's values round.
 proc gorvik::cascode::saturation {entry levels grid level gain} {
     set last {}
     foreach vds $grid {
         set ratio [gorvik::cascode::gain $entry $levels $grid $level $vds]
-        if {$ratio >= $gain} {
+        if {$ratio >= $gain * (1.0 - 1e-12)} {
             if {![llength $last]} {
                 return $vds
             }

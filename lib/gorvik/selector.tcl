@@ -236,7 +236,7 @@ proc gorvik::selector::least {figures} {
     }
     set pick {}
     dict for {corner value} $figures {
-        if {![string is double -strict $value]} {
+        if {![string is double -strict $value] || $value != $value} {
             error "figure '$value' at $corner is not a number"
         }
         if {![llength $pick] || $value < [lindex $pick 1]} {

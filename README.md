@@ -18,7 +18,7 @@ VDDO and VSSO let a bench measure each output device's current on the extracted 
 
 ## What is built now
 
-The first two leaf cells and the ACM parameter table exist. The sizing, the benches and the block's schematic and layout are not built yet, and each stands as a row of signoff/pending.
+The first two leaf cells, the ACM parameter table, and the cascode generator and selector cells exist. The sizing, the benches and the block's schematic and layout are not built yet, and each stands as a row of signoff/pending.
 
 | Leaf | Content | Layout | Schematic |
 |---|---|---|---|
@@ -26,6 +26,13 @@ The first two leaf cells and the ACM parameter table exist. The sizing, the benc
 | mim_unit | one cap_mim_m3_1 unit of 10 x 10 um | layout/leaf/mim_unit.tcl | cells/leaf/mim_unit.spice |
 
 The dummies' gates and outer diffusions are tied to the tap (port B), so the schematic lists them as two devices from S to B. The unit sizes come from spec/leaf_sizes.tcl, a provisional file that `gorvik size` will write once it exists. The schematics are written apart from the layout, and signoff's LVS holds the two together.
+
+The two circuits that busdrv takes from the thesis are built and checked in ngspice on their own. `bin/gorvik cells` types them out of spec/busdrv.tcl and the ACM table, and `bin/gorvik cellcheck` runs them at their corners.
+
+| Cell | Content | Note |
+|---|---|---|
+| cells/cascode_nfet.spice, cells/cascode_pfet.spice | low-voltage cascode mirror with the series-device generator of thesis section 3.4, at the current density of busdrv's mirrors | doc/cascode.md |
+| cells/selector.spice | the split minimum-current selector with its two senses and an output pair standing in for MN and MP | doc/selector.md |
 
 devices/sky130_acm.tcl holds the ACM parameters of nfet_01v8 and pfet_01v8 at the eleven corners of the limits, for lengths of 0.5, 1, 2 and 4 um and finger widths of 1, 3 and 5 um, with a table of gds against VDS. `bin/gorvik extract` writes it from ngspice DC sweeps, and `bin/gorvik acmcheck` compares it with a second simulation at tt_27. doc/acm.md gives the method and the results.
 
@@ -44,9 +51,12 @@ A missing, non-numeric, negative or below-minimum size, or another kit, stops th
     make            # builds the leaf cells and the ACM table, and runs signoff on them
     make test       # from a clean build: leaf cells, ACM table, the tcltest suite, the MIM check, signoff run
     make acmcheck   # the second simulation of the built ACM table at tt_27
+    make cellcheck  # the generator and selector cells in ngspice
     bin/gorvik acm -device pfet_01v8 -length 1 -width 5 -corner ss_85
+    bin/gorvik cascode -device nfet_01v8 -length 1 -width 5 -if 6 -gain 1000 -check 20
+    bin/gorvik selector -ib 1 -iq 35e-6 -iout 75e-6
 
-`make test` fails when any of its stages fails. It builds every layout from source into build/, extracts the ACM table into build/devices/, runs tests/all.tcl (which ends with the line `N passed, N failed`), checks the MIM unit's extracted capacitance against a hand calculation (doc/mim_check.md), and runs `signoff run signoff/busdrv.toml` whole. signoff's rebuilt check holds the committed devices/sky130_acm.tcl equal to the one just built, so a change that moves the table is committed with `make commit-devices`. Each stage prints its wall time. A test that fails and is named in tests/misses is printed as a listed miss and does not fail the suite. .ci/run installs the Debian packages it needs, then calls `make test` with an empty HOME and prints signoff/pending.
+`make test` fails when any of its stages fails. It builds every layout from source into build/, extracts the ACM table into build/devices/, writes the generated cells into build/cells/, runs tests/all.tcl (which ends with the line `N passed, N failed`), checks the MIM unit's extracted capacitance against a hand calculation (doc/mim_check.md), and runs `signoff run signoff/busdrv.toml` whole. signoff's rebuilt check holds the committed devices/sky130_acm.tcl and cells/*.spice equal to the ones just built, so a change that moves them is committed with `make commit-devices` and `make commit-cells`. Each stage prints its wall time. A test that fails and is named in tests/misses is printed as a listed miss and does not fail the suite. .ci/run installs the Debian packages it needs, then calls `make test` with an empty HOME and prints signoff/pending.
 
 ngspice runs use as many processes as the machine has cores, one folder and one thread each. `GORVIK_JOBS=N` sets another count.
 
@@ -61,7 +71,7 @@ The project needs the `signoff` command of this machine. It judges DRC (the kit'
 | tclsh with tcltest | 8.6.16, tcltest 2.5.9 (Debian tcl8.6) | gorvik, the test suite |
 | Magic | 8.3.629 | leaf layouts, extraction inside signoff |
 | Netgen | 1.5.321 | LVS inside signoff |
-| ngspice | 45 | the ACM extraction and its check, the MIM check, later every bench |
+| ngspice | 45 | the ACM extraction and its check, the MIM check, the cell checks, later every bench |
 | KLayout | 0.30.8 | the kit's DRC deck inside signoff |
 | sky130A | sky130_fd_pr under PDK_ROOT | every device |
 | GNU Make | 4.4.1 (Debian make) | the build |
@@ -75,9 +85,9 @@ Every tool the specification names is served on this machine, so no substitute i
 |---|---|
 | bin/ | `gorvik`, the command; `stage`, which times a build stage |
 | lib/gorvik/ | the Tcl package `gorvik` (`package require gorvik` with lib/ on auto_path) |
-| spec/ | sizing inputs, for now the provisional leaf sizes |
+| spec/ | sizing inputs: busdrv's design targets (busdrv.tcl) and the provisional leaf sizes |
 | devices/ | the ACM parameter table, written by `gorvik extract` |
-| cells/ | schematics |
+| cells/ | schematics, the generated ones with their generator named in line 1 |
 | layout/leaf/ | leaf cells in Magic Tcl |
 | benches/ | ngspice benches, none yet |
 | signoff/ | the locked limits, the configuration and the pending list |
