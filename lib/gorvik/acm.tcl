@@ -148,11 +148,7 @@ namespace eval gorvik::acm {
 proc gorvik::acm::load {path} {
     variable tablekeys
     variable figures
-    set text [gorvik::readfile $path "ACM table"]
-    set body [join [lmap line [split $text \n] {
-        if {[regexp {^\s*#} $line]} continue
-        set line
-    }] \n]
+    set body [gorvik::uncomment [gorvik::readfile $path "ACM table"]]
     if {[catch {dict size $body} size]} {
         error "ACM table $path is not a Tcl dict: $size"
     }
@@ -261,12 +257,7 @@ proc gorvik::cmd::acm args {
         length {}
         width {}
         corner tt_27
-    } $args]
-    foreach key {device length width} {
-        if {[dict get $options $key] eq ""} {
-            error "-$key is needed"
-        }
-    }
+    } $args {device length width}]
     set table [gorvik::acm::load [file join $::gorvik::root [dict get $options table]]]
     set entry [gorvik::acm::entry $table [dict get $options device] [dict get $options length] \
         [dict get $options width] [dict get $options corner]]

@@ -171,12 +171,7 @@ proc gorvik::cmd::cascode args {
         gain {}
         check 10
         corner tt_27
-    } $args]
-    foreach key {device length width if gain} {
-        if {[dict get $options $key] eq ""} {
-            error "-$key is needed"
-        }
-    }
+    } $args {device length width if gain}]
     set table [gorvik::acm::load [file join $::gorvik::root [dict get $options table]]]
     lassign [lmap key {device length width if gain check corner} {dict get $options $key}] \
         device length width level gain check corner

@@ -10,11 +10,7 @@ namespace eval gorvik::cells {
 # TARGETS
 # spec/busdrv.tcl: a dict with # comment lines, read as data
 proc gorvik::cells::targets {path} {
-    set text [gorvik::readfile $path "targets file"]
-    set body [join [lmap line [split $text \n] {
-        if {[regexp {^\s*#} $line]} continue
-        set line
-    }] \n]
+    set body [gorvik::uncomment [gorvik::readfile $path "targets file"]]
     if {[catch {dict size $body} message]} {
         error "targets file $path is not a Tcl dict: $message"
     }

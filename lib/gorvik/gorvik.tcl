@@ -11,8 +11,8 @@ proc gorvik::commands {} {
 
 # OPTIONS
 # Parses "-name value" pairs against a dict of defaults; an unknown or
-# valueless option is an error.
-proc gorvik::options {defaults arguments} {
+# valueless option is an error, and so is a needed option left empty.
+proc gorvik::options {defaults arguments {needed {}}} {
     if {[llength $arguments] % 2 != 0} {
         error "options come in pairs: $arguments"
     }
@@ -23,6 +23,11 @@ proc gorvik::options {defaults arguments} {
             error "unknown option $name, known: [join [lmap k [dict keys $defaults] {string cat - $k}] {, }]"
         }
         dict set result $key $value
+    }
+    foreach key $needed {
+        if {[dict get $result $key] eq ""} {
+            error "-$key is needed"
+        }
     }
     return $result
 }
@@ -36,6 +41,14 @@ proc gorvik::readfile {path what} {
     set text [read $channel]
     close $channel
     return $text
+}
+
+# A data file's text without its # comment lines
+proc gorvik::uncomment {text} {
+    join [lmap line [split $text \n] {
+        if {[regexp {^\s*#} $line]} continue
+        set line
+    }] \n
 }
 
 # Writes a file through a scratch file beside it, renamed at the end, so a

@@ -127,12 +127,7 @@ proc gorvik::selector::predict {form ib iq iout} {
 }
 
 proc gorvik::cmd::selector args {
-    set options [gorvik::options {ib {} iq {} iout {}} $args]
-    foreach key {ib iq iout} {
-        if {[dict get $options $key] eq ""} {
-            error "-$key is needed"
-        }
-    }
+    set options [gorvik::options {ib {} iq {} iout {}} $args {ib iq iout}]
     set lines {}
     foreach form $gorvik::selector::forms {
         set figures [gorvik::selector::predict $form {*}[lmap key {ib iq iout} {dict get $options $key}]]

@@ -12,13 +12,7 @@ namespace eval gorvik::sizes {
 # The file is a Tcl dict of cell name to parameter dict, with # comment lines.
 # It is parsed as data and never evaluated, so a stray command cannot run.
 proc gorvik::sizes::read {path} {
-    set text [gorvik::readfile $path "sizes file"]
-
-    set body {}
-    foreach line [split $text \n] {
-        if {[regexp {^\s*#} $line]} continue
-        append body $line \n
-    }
+    set body [gorvik::uncomment [gorvik::readfile $path "sizes file"]]
     if {[catch {dict size $body}] || ![string is list $body]} {
         error "sizes file $path is not a dict of cell names to parameter dicts"
     }
