@@ -6,6 +6,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 LEAVES := pair_unit mim_unit
 LIB := $(wildcard lib/gorvik/*.tcl)
 DEVICES := build/devices/sky130_acm.tcl
+CELLS := $(foreach cell,cascode_nfet cascode_pfet selector,build/cells/$(cell).spice)
 
 # Prints how long a stage took; the stage's exit code passes through
 STAGE = tclsh bin/stage
@@ -37,7 +38,9 @@ commit-devices: devices
 
 # The cascode generator and selector cells, typed out from spec/busdrv.tcl and
 # the table just built
-cells: devices
+cells: $(CELLS)
+
+$(CELLS) &: $(DEVICES) $(LIB) spec/busdrv.tcl
 	$(STAGE) cells bin/gorvik cells -table $(DEVICES) -out build/cells
 
 # Their ngspice check; tests/cells.test runs it too

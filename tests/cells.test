@@ -213,6 +213,41 @@ test cells-6.7 {the thesis's reading misses the unsplit stack by more than a fac
     expr {[related thesis $point] / $current > 2.0}
 } -result 1
 
+# TABLE SATURATION
+# The VDS where the table's gms/gds reaches 10, which gorvik cascode prints
+# as vdssat_table, against the crossing of a 2 mV drain sweep at the same
+# level from acmcheck's run at L = 1 um, W = 5 um and tt_27
+set small $table
+set entries {}
+foreach device {nfet_01v8 pfet_01v8} {
+    dict set entries [list $device 1 5 tt_27] [dict get $table entries [list $device 1 5 tt_27]]
+}
+dict set small entries $entries
+if {[catch {gorvik::acmcheck::run $small tt_27 [file join $scratch saturation]} sweeps]} {
+    set sweepfailure $sweeps
+    set sweeps {}
+}
+
+test cells-7.0 {the drain sweeps end with figures} -body {
+    if {[info exists sweepfailure]} {
+        set sweepfailure
+    } else {
+        llength [lmap row $sweeps {if {[lindex $row 4] ne "vdssat"} continue; set row}]
+    }
+} -result 8
+
+set number 0
+foreach row $sweeps {
+    lassign $row device length width level figure measured
+    if {$figure ne "vdssat"} continue
+    test cells-7.[incr number] "$device if = $level: the table's VDSsat at gms/gds = 10 against the sweep" -body {
+        set entry [dict get $entries [list $device 1 5 tt_27]]
+        set tabulated [gorvik::cascode::saturation $entry [dict get $table levels] [dict get $table vds] $level 10]
+        set error [expr {100.0 * ($tabulated / $measured - 1.0)}]
+        list [expr {abs($error) <= 10.0}] [format "sweep %.4f V, table %.4f V, error %.3g %%" $measured $tabulated $error]
+    } -match glob -result {1 *}
+}
+
 # PLANTED BUG
 # Review case C-1: the generator sized and predicted at the gate-side level.
 # The copy writes its own cells and checks them, and every VDS must fail.

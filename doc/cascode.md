@@ -51,6 +51,6 @@ A first version of the generator drew the series devices as one finger at L = 4 
 | cascode_pfet | ss_m20 | 240.9 | 232.9 | +3.4 % | 125.6 | 118.1 |
 | cascode_pfet | ff_85 | 284.0 | 277.4 | +2.4 % | 126.9 | 124.4 |
 
-These figures are from `bin/gorvik cellcheck` on the committed cells. The table's gms/gds was first interpolated linearly, which left the pfet at ss_m20 13 % under ngspice. Interpolating the logarithm brings every point within 6.3 %.
+These figures are from `bin/gorvik cellcheck` on the committed cells. Tests cells-7.1 to cells-7.8 compare the table's VDS at gms/gds = 10, which `gorvik cascode` prints as vdssat_table, with the crossing of a 2 mV drain sweep for both devices at L = 1 um, W = 5 um, tt_27 and levels 1 to 30. The table lies 0 to 3.3 % under the sweep. The table's gms/gds was first interpolated linearly, which left the pfet at ss_m20 13 % under ngspice. Interpolating the logarithm brings every point within 6.3 %.
 
 The planted bug tests/patches/cascode_gate_level.patch sizes and predicts the generator at the gate-side level. Test cells-4.1 applies it to a copy, and all six VDS rows must fail.
