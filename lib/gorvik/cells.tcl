@@ -141,24 +141,13 @@ proc gorvik::cells::selectorbench {table corner sizes path start} {
 # own nfet diode SEL through a 0 V source
 proc gorvik::cells::stackbench {table corner sizes form points} {
     set lines [header $table $corner "$form stacks"]
-    set unit [dict values [dict get $sizes unit]]
-    set p [list pfet_01v8 {*}$unit 1]
-    set n [list nfet_01v8 {*}$unit 1]
-    lappend lines "vdum dum 0 0"
+    lappend lines "vdum dum 0 0" "vss vss 0 0"
     set k 0
     foreach point $points {
         incr k
         lassign $point ip in
         lappend lines [format "ip$k dp$k 0 %.6e" $ip] [format "in$k dn$k 0 %.6e" $in] "vs$k so$k sel$k 0"
-        set devices [list m3_$k dp$k dp$k vdd $p m4_$k dn$k dn$k vdd $p msel_$k sel$k sel$k 0 $n]
-        if {$form eq "split"} {
-            lappend devices m1a_$k xa$k dn$k vdd $p m2a_$k so$k dp$k xa$k $p \
-                m1b_$k xb$k dp$k vdd $p m2b_$k so$k dn$k xb$k $p
-        } else {
-            lappend devices m1_$k xa$k dn$k vdd $p m2_$k so$k dp$k xa$k $p
-        }
-        foreach {instance drain gate source size} $devices {
-            set bulk [expr {[lindex $size 0] eq "nfet_01v8" ? 0 : "vdd"}]
+        foreach {instance drain gate source bulk size} [gorvik::selector::core $form [dict values [dict get $sizes unit]] $k] {
             lappend lines {*}[instances $instance $drain $gate $source $bulk {*}$size]
         }
     }
