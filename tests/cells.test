@@ -137,13 +137,7 @@ test cells-2.1 {the selector's least corner} -body {
 # NGSPICE
 # Every generator at tt_27, ss_m20 and ff_85, the selector at tt_27 and at
 # its least corner, in one parallel run
-set runs {}
-foreach name {cascode_nfet cascode_pfet} {
-    foreach corner $gorvik::cells::corners {
-        lappend runs [list $name $corner]
-    }
-}
-lappend runs {selector tt_27} {selector ss_m20}
+set runs [gorvik::cells::runs $table $sizes $full]
 set paths {}
 foreach name $gorvik::cells::names {
     dict set paths $name [file join $root cells $name.spice]

@@ -111,9 +111,6 @@ proc gorvik::cascode::tabulated {entry levels grid level vds} {
 
 proc gorvik::cascode::gain {entry levels grid level vds} {
     lassign [tabulated $entry $levels $grid $level $vds] gdsid gmsid
-    if {!($gdsid > 0)} {
-        error "the table's gds/ID is $gdsid at VDS = $vds V"
-    }
     expr {$gmsid / $gdsid}
 }
 
@@ -140,10 +137,8 @@ proc gorvik::cascode::saturation {entry levels grid level gain} {
 # Every figure of a generator for a mirror device at source-side level ifs,
 # design gain and check gain, from the table entry of the corner
 proc gorvik::cascode::design {table entry corner length width ifs gain check} {
-    foreach {name value} [list "check gain A" $check] {
-        if {![string is double -strict $value] || !($value > 1.0) || $value == Inf} {
-            error "$name = '$value' must be a number above 1"
-        }
+    if {![string is double -strict $check] || !($check > 1.0) || $check == Inf} {
+        error "check gain A = '$check' must be a number above 1"
     }
     set phit [gorvik::acm::phit [dict get $table corners $corner temp]]
     set alpha [alpha $ifs $gain]
@@ -199,7 +194,6 @@ proc gorvik::cmd::cascode args {
 # r = parallel/chain within one model bin. The fraction nearest to r in log
 # wins, and ties keep the shorter chain.
 proc gorvik::cascode::sizes {table targets device} {
-    variable mostfingers
     set mirror [dict get $targets mirror]
     set length [dict get $mirror length]
     set width [dict get $mirror width]

@@ -363,6 +363,22 @@ proc gorvik::cells::selectorcorner {table sizes full} {
     gorvik::selector::least $figures
 }
 
+# Every cell and corner that the check runs: each generator at its three
+# corners, the selector at tt_27 and at its least corner
+proc gorvik::cells::runs {table sizes full} {
+    variable corners
+    set runs {}
+    foreach name {cascode_nfet cascode_pfet} {
+        foreach corner $corners {
+            lappend runs [list $name $corner]
+        }
+    }
+    foreach corner [lsort -unique [list tt_27 [selectorcorner $table [dict get $sizes selector] $full]]] {
+        lappend runs [list selector $corner]
+    }
+    return $runs
+}
+
 # COMMANDS
 proc gorvik::cmd::cells args {
     variable ::gorvik::cells::names
@@ -384,7 +400,6 @@ proc gorvik::cmd::cells args {
 
 proc gorvik::cmd::cellcheck args {
     variable ::gorvik::cells::names
-    variable ::gorvik::cells::corners
     set options [gorvik::options {
         table devices/sky130_acm.tcl
         targets spec/busdrv.tcl
@@ -401,15 +416,7 @@ proc gorvik::cmd::cellcheck args {
     foreach name $names {
         dict set paths $name [file join $root [dict get $options cells] $name.spice]
     }
-    set runs {}
-    foreach name {cascode_nfet cascode_pfet} {
-        foreach corner $corners {
-            lappend runs [list $name $corner]
-        }
-    }
-    foreach corner [lsort -unique [list tt_27 [gorvik::cells::selectorcorner $table [dict get $sizes selector] $full]]] {
-        lappend runs [list selector $corner]
-    }
+    set runs [gorvik::cells::runs $table $sizes $full]
     set results [gorvik::cells::run $table $sizes $paths $runs $full [file join $root build run cellcheck]]
     set rows [gorvik::cells::rows $table $sizes $results $full]
     set lines [list [join {cell corner figure ngspice predicted error limit result} \t]]
