@@ -7,13 +7,14 @@ LEAVES := pair_unit mim_unit
 LIB := $(wildcard lib/gorvik/*.tcl)
 DEVICES := build/devices/sky130_acm.tcl
 CELLS := $(foreach cell,cascode_nfet cascode_pfet selector,build/cells/$(cell).spice)
+SIZED := build/size/busdrv_sizes.tcl build/size/leaf_sizes.tcl build/size/busdrv.spice
 
 # Prints how long a stage took; the stage's exit code passes through
 STAGE = tclsh bin/stage
 
-.PHONY: all leaves devices acmcheck commit-devices cells cellcheck commit-cells signoff test tcltest check-mim clean
+.PHONY: all leaves devices acmcheck commit-devices cells cellcheck commit-cells size commit-size signoff test tcltest check-mim clean
 
-all: leaves devices cells signoff
+all: leaves devices cells size signoff
 
 leaves: $(LEAVES:%=build/layout/%.mag)
 
@@ -51,7 +52,19 @@ cellcheck: cells
 commit-cells: cells
 	cp build/cells/*.spice cells/
 
-signoff: leaves devices cells
+# busdrv's sizes, leaf sizes and schematic from spec/busdrv.tcl, the limits
+# and the table just built
+size: $(SIZED)
+
+$(SIZED) &: $(DEVICES) $(LIB) spec/busdrv.tcl signoff/busdrv.limits.toml signoff/busdrv.toml
+	$(STAGE) size bin/gorvik size -table $(DEVICES) -out build/size
+
+# Copies the sized files over the committed ones; never run by CI
+commit-size: size
+	cp build/size/busdrv_sizes.tcl build/size/leaf_sizes.tcl spec/
+	cp build/size/busdrv.spice cells/
+
+signoff: leaves devices cells size
 	$(STAGE) signoff signoff run signoff/busdrv.toml -v
 
 check-mim: leaves
@@ -64,6 +77,7 @@ test: clean
 	$(STAGE) leaf-cells $(MAKE) --no-print-directory leaves
 	$(MAKE) --no-print-directory devices
 	$(MAKE) --no-print-directory cells
+	$(MAKE) --no-print-directory size
 	$(MAKE) --no-print-directory tcltest
 	$(MAKE) --no-print-directory check-mim
 	$(MAKE) --no-print-directory signoff

@@ -23,7 +23,8 @@ proc gorvik {program args} {
 set table [gorvik::acm::load [file join $root devices sky130_acm.tcl]]
 set targets [gorvik::cells::targets [file join $root spec busdrv.tcl]]
 set limits [gorvik::limits::read [file join $root signoff busdrv.limits.toml]]
-set full [gorvik::cells::full $limits $targets]
+set conditions [gorvik::size::conditions [file join $root signoff busdrv.limits.toml]]
+set full [gorvik::cells::full $limits $conditions]
 set sizes [gorvik::cells::sizes $table $targets]
 
 # COMMITTED CELLS
@@ -45,7 +46,7 @@ test cells-1.2 {the full sink and full source currents of the swing rows} -body 
 } -result {7.5e-05 7.5e-05}
 
 test cells-1.3 {a limits file without swing_high} -body {
-    gorvik::cells::full [dict create spec [list {name swing_low max 0.15}]] $targets
+    gorvik::cells::full [dict create spec [list {name swing_low max 0.15}]] $conditions
 } -returnCodes error -result {the limits have no row swing_high}
 
 test cells-1.4 {a targets file without the output stage} -body {
@@ -68,11 +69,11 @@ test cells-1.6 {the drawn series ratio} -body {
             list $parallel $chain
         }
     }
-} -result {{1 4} {2 7}}
+} -result {{1 5} {2 7}}
 
-test cells-1.7 {a chain of three devices between drain and source} -body {
+test cells-1.7 {a chain of three devices between drain and source, each with one finger's junctions} -body {
     gorvik::cells::instances mb5 x5 vref x7 vss nfet_01v8 1 1 1 3
-} -result {{xmb5_s1 x5 vref mb5_1 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1} {xmb5_s2 mb5_1 vref mb5_2 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1} {xmb5_s3 mb5_2 vref x7 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1}}
+} -result {{xmb5_s1 x5 vref mb5_1 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58} {xmb5_s2 mb5_1 vref mb5_2 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58} {xmb5_s3 mb5_2 vref x7 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58}}
 
 test cells-1.8 {no finger} -body {
     gorvik::cells::instances mb5 x5 vref x7 vss nfet_01v8 1 1 0

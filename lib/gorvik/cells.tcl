@@ -15,7 +15,6 @@ proc gorvik::cells::targets {path} {
         error "targets file $path is not a Tcl dict: $message"
     }
     foreach {key names} {
-        load {resistance return}
         mirror {level length width}
         cascode {gain check}
         output {quiescent sense mirror nfet pfet}
@@ -30,9 +29,9 @@ proc gorvik::cells::targets {path} {
     return $body
 }
 
-# Full sink and full source current: the swing rows' levels into the load
-proc gorvik::cells::full {limits targets} {
-    set load [dict get $targets load]
+# Full sink and full source current: the swing rows' levels into the load,
+# a dict with the resistance and its return level
+proc gorvik::cells::full {limits load} {
     set levels {}
     foreach row [dict get $limits spec] {
         foreach {name bound} {swing_low max swing_high min} {
@@ -63,7 +62,7 @@ proc gorvik::cells::instances {name drain gate source bulk device length width f
             error "$name: $what = '$value' must be a whole number of 1 or more"
         }
     }
-    set model "[gorvik::extract::model $device] w=$width l=$length nf=1"
+    set model "[gorvik::extract::model $device] w=$width l=$length nf=1 [geometry $width]"
     set lines {}
     for {set k 1} {$k <= $fingers} {incr k} {
         set finger [expr {$fingers == 1 ? $name : "${name}_$k"}]
@@ -76,6 +75,14 @@ proc gorvik::cells::instances {name drain gate source bulk device length width f
         }
     }
     return $lines
+}
+
+# Drain and source area and perimeter of one finger, as xschem's sky130
+# symbols write them for nf = 1: 0.29 um of diffusion beyond the gate
+proc gorvik::cells::geometry {width} {
+    set area [format %.6g [expr {$width * 0.29}]]
+    set perimeter [format %.6g [expr {2.0 * ($width + 0.29)}]]
+    return "ad=$area as=$area pd=$perimeter ps=$perimeter"
 }
 
 # Sizes of every cell from the targets and the table
@@ -410,7 +417,8 @@ proc gorvik::cmd::cellcheck args {
     set root $::gorvik::root
     set table [gorvik::acm::load [file join $root [dict get $options table]]]
     set targets [gorvik::cells::targets [file join $root [dict get $options targets]]]
-    set full [gorvik::cells::full [gorvik::limits::read [file join $root [dict get $options limits]]] $targets]
+    set limits [file join $root [dict get $options limits]]
+    set full [gorvik::cells::full [gorvik::limits::read $limits] [gorvik::size::conditions $limits]]
     set sizes [gorvik::cells::sizes $table $targets]
     set paths {}
     foreach name $names {

@@ -63,7 +63,7 @@ proc gorvik::writefile {path text} {
     file rename -force $scratch $path
 }
 
-foreach part {sizes leaf acm limits spice mim extract acmcheck cascode selector cells} {
+foreach part {sizes leaf acm limits spice mim extract acmcheck cascode selector cells size} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 

@@ -3,23 +3,47 @@ namespace eval gorvik::selector {
 }
 
 # ROOTS
-# Root of a rising function of x on (low, high), by bisection on log x. The
-# function may return -Inf where x is below its domain.
+# Root of a rising function of x on (low, high), by the Illinois method on
+# log x, which keeps the root bracketed. The function may return -Inf where
+# x is below its domain; such a point is bisected.
 proc gorvik::selector::root {function low high} {
     set below [{*}$function $low]
     set above [{*}$function $high]
     if {!($below < 0) || !($above > 0)} {
         error "no root between [format %.4g $low] and [format %.4g $high]: [format %.4g $below] and [format %.4g $above]"
     }
-    for {set step 0} {$step < 300 && $high / $low - 1.0 > 1e-13} {incr step} {
-        set middle [expr {sqrt($low * $high)}]
-        if {[{*}$function $middle] < 0} {
-            set low $middle
+    set a [expr {log($low)}]
+    set b [expr {log($high)}]
+    set side 0
+    for {set step 0} {$step < 300 && $b - $a > 1e-13} {incr step} {
+        if {$below == -Inf} {
+            set c [expr {($a + $b) / 2.0}]
         } else {
-            set high $middle
+            set c [expr {$a - $below * ($b - $a) / ($above - $below)}]
+            if {!($c > $a && $c < $b)} {
+                set c [expr {($a + $b) / 2.0}]
+            }
+        }
+        set value [{*}$function [expr {exp($c)}]]
+        if {$value < 0} {
+            set a $c
+            set below $value
+            if {$side == -1} {
+                set above [expr {$above / 2.0}]
+            }
+            set side -1
+        } elseif {$value > 0} {
+            set b $c
+            set above $value
+            if {$side == 1} {
+                set below [expr {$below / 2.0}]
+            }
+            set side 1
+        } else {
+            return [expr {exp($c)}]
         }
     }
-    expr {sqrt($low * $high)}
+    expr {exp(($a + $b) / 2.0)}
 }
 
 # Level a of the stack whose lower device shares its gate with the diode at
@@ -30,16 +54,39 @@ proc gorvik::selector::stack {upper lower} {
     set shift [expr {[$f $lower] - [$f $upper]}]
     set low 0.0
     set high [expr {double($lower)}]
-    for {set step 0} {$step < 200} {incr step} {
-        set a [expr {($low + $high) / 2.0}]
-        if {$a <= 0.0 || $a >= $lower} break
-        if {[$f [expr {$lower - $a}]] - [$f $a] - $shift > 0} {
+    set a [expr {$high / 2.0}]
+
+    # Newton steps on u = ln(a / (lower - a)) inside the bracket, a
+    # bisection where a step leaves it; the residual falls from +Inf at 0
+    # to -Inf at lower
+    for {set step 0} {$step < 200 && $high - $low > 1e-15 * $lower} {incr step} {
+        if {[catch {expr {[$f [expr {$lower - $a}]] - [$f $a] - $shift}} residual]} {
+            set residual [expr {$a < $lower / 2.0 ? Inf : -Inf}]
+        }
+        if {$residual > 0} {
             set low $a
         } else {
             set high $a
         }
+        if {[catch {
+                set rest [expr {$lower - $a}]
+                set u [expr {log($a / $rest) + $residual * $lower / ($a * $rest * ([slope $rest] + [slope $a]))}]
+                expr {$lower / (1.0 + exp(-$u))}
+            } next] || !($next > $low && $next < $high)} {
+            set next [expr {($low + $high) / 2.0}]
+        }
+        if {abs($next - $a) <= 1e-15 * $lower} {
+            return $next
+        }
+        set a $next
     }
-    expr {($low + $high) / 2.0}
+    return $a
+}
+
+# df/di: f = s + ln s with s = sqrt(1 + i) - 1
+proc gorvik::selector::slope {i} {
+    set root [expr {sqrt(1.0 + $i)}]
+    expr {(1.0 + 1.0 / ($root - 1.0)) / (2.0 * $root)}
 }
 
 # RELATIONS
