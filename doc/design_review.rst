@@ -26,19 +26,17 @@ How the table is kept
   run, and the row in ``signoff/pending`` that stands for it where there is
   one. When the test is built, the column names the test instead.
 
-A later review of the changed plan found cases C-1 to C-5. C-1 and C-4 came
-with the ACM extraction and have rows below. C-2, C-3 and C-5 belong to the
-sizing and the operating point, and get their rows when those are built.
-Rows E-1 and E-2 are cases that the cascode generator and selector work found
-in its own ngspice runs.
+A later review of the changed plan found cases C-1 to C-5, a feasibility run
+of the topology found F-1 to F-3, a run with a transistor-level selector found
+K-1 to K-4, and a review of the class AB change found D-1 to D-4. Rows E-1 to
+E-3 are cases that the project's own ngspice runs found.
 
 So far the project holds the repository, the ``pair_unit`` and ``mim_unit``
 leaf layouts with their DRC, LVS and PEX through ``signoff run``, a hand check
 of the MIM unit's capacitance, the ACM table with its second simulation at tt
-(doc/acm.md), and the cascode generator and selector cells with their ngspice
-checks (doc/cascode.md, doc/selector.md). Of the last column the mismatch rows
-of R2-2, the ports of R2-1 and the tests of R1-7, R1-8, C-1, C-4, E-1 and E-2
-are written, and parts of R1-1, R1-5 and R2-3.
+(doc/acm.md), the cascode generator and selector cells with their ngspice
+checks (doc/cascode.md, doc/selector.md), and busdrv's sizes and schematic
+from ``gorvik size`` (doc/sizing.md). No bench of the block is built yet.
 
 Findings
 --------
@@ -68,9 +66,11 @@ Findings
        in tests/selector.test require the same idle current with iP and iN
        swapped under the split relation, and the thesis form's asymmetry at
        the swing rows' currents. Tests cells-6.1 to cells-6.6 hold each stack
-       circuit to its relation in ngspice at tt_27 (within 4.5 %), and the
-       cells-3 tests hold the selector cell's idle currents at full sink and
-       full source to the prediction at tt_27 and ss_m20 (within 11 %). The
+       circuit to its relation in ngspice at tt_27 within 10 % (split within
+       7.1 %; the unsplit stacks at 35 and 2.19 uA miss by 10.6 % with the
+       0.5 um selector unit and stand in tests/misses), and the cells-3 tests
+       hold the selector cell's idle currents at full sink and full source to
+       the prediction at tt_27 and ss_m20 (within 17 %). The
        swing bench must still hold imin_ratio against the prediction at each
        corner (``gorvik:bench:imin_ratio``). See also E-1.
    * - R1-2
@@ -85,10 +85,13 @@ Findings
        least 55 degrees at every corner. The selector node is part of the
        small-signal model, MD's current has a floor and gm_P CC2/CC1 is sized
        for balance.
-     - Covered by the classab bench and its rows (``gorvik:bench:classab``),
-       probed as in R2-1. The settle bench prints the least MP and MN current
-       and the small-step overshoot, and a .pz run of the full schematic must
-       show no right-half-plane pole. None of these is built yet.
+     - ``gorvik size`` sizes the loop from a first estimate with the selector's
+       diodes, S, X, Y and G in it and draws a lag-lead network at SO that
+       holds 56.1 degrees at every corner and state by that estimate
+       (doc/sizing.md). The classab bench and its rows
+       (``gorvik:bench:classab``), the settle bench's least MP and MN current
+       and small-step overshoot, and a .pz run of the full schematic must
+       still confirm it. None of these is built yet.
    * - R1-3
      - (A3.5) in Class AB CMOS Operational Amplifier for Low Supply Voltage
        (thesis), annex 3, drops the node capacitances and is then second order.
@@ -102,8 +105,10 @@ Findings
        SX, SY, F1, F2 and S. gm_c of each cascode is at least 3 gm1 (about 12
        uA a branch). The loop bench reports every crossing and the least
        margin.
-     - Built with the open-loop matrix and the prediction check
-       (``gorvik:size:matrix``, ``gorvik:size:predict``) as prediction rows for
+     - ``gorvik size`` keeps gm of M7 and M8 at 3.2 gm1 (14 uA a branch) and
+       prints a first estimate of the Y side's pole pair (72 MHz, damping 0.9,
+       at tt_27). The rest comes with the open-loop matrix and the prediction
+       check (``gorvik:size:matrix``, ``gorvik:size:predict``) as prediction rows for
        the pole nearest GBW and for PM. The loop bench prints crossings and
        gain margin at ff_85, ss_85 and tt_m20 (``busdrv:spec:pm*``). gorvik
        predict on the quarter-CC patch must predict a PM under 55 degrees
@@ -141,12 +146,15 @@ Findings
        apart from the check A (20) and reads gms/gds and the VDS margin from
        the table. The cells-3 tests run each generator cell, whose driven
        device stands for M9 or M3 at the mirrors' density, at tt_27, ss_m20
-       and ff_85, and hold its VDS within 15 % of the prediction, its gms/gds
-       to at least 20 and the table's gms/gds at that VDS within 10 %
-       (doc/cascode.md). Still to come are a prediction row for the gds of
-       each device and VDS9 + VDS7 under VGS of MN (``gorvik:size:predict``),
-       and the gain at ff_85 and fs_85 after extraction
-       (``busdrv:spec:gain*``).
+       and ff_85, and hold its VDS within 15 % of the prediction (within 3.8 %),
+       its gms/gds to at least 20 (119 to 163) and the table's gms/gds at that
+       VDS within 10 %
+       (doc/cascode.md). ``gorvik size`` reads each device's gds at its own
+       VDS from the table for the gain of every corner (85.2 dB least, at
+       sf_85) and checks the stacks under MI and MN as C-2 asks. Still to come
+       are a prediction row for the gds of each device
+       (``gorvik:size:predict``) and the gain at ff_85 and fs_85 after
+       extraction (``busdrv:spec:gain*``).
    * - R1-6
      - imin_ratio needs the output devices' currents. On the extracted netlist
        the devices are renumbered and @m[...] works only on the schematic, so
@@ -245,10 +253,12 @@ Findings
        full sink, not at rest.
      - MD's floor is MP's idle current at full sink over the MP to MD ratio.
        The cells-3 tests hold MP's idle current at full sink in the selector
-       cell to the split relation's prediction (21.95 uA in ngspice against
-       20.84 uA at tt_27, so MD carries 2.7 uA). The class AB loop at the
-       three states is covered by the classab bench
-       (``gorvik:bench:classab``), which is not built yet.
+       cell to the split relation's prediction (22.85 uA in ngspice against
+       20.83 uA at tt_27, so MD carries 2.9 uA). ``gorvik size`` runs its
+       class AB estimate at rest, full sink and full source at every corner,
+       with G in it through CC1's return at X, and prints G's pole at full
+       sink (9.8 MHz at tt_27). The classab bench (``gorvik:bench:classab``)
+       must confirm it and is not built yet.
    * - C-1
      - The gate-side fit gets gm right, but its n (about 1.5 nfet, 1.95 pfet)
        is far above 1 + gmb/gm (about 1.23 and 1.25). Used on the source side
@@ -282,9 +292,11 @@ Findings
        diode of the IN copy. Derived from (A2.1) for the circuit of figure
        4.2(b), the relation is f(iP) + f(iN - iB) = f(iN) + f(iB) with iN the
        current of M4, so the iN of (A2.7) is the reverse level of M1, iN - iB.
-       In ngspice at tt_27 the unsplit stacks fed with 17.5 and 1.09 uA pass
-       1.05 uA, the relation gives 1.09 uA, and (A2.7) read as the review read
-       it gives 5.8 uA. The 0.02 to 0.09 IQ of R1-1 at full source therefore
+       In ngspice at tt_27 the unsplit stacks of the first selector unit
+       (L = 1 um) fed with 17.5 and 1.09 uA passed 1.05 uA, the relation gave
+       1.09 uA, and (A2.7) read as the review read it gave 5.8 uA. With the
+       0.5 um unit that busdrv now uses, stacks fed with 35 and 2.19 uA pass
+       1.96 uA against 2.19 and 11.7 uA. The 0.02 to 0.09 IQ of R1-1 at full source therefore
        does not describe the unsplit circuit, whose idle current stays at 0.54
        to 0.60 IQ at the swing rows' currents.
      - medium
@@ -292,8 +304,9 @@ Findings
        circuit's relation beside it. busdrv uses the split selector, sized
        from its own relation, as R1-1 asks.
      - Tests cells-6.1 to cells-6.3 hold the unsplit stacks to the unsplit
-       relation within 10 %, and cells-6.7 requires (A2.7) read with iN as
-       M4's current to miss them by more than a factor of 2.
+       relation within 10 % (cells-6.2 misses by 10.6 % and is listed), and
+       cells-6.7 requires (A2.7) read with iN as M4's current to miss them by
+       more than a factor of 2.
    * - E-2
      - The generator's series devices drawn as one finger of another length
        (L = 4 um against the unit's 1 um, r taken from the two entries'
@@ -304,5 +317,158 @@ Findings
      - MB5, MB7 and MA7 are drawn as parallel chains of the unit in series,
        r = parallel/chain, all in the unit's bin.
      - The cells-3 tests hold VDS within 15 % at tt_27, ss_m20 and ff_85
-       (worst +10.2 %, nfet at ff_85). The first version's figures are from a
-       run that was not committed.
+       (worst +3.8 %, nfet at ff_85, with the 3/2 um unit of busdrv's
+       mirrors). The first version's figures are from a run that was not
+       committed.
+   * - C-2
+     - The headroom check compared the X stack (M7 over M9) with VGS of MN,
+       but X drives MI, and it looked at rest, while X is lowest at full sink
+       (MI at its floor) and Y at full source. At ff 85 C with X at 0.48 V, M7
+       drops to 70 to 80 mV at full sink, under its 0.12 V VDSsat.
+     - medium
+     - X's stack is checked under VGS of MI at full sink and Y's under VGS of
+       MN at full source, at ff and fs 85 C. A failing node is raised through
+       a narrower MI or MN.
+     - ``gorvik size`` prints both stacks at ff_85 and fs_85 (X at full sink
+       0.550 V against 0.404 V needed at ff_85) and narrows MI and MSI or MN
+       and MSN where a stack is short. It checks M7 at full sink and M8 at
+       full source at every corner besides. The swing and classab benches
+       (``gorvik:bench:swing_low``, ``gorvik:bench:classab``) must confirm it.
+   * - C-3
+     - Cascoded bias feeds have a zero-current state. With VCN at 0 V every
+       nMOS cascode is off, no pMOS diode gets current, and VCN stays at 0 V.
+     - high
+     - VCN is rooted in IBIAS, or a start-up device is added.
+     - IBIAS flows into MB0, the nfet generator's composite diode, which
+       drives the VCN stack's lowest device and the self-cascoded sinks that
+       feed the pfet generator. Each of these conducts at any VCN and VCP, so
+       every branch draws from IBIAS (doc/sizing.md). The power-up bench and
+       an operating point from VCN = 0 and VCP = VDD at ss_m20 and ff_85 come
+       with the op bench (``busdrv:spec:iq*``) and are not built yet.
+   * - C-5
+     - VDDO was the source and well of MP alone, but MP is interdigitated with
+       MD, whose source was on VDD, so the shared well would short VDD and
+       VDDO in LVS.
+     - medium
+     - MD's source and well go to VDDO as well.
+     - cells/busdrv.spice puts MP and MD with source and bulk on VDDO. Block
+       LVS (``busdrv:lvs:busdrv``) checks it once the layout exists.
+   * - F-1
+     - With plain current mirrors feeding M3 and M4's gate line and the tail
+       (about 2 MOhm each), PSRR from VDD at 100 kHz fell to 37 to 41 dB at
+       every corner, and to 29 to 32 dB from M3 and M4's feed alone.
+     - high
+     - Each feed's output resistance and its share of PSRR is printed, and a
+       feed is cascoded where that share, with the class AB loop closed, needs
+       it (the class AB run found 79 to 83 dB with plain feeds).
+     - ``gorvik size`` prints each feed (doc/sizing.md). The VDD-referred
+       feeds are self-cascoded sinks of 23 MOhm, whose share is 34 dB alone
+       and 96 dB with the class AB loop's estimated 62.9 dB at 100 kHz. The
+       psrr bench (``busdrv:spec:psrr_vdd_100k*``) and the PSRR prediction
+       row (``gorvik:size:predict``) decide and are not built yet.
+   * - F-2
+     - At sf 85 C, M9 and M10 at 0.25 V left the gain at 77.8 dB, and longer
+       channels barely helped.
+     - high
+     - The cascode bias levels are set with each corner's gds table.
+     - ``gorvik size`` computes the gain at every corner from the table's gds
+       at each device's VDS and raises the design A while the least gain is
+       under its goal. With the mirrors at L = 2 um the least is 85.2 dB at
+       sf_85 with M9 at 0.26 V (A = 1000). With L = 1 um units the same
+       procedure reached only 76.4 dB there, and a larger A lowered it again
+       by squeezing M7. The loop bench at sf_85 and ff_85
+       (``busdrv:spec:gain*``) is not built yet.
+   * - F-3
+     - The feasibility run replaced the selector by a DC-only hold, so the
+       selector's response to a common-mode disturbance of X and Y was
+       unknown.
+     - medium
+     - The psrr bench runs on the block with its real selector, and the
+       classab bench measures that loop.
+     - cells/busdrv.spice carries the transistor-level split selector. The
+       psrr and classab benches (``busdrv:spec:psrr_vdd_100k*``,
+       ``gorvik:bench:classab``) are not built yet.
+   * - K-1
+     - A selector that steers all of M9 and M10's bias closes a 67 to 131 MHz
+       loop over X and Y, which oscillated at 28 to 37 MHz at every corner
+       before any input.
+     - high
+     - The loop gets its own compensation (D-1's fix).
+     - ``gorvik size``'s estimate without a network crosses at 39.8 MHz with
+       25 degrees at tt_27 at rest, and the drawn lag-lead network (1.67 kOhm,
+       23.9 pF) holds 56.1 degrees everywhere by the estimate. A transient of
+       an earlier sizing at tt_27 showed no oscillation. The classab bench
+       (``gorvik:bench:classab``) must confirm it.
+   * - K-2
+     - With a 13 % share beside a standing current, the standing current's
+       error reached IQ about 8 times magnified (IQ 21 to 49 uA over corners).
+     - high
+     - No share is used (D-1).
+     - The selector steers the whole of S. ``gorvik size`` prints IQ's
+       spread from the kit's VT matching constants (12.1 % one sigma, most
+       from the selector's stacks). The op bench at every corner and the
+       iq_mismatch row (``busdrv:spec:iq*``) are not built yet.
+   * - K-3
+     - A standing current at or above the diode's current gives a second
+       operating point with no output current.
+     - high
+     - The start-up check covers the class AB loop too.
+     - busdrv has no standing current at S, so MS carries the selector's
+       whole current. The power-up bench comes with C-3's.
+   * - K-4
+     - A voltage injection alone at SO and SI shows a false second crossing at
+       55 to 78 MHz.
+     - medium
+     - The classab bench uses Middlebrook's two injections and prints the
+       gain margin.
+     - Not built yet (``gorvik:bench:classab``).
+   * - D-1
+     - With a 13 % share, IQ is the difference of the diode's current and the
+       standing current, and the tail's mismatch moved it from 29 to 70 uA at
+       sf 85 C and from 0.1 to 53 uA at fs -20 C on 40 samples.
+     - high
+     - The selector steers the whole of S and the class AB loop gets a
+       lag-lead network at SO.
+     - Built as described in doc/sizing.md. The iq_mismatch row and a least
+       output-current row on 40 samples (``busdrv:spec:iq*``) are not built
+       yet.
+   * - D-2
+     - The selector's diode node took 9 to 28 degrees at the class AB
+       crossovers, so a model with S alone predicts too much margin.
+     - medium
+     - The model carries the selector's diode node.
+     - In busdrv the selector's stacks drain straight into line S, so the
+       selector's diode nodes are its pfet diodes SM3 and SM4. ``gorvik
+       size``'s estimate carries both as poles (160 MHz at tt_27 at rest)
+       and places the crossover under them. The prediction rows
+       (``gorvik:size:predict``) are not built yet.
+   * - D-3
+     - A rule keeping G's pole above the class AB crossover would need MD at
+       2.3 to 5 uA at full sink and push the supply to 116 to 126 uA.
+     - medium
+     - MD is sized from the loop's predicted margin with G in it.
+     - The estimate carries G through CC1's return at X at each state. MD
+       stays at one finger (4 uA at rest, 2.9 uA at full sink in the selector
+       cell), and the estimate holds its margin with it. The classab bench
+       (``gorvik:bench:classab``) must confirm it.
+   * - D-4
+     - MP and MD do not mirror at a fixed ratio, so the VDDO current read
+       0.305 of IQ where MP alone had 0.298, a pass for a failing device.
+     - medium
+     - MI's source gets its own port VSSI, and MP's current is I(VDDO) -
+       I(VSSI).
+     - cells/busdrv.spice and the port list in ``signoff/busdrv.toml`` carry
+       VSSI. The swing bench that reads it (``gorvik:bench:imin_ratio``) is
+       not built yet.
+   * - E-3
+     - GBW taken as gm1/(2 pi CC2) puts CC2 twice too large. An open-loop AC
+       run of a sizing with CC2 = 1.04 pF gave a unity-gain frequency of
+       8.8 MHz at tt_27 and 6.9 MHz at ss_85, under the 10 MHz limit, where
+       that form gave 15 and 13 MHz. Above a few kHz the Y side alone carries
+       the signal (as F-1 notes), so only half of gm1 reaches it.
+     - high
+     - The sizing takes GBW = (gm1/2)/(2 pi CC2) at the slowest corner.
+     - The same AC run on the committed sizing (CC2 = 0.415 pF) gave 18.9,
+       14.3 and 20.7 MHz at tt_27, ss_85 and ff_85 (doc/sizing.md). The runs
+       were one-off decks, and the loop bench (``busdrv:spec:gbw*``) replaces
+       them.

@@ -11,21 +11,22 @@ busdrv is a folded-cascode amplifier with an nMOS input pair, cascoded Miller co
 | INP, INN | input | non-inverting and inverting inputs, common mode 0.9 V |
 | OUT | output | column-bus output, 5 pF in parallel with 10 kOhm to 0.9 V |
 | IBIAS | input | 5 uA bias reference, sourced into the pin from VDD |
-| VDDO, VSSO | supply | sources of the output devices MP and MN, joined to VDD and VSS at the level above |
+| VDDO, VSSO | supply | sources of the output devices MP and MN (VDDO also MD's), joined to VDD and VSS at the level above |
+| VSSI | supply | source of the phase inverter MI, joined to VSS at the level above |
 | SO, SI | internal | line S cut in two, from the selectors and to the gates of M9 and M10, joined at the level above |
 
-VDDO and VSSO let a bench measure each output device's current on the extracted netlist, where device names are renumbered. SO and SI let the classab bench place its loop probe on the extracted netlist. Every bench joins each pair through a 0 V source.
+VDDO, VSSO and VSSI let a bench measure each output device's current on the extracted netlist, where device names are renumbered. MP's current is I(VDDO) - I(VSSI), because MD carries MI's current. SO and SI let the classab bench place its loop probe on the extracted netlist. Every bench joins each pair through a 0 V source.
 
 ## What is built now
 
-The first two leaf cells, the ACM parameter table, and the cascode generator and selector cells exist. The sizing, the benches and the block's schematic and layout are not built yet, and each stands as a row of signoff/pending.
+The first two leaf cells, the ACM parameter table, the cascode generator and selector cells, and busdrv's sizes and schematic exist. The benches and the block's layout are not built yet, and each stands as a row of signoff/pending.
 
 | Leaf | Content | Layout | Schematic |
 |---|---|---|---|
 | pair_unit | one nfet_01v8 input-pair unit (2 fingers of 5/1 um), a dummy gate at each end and a substrate tap | layout/leaf/pair_unit.tcl | cells/leaf/pair_unit.spice |
 | mim_unit | one cap_mim_m3_1 unit of 10 x 10 um | layout/leaf/mim_unit.tcl | cells/leaf/mim_unit.spice |
 
-The dummies' gates and outer diffusions are tied to the tap (port B), so the schematic lists them as two devices from S to B. The unit sizes come from spec/leaf_sizes.tcl, a provisional file that `gorvik size` will write once it exists. The schematics are written apart from the layout, and signoff's LVS holds the two together.
+The dummies' gates and outer diffusions are tied to the tap (port B), so the schematic lists them as two devices from S to B. The unit sizes come from spec/leaf_sizes.tcl, which `gorvik size` writes. The schematics are written apart from the layout, and signoff's LVS holds the two together.
 
 The two circuits that busdrv takes from the thesis are built and checked in ngspice on their own. `bin/gorvik cells` types them out of spec/busdrv.tcl and the ACM table, and `bin/gorvik cellcheck` runs them at their corners.
 
@@ -33,6 +34,8 @@ The two circuits that busdrv takes from the thesis are built and checked in ngsp
 |---|---|---|
 | cells/cascode_nfet.spice, cells/cascode_pfet.spice | low-voltage cascode mirror with the series-device generator of thesis section 3.4, at the current density of busdrv's mirrors | doc/cascode.md |
 | cells/selector.spice | the split minimum-current selector with its two senses and an output pair standing in for MN and MP | doc/selector.md |
+
+`bin/gorvik size` sizes the whole block from spec/busdrv.tcl, the limits and the ACM table, checks its headroom, gain, GBW, settling and class AB margin at the eleven corners from the table, and writes spec/busdrv_sizes.tcl, spec/leaf_sizes.tcl and the flat schematic cells/busdrv.spice. doc/sizing.md gives the procedure, the sizes and the budget.
 
 devices/sky130_acm.tcl holds the ACM parameters of nfet_01v8 and pfet_01v8 at the eleven corners of the limits, for lengths of 0.5, 1, 2 and 4 um and finger widths of 1, 3 and 5 um, with a table of gds against VDS. `bin/gorvik extract` writes it from ngspice DC sweeps, and `bin/gorvik acmcheck` compares it with a second simulation at tt_27. doc/acm.md gives the method and the results.
 
@@ -52,11 +55,12 @@ A missing, non-numeric, negative or below-minimum size, or another kit, stops th
     make test       # from a clean build: leaf cells, ACM table, the tcltest suite, the MIM check, signoff run
     make acmcheck   # the second simulation of the built ACM table at tt_27
     make cellcheck  # the generator and selector cells in ngspice
+    make size       # busdrv's sizes, leaf sizes and schematic into build/size
     bin/gorvik acm -device pfet_01v8 -length 1 -width 5 -corner ss_85
     bin/gorvik cascode -device nfet_01v8 -length 1 -width 5 -if 6 -gain 1000 -check 20
     bin/gorvik selector -ib 1 -iq 35e-6 -iout 75e-6
 
-`make test` fails when any of its stages fails. It builds every layout from source into build/, extracts the ACM table into build/devices/, writes the generated cells into build/cells/, runs tests/all.tcl (which ends with the line `N passed, N failed`), checks the MIM unit's extracted capacitance against a hand calculation (doc/mim_check.md), and runs `signoff run signoff/busdrv.toml` whole. signoff's rebuilt check holds the committed devices/sky130_acm.tcl and cells/*.spice equal to the ones just built, so a change that moves them is committed with `make commit-devices` and `make commit-cells`. Each stage prints its wall time. A test that fails and is named in tests/misses is printed as a listed miss and does not fail the suite. .ci/run installs the Debian packages it needs, then calls `make test` with an empty HOME and prints signoff/pending.
+`make test` fails when any of its stages fails. It builds every layout from source into build/, extracts the ACM table into build/devices/, writes the generated cells into build/cells/, sizes busdrv into build/size/, runs tests/all.tcl (which ends with the line `N passed, N failed`), checks the MIM unit's extracted capacitance against a hand calculation (doc/mim_check.md), and runs `signoff run signoff/busdrv.toml` whole. signoff's rebuilt check holds the committed devices/sky130_acm.tcl, cells/*.spice, spec/busdrv_sizes.tcl and spec/leaf_sizes.tcl equal to the ones just built, so a change that moves them is committed with `make commit-devices`, `make commit-cells` and `make commit-size`. Each stage prints its wall time. A test that fails and is named in tests/misses is printed as a listed miss and does not fail the suite. .ci/run installs the Debian packages it needs, then calls `make test` with an empty HOME and prints signoff/pending.
 
 ngspice runs use as many processes as the machine has cores, one folder and one thread each. `GORVIK_JOBS=N` sets another count.
 
@@ -85,7 +89,7 @@ Every tool the specification names is served on this machine, so no substitute i
 |---|---|
 | bin/ | `gorvik`, the command; `stage`, which times a build stage |
 | lib/gorvik/ | the Tcl package `gorvik` (`package require gorvik` with lib/ on auto_path) |
-| spec/ | sizing inputs: busdrv's design targets (busdrv.tcl) and the provisional leaf sizes |
+| spec/ | busdrv's design targets (busdrv.tcl) and the generated sizes and leaf sizes |
 | devices/ | the ACM parameter table, written by `gorvik extract` |
 | cells/ | schematics, the generated ones with their generator named in line 1 |
 | layout/leaf/ | leaf cells in Magic Tcl |

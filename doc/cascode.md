@@ -27,14 +27,14 @@ The design gain A and the gain that checks saturation are separate. The design A
 
 ## Cells
 
-`bin/gorvik cells` writes one generator cell for each polarity, cells/cascode_nfet.spice and cells/cascode_pfet.spice. The mirror and the generator's diodes are one finger of the mirror unit in spec/busdrv.tcl (L = 1 um, W = 1 um). IB puts the unit at the fitted level 3 at tt_27, which is the current density of busdrv's bias mirrors. That is 0.83 uA for the nfet and 0.41 uA for the pfet.
+`bin/gorvik cells` writes one generator cell for each polarity, cells/cascode_nfet.spice and cells/cascode_pfet.spice. The mirror and the generator's diodes are one finger of the mirror unit in spec/busdrv.tcl (L = 2 um, W = 3 um). IB puts the unit at the fitted level 3 at tt_27. That is 1.22 uA for the nfet and 0.59 uA for the pfet. In busdrv itself both generators run at 1 uA a unit, which is level 2.47 for the nfet and 5.1 for the pfet, and `gorvik size` sizes their ratios at those levels (doc/sizing.md). These cells therefore check the generator's law at the target density, not the block's two generators as drawn.
 
 MB5, MB7 and MA7 are drawn as p parallel chains of c unit devices in series, so r = p/c, with p and c up to 8. A chain of units on one gate is the unit at c times its length in the ACM model, and it stays in the unit's model bin. The fraction nearest to r in log is drawn.
 
 | Cell | level if_s at tt_27 | r for A = 1000 | drawn |
 |---|---|---|---|
-| cascode_nfet | 7.29 | 0.2373 | 1/4 |
-| cascode_pfet | 13.54 | 0.2932 | 2/7 |
+| cascode_nfet | 5.83 | 0.2187 | 1/5 |
+| cascode_pfet | 12.42 | 0.2850 | 2/7 |
 
 A first version of the generator drew the series devices as one finger at L = 4 um, the size nearest to r with its own specific current. The nfet's VDS then came out 20 % low at tt_27 and 34 % low at ss_m20 in a cellcheck run of that version (not committed), because the L = 4 um devices sit in another model bin whose source-side behaviour differs from the unit's. The chains removed the error.
 
@@ -44,13 +44,13 @@ A first version of the generator drew the series devices as one finger at L = 4 
 
 | Cell | Corner | VDS ngspice (mV) | VDS predicted (mV) | error | gms/gds ngspice | gms/gds from the table |
 |---|---|---|---|---|---|---|
-| cascode_nfet | tt_27 | 236.8 | 219.5 | +7.9 % | 65.1 | 66.5 |
-| cascode_nfet | ss_m20 | 216.9 | 206.3 | +5.1 % | 63.8 | 64.6 |
-| cascode_nfet | ff_85 | 259.1 | 235.2 | +10.2 % | 66.2 | 67.9 |
-| cascode_pfet | tt_27 | 261.4 | 256.0 | +2.1 % | 127.1 | 127.5 |
-| cascode_pfet | ss_m20 | 240.9 | 232.9 | +3.4 % | 125.6 | 118.1 |
-| cascode_pfet | ff_85 | 284.0 | 277.4 | +2.4 % | 126.9 | 124.4 |
+| cascode_nfet | tt_27 | 241.4 | 233.6 | +3.4 % | 124.6 | 125.1 |
+| cascode_nfet | ss_m20 | 216.1 | 211.2 | +2.3 % | 119.3 | 116.2 |
+| cascode_nfet | ff_85 | 272.5 | 262.4 | +3.8 % | 127.7 | 125.6 |
+| cascode_pfet | tt_27 | 243.7 | 247.1 | -1.4 % | 159.1 | 158.8 |
+| cascode_pfet | ss_m20 | 222.4 | 222.2 | +0.1 % | 153.2 | 140.8 |
+| cascode_pfet | ff_85 | 267.7 | 271.8 | -1.5 % | 162.5 | 158.3 |
 
-These figures are from `bin/gorvik cellcheck` on the committed cells. Tests cells-7.1 to cells-7.8 compare the table's VDS at gms/gds = 10, which `gorvik cascode` prints as vdssat_table, with the crossing of a 2 mV drain sweep for both devices at L = 1 um, W = 5 um, tt_27 and levels 1 to 30. The table lies 0 to 3.3 % under the sweep. The table's gms/gds was first interpolated linearly, which left the pfet at ss_m20 13 % under ngspice. Interpolating the logarithm brings every point within 6.3 %.
+These figures are from `bin/gorvik cellcheck` on the committed cells. Tests cells-7.1 to cells-7.8 compare the table's VDS at gms/gds = 10, which `gorvik cascode` prints as vdssat_table, with the crossing of a 2 mV drain sweep for both devices at L = 1 um, W = 5 um, tt_27 and levels 1 to 30. The table lies 0 to 3.3 % under the sweep. The table's gms/gds was first interpolated linearly, which left the pfet at ss_m20 13 % under ngspice with the earlier 1/1 um unit. Interpolating the logarithm brought every point within 6.3 % for that unit, and within 8.8 % for the 3/2 um unit (pfet at ss_m20).
 
 The planted bug tests/patches/cascode_gate_level.patch sizes and predicts the generator at the gate-side level. Test cells-4.1 applies it to a copy, and all six VDS rows must fail.

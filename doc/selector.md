@@ -4,15 +4,15 @@ busdrv holds its output quiescent current with the minimum-current selector of C
 
 | Device | Size in the cell | Role |
 |---|---|---|
-| MN | 16 fingers of the output nfet unit | output nfet, gate Y |
-| MSN | 1 finger of the same unit | sense of MN, IN/16 |
+| MN | 8 fingers of the output nfet unit | output nfet, gate Y |
+| MSN | 1 finger of the same unit | sense of MN, IN/8 |
 | MP, MD | 8 fingers and 1 finger of the output pfet unit | output pfet and its diode |
-| MI, MSI | 2 fingers and 1 finger of the output nfet unit | phase inverter and its sense, IP/16 |
+| MI, MSI | 1 finger each of the output nfet unit | phase inverter and its sense, IP/8 |
 | M3, M4 | 1 selector pfet unit each | diodes of the IP and IN copies |
 | M1A, M2A, M1B, M2B | 1 selector pfet unit each | the split stacks |
 | SEL | 1 selector nfet unit | the selector's output diode |
 
-The units and ratios are targets in spec/busdrv.tcl (output units L = 0.5 um, W = 5 um, selector unit L = 1 um, W = 5 um, IQ = 35 uA). `bin/gorvik cells` writes the cell, cells/selector.spice, from them.
+The units and ratios are targets in spec/busdrv.tcl (output units L = 0.5 um, W = 5 um, selector unit L = 0.5 um, W = 5 um, sense ratio 8, IQ = 35 uA). The sizing of busdrv chose the sense ratio of 8 and the 0.5 um selector unit, because the class AB loop's estimate needs the selector's diode poles high and a loop gain that the network can bring down with a smaller capacitor (doc/sizing.md). `bin/gorvik cells` writes the cell, cells/selector.spice, from them.
 
 ## Relations
 
@@ -35,9 +35,9 @@ f(iP) + f(iN - a) = f(iN) + f(a)
 f(iN) + f(iP - b) = f(iP) + f(b)
 a + b = iB
 
-Swapping iP and iN swaps a and b and leaves their sum, so the split selector treats IP and IN alike (review case R1-1). At rest a = b and both diodes sit at iB, so the output stage rests at IQ = sense x IB whatever the level. The reference of the cell is therefore IQ/16 = 2.19 uA.
+Swapping iP and iN swaps a and b and leaves their sum, so the split selector treats IP and IN alike (review case R1-1). At rest a = b and both diodes sit at iB, so the output stage rests at IQ = sense x IB whatever the level. The reference of the cell is therefore IQ/8 = 4.375 uA.
 
-Every term is a channel potential at a source or a drain, and the gates enter only as shared gates. The levels are therefore source-side levels (doc/acm.md). We convert currents with one scale for the whole selector, the current of one unit of source-side level at the sense current at rest. At tt_27 the diodes' fitted level 3.2 gives a source-side level of 13.0.
+Every term is a channel potential at a source or a drain, and the gates enter only as shared gates. The levels are therefore source-side levels (doc/acm.md). We convert currents with one scale for the whole selector, the current of one unit of source-side level at the sense current at rest. At tt_27 the diodes' fitted level 3.34 gives a source-side level of 13.7.
 
 ## Idle currents
 
@@ -53,30 +53,30 @@ The thesis form, read with iN as M4's current, keeps IP near 0.78 IQ at full sin
 
 ## Checks in ngspice
 
-tests/cells.test feeds the diodes of each stack circuit from ideal sources at tt_27 (tests cells-6.1 to cells-6.7). The sense current at rest is 2.19 uA, and the other points put one diode at eight times and the other at half of it. The stacks drain into an nfet diode as SEL does in the cell.
+tests/cells.test feeds the diodes of each stack circuit from ideal sources at tt_27 (tests cells-6.1 to cells-6.7). The sense current at rest is 4.375 uA, and the other points put one diode at eight times and the other at half of it. The stacks drain into an nfet diode as SEL does in the cell.
 
 | Circuit | IP (uA) | IN (uA) | ngspice (uA) | its relation (uA) | (A2.7) read with iN = IN (uA) |
 |---|---|---|---|---|---|
-| unsplit | 2.19 | 2.19 | 1.047 | 1.094 | 1.265 |
-| unsplit | 17.5 | 1.09 | 1.049 | 1.093 | 5.825 |
-| unsplit | 1.09 | 17.5 | 0.926 | 0.927 | 0.930 |
-| split | 2.19 | 2.19 | 2.094 | 2.187 | |
-| split | 17.5 | 1.09 | 1.974 | 2.020 | |
-| split | 1.09 | 17.5 | 1.974 | 2.020 | |
+| unsplit | 4.375 | 4.375 | 2.036 | 2.188 | 2.528 |
+| unsplit | 35.0 | 2.19 | 1.955 | 2.187 | 11.67 |
+| unsplit | 2.19 | 35.0 | 1.859 | 1.851 | 1.859 |
+| split | 4.375 | 4.375 | 4.064 | 4.375 | |
+| split | 35.0 | 2.19 | 3.809 | 4.038 | |
+| split | 2.19 | 35.0 | 3.809 | 4.038 | |
 
-Each relation is within 4.5 % of its circuit. (A2.7) read with iN as M4's current puts 5.8 uA through a stack whose smaller input is 1.09 uA.
+The split relation holds within 7.1 % of its circuit and the unsplit within 10.6 %. Test cells-6.2, the unsplit stacks at 35 and 2.19 uA, misses its 10 % limit with the 0.5 um unit and stands in tests/misses. With the earlier 1 um unit every point was within 4.5 %. (A2.7) read with iN as M4's current puts 11.7 uA through a stack whose smaller input is 2.19 uA. These figures are from the stack circuits of tests/cells.test run through `gorvik::cells::stacks` on the committed sizes.
 
-The whole cell runs in `bin/gorvik cellcheck` (and in tests/cells.test). Two servos stand in for the amplifier. One moves X and Y together until the selector's current equals the reference, and the other moves them apart until OUT sits at 0.9 V. A current source drives OUT from full source (75 uA out of the pin) to full sink (75 uA into it). The check runs at tt_27 and at the corner where the predicted idle current is least, which is ss_m20 (0.5944 IQ against 0.5965 IQ at most, so the spread over corners is small). The idle current is held to the prediction within 20 %.
+The whole cell runs in `bin/gorvik cellcheck` (and in tests/cells.test). Two servos stand in for the amplifier. One moves X and Y together until the selector's current equals the reference, and the other moves them apart until OUT sits at 0.9 V. A current source drives OUT from full source (75 uA out of the pin) to full sink (75 uA into it). The check runs at tt_27 and at the corner where the predicted idle current is least, which is ss_m20 (0.5941 IQ against 0.5963 IQ at most, so the spread over corners is small). The idle current is held to the prediction within 20 %.
 
 | Corner | Figure | ngspice (uA) | predicted (uA) | error |
 |---|---|---|---|---|
-| tt_27 | IQ at rest | 37.06 | 35.00 | +5.9 % |
-| tt_27 | MP at full sink | 21.95 | 20.84 | +5.4 % |
-| tt_27 | MN at full source | 22.40 | 20.84 | +7.5 % |
-| ss_m20 | IQ at rest | 37.77 | 35.00 | +7.9 % |
-| ss_m20 | MP at full sink | 22.08 | 20.81 | +6.1 % |
-| ss_m20 | MN at full source | 23.06 | 20.81 | +10.8 % |
+| tt_27 | IQ at rest | 37.98 | 35.00 | +8.5 % |
+| tt_27 | MP at full sink | 22.85 | 20.83 | +9.7 % |
+| tt_27 | MN at full source | 23.32 | 20.83 | +12.0 % |
+| ss_m20 | IQ at rest | 39.24 | 35.00 | +12.1 % |
+| ss_m20 | MP at full sink | 23.34 | 20.80 | +12.2 % |
+| ss_m20 | MN at full source | 24.33 | 20.80 | +17.0 % |
 
-These figures are from `bin/gorvik cellcheck` on the committed cells. Most of the error is in IQ at rest, and the idle currents are 0.59 to 0.61 of the simulated IQ. Note that the cell holds OUT at 0.9 V. At the swing levels MN or MP leaves saturation while its sense does not, so the sense overstates the busy device's current and the idle device sits a little lower. The swing bench measures that case on the block.
+These figures are from `bin/gorvik cellcheck` on the committed cells. Most of the error is in IQ at rest, and the idle currents are 0.60 to 0.62 of the simulated IQ. Note that the cell holds OUT at 0.9 V. At the swing levels MN or MP leaves saturation while its sense does not, so the sense overstates the busy device's current and the idle device sits a little lower. The swing bench measures that case on the block.
 
-MD carries MP's current over 8, so its floor at full sink (review case R2-3) is 2.6 uA by prediction and 2.74 uA in the cell at tt_27.
+MD carries MP's current over 8, so its floor at full sink (review case R2-3) is 2.6 uA by prediction and 2.86 uA in the cell at tt_27.

@@ -1,0 +1,129 @@
+# Sizing busdrv
+
+`bin/gorvik size` sizes busdrv from its targets (spec/busdrv.tcl), the specification (signoff/busdrv.limits.toml) and the ACM table (devices/sky130_acm.tcl), and writes three generated files:
+
+| File | Content | Read by |
+|---|---|---|
+| spec/busdrv_sizes.tcl | every transistor with its unit, count, chain and nodes, the MIM arrays and the network resistor | the netlist writer, later the layout tiler |
+| spec/leaf_sizes.tcl | the leaf units (pair_unit, mim_unit, mirror_unit, out_finger) | the leaf scripts in layout/leaf |
+| cells/busdrv.spice | the flat schematic of busdrv, written from spec/busdrv_sizes.tcl | signoff (ROW/schematic, later LVS) |
+
+`make test` builds all three into build/size/, and signoff's rebuilt check holds the committed copies equal to them. `make commit-size` copies a new build over the committed files. The command prints one line a step, a line a corner, the bias feeds, IQ with its mismatch spread, the current budget and its own wall time (0.44 s here), and writes nothing when an input is refused.
+
+The figures below are from `bin/gorvik size` on the committed files unless a line says otherwise.
+
+## Circuit as sized
+
+The block follows the plan (../shared/architecture.md, "Circuit"), and the sizing settles the points that the plan left open.
+
+- **Units.** Every bias mirror device, M3 to M10, the tail M0 and the diode MS at S are fingers of one mirror unit per polarity, L = 2 um and W = 3 um, so that each gate line drives devices of one model bin (review case C-4). IBIAS is 5 units of nfet, 1 uA a unit at level 2.47 at tt_27. The pfet units carry the same 1 uA (level 5.1), so every feed is a whole number of units. The input pair is one pair_unit a side (two fingers of 5/1 um), the output devices are out_finger units of 5/0.5 um, and the selector's pfet devices are 5/0.5 um.
+- **Bias root (case C-3).** IBIAS flows into MB0, the composite diode of the nfet generator (MB0A over the chain MB0B), which needs no other current. MB0's gate line drives the lowest device of the VCN stack (MB7N) and the three self-cascoded sinks MF1 to MF3 that feed the pfet generator's branches (VBP, VCP and VG7P). VBP and VCP then feed, through the cascoded pfet sources MS1 and MS2, the nfet generator's VCN stack and its mirror input VBN. Every branch therefore draws its current from IBIAS through devices that conduct at any VCN and VCP, and there is no zero-current state and no start-up device. The power-up bench of a later issue checks this at ss_m20 and ff_85.
+- **Line S.** The split selector of doc/selector.md steers the whole of line S (cases K-1, K-2, D-1). Its stacks drain into SO. SO joins SI at the level above, and SI carries the diode MS and the gates of M9 and M10. IQ is then sense x I(MS), and I(MS) is the folding current scaled by MS over M9, so IQ follows IBIAS and nothing else at first order.
+- **Class AB compensation.** The lag-lead network RS in series with CS runs from SO to VSS. RS is an xhigh_po resistor of the kit, CS an array of mim_unit.
+- **Ports (case C-5, D-4).** MP and MD have their sources and n-well on VDDO, MN its source on VSSO and MI its source on VSSI, so MP's current is I(VDDO) - I(VSSI). signoff/busdrv.toml lists VSSI among the ports.
+- **Compensation.** CC1 runs from G to F1 and CC2 from SY to OUT, each with its top plate on the first node named. The bottom plates sit on F1 and OUT, both driven nodes, so their parasitic capacitance does not load G or SY.
+
+## Procedure
+
+The steps run in this order. A step that cannot meet its goal says so in its line and the sizing goes on, so every miss is printed with its figure.
+
+1. **Units.** IBIAS is split into whole mirror units within 30 % of the target level, and the diode at S into whole units, choosing the pair whose IQ = sense x diode x unit current comes nearest the target. Here that is 5 units and 4 units, IQ = 32 uA against the target of 35 uA.
+2. **Pair, tail and CC2.** Above a few kHz only the Y side carries the signal (review case F-1), so GBW = (gm1/2)/(2 pi CC2). CC2 is the largest whole number of mim_unit that meets the GBW goal with gm1 at its slowest corner, and at least 0.4 pF so that it, not the wiring, sets the poles. The tail grows in pairs of units until that CC2 exists and the settling estimate (slewing at (I0/2)/CC2, then linear settling at beta = 1/2 to 0.1 % of 1 V) meets its goal. The result is a tail of 8 uA, CC2 = 2 units (0.415 pF), GBW 15.2 MHz at tt_27 and 13.4 MHz at ss_85, and 194 ns of settling.
+3. **Folding branches.** M7 and M8 must carry at least 3 gm1 (review case R1-3), which takes 14 units (14 uA) a branch. The count then grows until the first-estimate phase margin at tt_27 meets its goal, which it already does (75.7 degrees).
+4. **Generators and gain.** Both generators run at the unit current with the design A of spec/busdrv.tcl (1000). The least gain over the corners must meet its goal, and the design A rises tenfold while it does not and still grows (case F-2). Here A = 1000 already gives 85.2 dB at sf_85, the least corner, against the goal of 83 dB. The generators put 0.220 V (nfet) and 0.260 V (pfet) across the mirrors at tt_27.
+5. **Headroom.** At each of the eleven corners, with that corner's table, every device of the signal path must have VDS at least the table's VDSsat at the check gain A = 20 plus 30 mV, each at the output state where its VDS is least. At ff_85 and fs_85, X must hold VDS9 plus M7's need at full sink (MI at its floor) and Y must hold VDS10 plus M8's need at full source (case C-2). A stack that is short narrows the fingers of MI and MSI (for X) or MN and MSN (for Y). No row is short, and X keeps 146 mV to spare at ff_85.
+6. **Class AB loop.** The loop through S is estimated from the ACM figures with the capacitances of each node: M9 and M10 move X and Y together, X sees CC1's return from G through M5 below G's pole, the senses and the selector's diodes pass the change to the stacks, and the stacks return it into MS and the network. Without a network the loop crosses at 39.8 MHz with 25 degrees at tt_27 at rest (case K-1). The resistor sets the loop gain above the network's zero, so it places the crossover at a share of the selector diodes' pole, and the capacitor puts the zero at a share of the crossover. Candidates run from the smallest capacitor up, each over the eleven corners at rest, full sink and full source, and the first that holds 55 degrees everywhere is drawn. The result is RS = 1.67 kOhm (xhigh_po 1.41 um wide, 1.015 um long) and CS = 115 units (23.9 pF), with a least margin of 56.1 degrees at ff_m20 at full source, a crossing at 27.4 MHz and 19.6 dB of gain margin. The loop keeps 62.9 dB of gain at 100 kHz at tt_27.
+7. **Feeds, IQ and budget.** Each bias feed's output resistance is printed with its share of the supply rejection at 100 kHz, alone and divided by the class AB loop (below). IQ is printed with its one-sigma mismatch spread from the kit's VT matching constants, and the supply current at its highest corner with IQ three sigma high must stay under the goal of 110 uA.
+
+Lengths and finger widths come only from the ACM table. A corner, length or finger width that the table lacks stops the sizing with a message that names it.
+
+## Sizes
+
+| Device | Unit W/L (um) | Count | ID at tt_27 (uA) | Level | gm (uS) |
+|---|---|---|---|---|---|
+| MB0A (IBIAS root) | nfet 3/2 | 5 | 5 | 2.47 | 90.7 |
+| MB0B | nfet 3/2 | 5 chains of 5 | 5 | | |
+| M0 (tail) | nfet 3/2 | 8 | 8 | 2.47 | 145.1 |
+| M1, M2 | nfet 5/1 | 2 | 4 | 1.45 | 79.5 |
+| M3, M4 | pfet 3/2 | 18 | 18 | 5.1 | 204 |
+| M5, M6 | pfet 3/2 | 14 | 14 | 5.1 | 158.7 |
+| M7, M8 | nfet 3/2 | 14 | 14 | 2.47 | 253.9 |
+| M9, M10 | nfet 3/2 | 14 | 14 | 2.47 | 253.9 |
+| MS (diode at S) | nfet 3/2 | 4 | 4 | 2.47 | 72.6 |
+| MN | nfet 5/0.5 | 8 | 32 | 1.41 | 628.3 |
+| MP | pfet 5/0.5 | 8 | 32 | 3.05 | 417.2 |
+| MI | nfet 5/0.5 | 1 | 4 | 1.41 | 78.5 |
+| MD | pfet 5/0.5 | 1 | 4 | 3.05 | 52.2 |
+| MSN, MSI | nfet 5/0.5 | 1 | 4 | 1.41 | 78.5 |
+| SM3, SM4 (selector diodes) | pfet 5/0.5 | 1 | 4 | 3.05 | 52.2 |
+| SM1A, SM2A, SM1B, SM2B (stacks) | pfet 5/0.5 | 1 | 2 | 1.53 | 30.3 |
+| nfet generator (MA5N, M3N, M1N; MB5N, MB7N) | nfet 3/2 | 1; chains of 5 | 1 | 2.47 | 18.1 |
+| pfet generator (M1P, M3P, MA5P, M6P; MB5P, MB7P, MA7P) | pfet 3/2 | 1; chains of 3 | 1 | 5.1 | 11.3 |
+| feeds MF1 to MF3 (self-cascoded sinks) | nfet 3/2 | 1 over a chain of 5 | 1 | 2.47 | 18.1 |
+| feeds MS1, MS2 (cascoded sources) | pfet 3/2 | 1 and 1 | 1 | 5.1 | 11.3 |
+| MDP1, MDP2 (pair dummies) | nfet 5/1 | 2 | 0 | | |
+| CC1, CC2 | mim_unit 10 x 10 | 2 each | | | |
+| CS | mim_unit 10 x 10 | 115 | | | |
+| RS | res_xhigh_po_1p41, L 1.015 um | 1 | | | |
+
+The nfet generator draws its series devices at r = 1/5 for r = 0.206, and the pfet generator at 1/3 for 0.322 (design A = 1000). The netlist has one instance a finger and a device a unit of a chain, 244 transistors, 119 capacitor units and the resistor. Each transistor carries ad, as, pd and ps of one finger as xschem's sky130 symbols write them for nf = 1 (W x 0.29 um and 2 (W + 0.29) um).
+
+## Corners
+
+| Corner | Least headroom | Gain (dB) | GBW (MHz) | Settling (ns) | First-estimate PM (deg) |
+|---|---|---|---|---|---|
+| tt_27 | M3 at rest, +64.9 mV | 87.7 | 15.2 | 194 | 75.7 |
+| tt_m20 | M3 at rest, +48.7 mV | 88.9 | 17.0 | 183 | 75.6 |
+| tt_85 | M3 at rest, +75.5 mV | 85.6 | 13.5 | 209 | 75.7 |
+| ss_m20 | M3 at rest, +49.6 mV | 89.2 | 16.9 | 183 | 75.6 |
+| ss_85 | M3 at rest, +75.6 mV | 86.0 | 13.4 | 209 | 75.7 |
+| ff_m20 | M3 at rest, +47.8 mV | 88.6 | 17.0 | 182 | 75.7 |
+| ff_85 | M3 at rest, +75.5 mV | 85.2 | 13.5 | 208 | 75.8 |
+| sf_m20 | M3 at rest, +49.0 mV | 88.7 | 17.0 | 183 | 75.6 |
+| sf_85 | M3 at rest, +75.7 mV | 85.2 | 13.5 | 209 | 75.7 |
+| fs_m20 | M3 at rest, +48.4 mV | 89.0 | 17.0 | 183 | 75.6 |
+| fs_85 | M3 at rest, +75.4 mV | 86.1 | 13.4 | 209 | 75.7 |
+
+The gain is (gm1/2) R_X (gm_N + 8 gm_MI) R_L, with R_X the cascoded resistances up and down in parallel, each gds read from the table at its own VDS and level. GBW and settling use the Y-side form of step 2.
+
+## Current budget
+
+| Branch | Current (uA) |
+|---|---|
+| IBIAS (MB0) | 5 |
+| generator feeds (MF1 to MF3, MS1, MS2) | 5 |
+| M3 and M4 (folding branches and the tail) | 36 |
+| MN and MP at rest (IQ) | 32 |
+| MI and MD | 4 |
+| senses MSN and MSI | 8 |
+| selector stacks into MS | 4 |
+| total | 94 |
+
+IQ's one-sigma mismatch spread is 12.1 % (3.9 uA), most of it from the selector's stacks. With IQ three sigma high the supply comes to 107.1 uA, under the goal of 110 uA and the limit of 120 uA.
+
+## Bias feeds
+
+| Feed | Output resistance | Share of PSRR at 100 kHz alone | with the class AB loop |
+|---|---|---|---|
+| MF1, M3 and M4's gate line (self-cascode) | 23.1 MOhm | 34.1 dB | 95.6 dB |
+| MF2, MF3 (pfet generator) | 23.1 MOhm | 34.1 dB | 95.6 dB |
+| MS1, MS2 (nfet generator, cascoded) | 3450 MOhm | 84.7 dB | 146 dB |
+| tail M0 (plain) | 0.67 MOhm | 28.5 dB | 89.9 dB |
+
+A feed of current I and output resistance R moves the device it biases, of current ID, by ID/(I R) per volt of its rail, and that error reaches the input as if divided by gm1/2. The class AB loop divides a common-mode error of X and Y by 1 + T at 100 kHz. Every share stays far over the psrr goal of 60 dB with the loop closed, so no feed is cascoded further. The tail is referred to VSS and to the input's common mode, not to VDD. The psrr bench decides.
+
+## Checks against ngspice
+
+The sizing's figures are first estimates. These runs compared them with the kit's models.
+
+- tests/size.test runs an operating point of cells/busdrv.spice at tt_27 in a unity-gain follower and holds the supply current, MN's current, VDS9, VSD3 and X to the sizing's own figures.
+- A one-off operating point of the same follower at all eleven corners (a deck written for this note and not kept) gave a supply current of 97.8 to 102.5 uA, IQ (MN's current) of 34.7 to 38.0 uA against 32 uA predicted, VDS9 of 0.196 to 0.256 V and the tail at 0.194 to 0.296 V. IQ comes out 8 to 19 % high, partly because MS sits at VDS = VGS while M9 sits at 0.2 to 0.26 V, and partly from the selector's own error at rest (doc/selector.md).
+- A one-off open-loop AC run (the loop opened at DC by 1 MH and 1 F, not kept) gave a unity-gain frequency of 18.9 MHz at tt_27, 14.3 MHz at ss_85 and 20.7 MHz at ff_85, with 72, 76 and 64 degrees of phase. An earlier version sized with GBW = gm1/(2 pi CC2) put CC2 at 1.04 pF, and the same run gave 8.8 MHz at tt_27 and 6.9 MHz at ss_85, under the 10 MHz limit. That is why step 2 uses the Y-side form.
+- A one-off transient of an earlier sizing (CC2 = 1.04 pF, the network 46 pF) at tt_27 with a 10 mV input step showed no oscillation of the class AB loop.
+
+## Not yet done
+
+- The class AB loop's margins are first estimates with rough capacitances. The classab bench (`gorvik:bench:classab`) and the prediction check (`gorvik:size:predict`) must confirm them, and the network's zero must be run at the resistor and capacitor corners.
+- The main loop's phase margin estimate leaves out the X path and G's pole, which the AC run above shows to matter at ff_85.
+- MD stays at one finger, the output mirror's ratio of 8. G's pole at full sink is 9.8 MHz at tt_27, and the class AB estimate carries G through CC1's return at X. Whether MD needs more current at full sink (review case R2-3, D-3) is left to the classab bench.
+- IQ's prediction ignores the VDS difference between MS and M9 and the selector's error at rest, which together put IQ 8 to 19 % high in ngspice.
