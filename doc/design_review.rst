@@ -87,7 +87,7 @@ Findings
        for balance.
      - ``gorvik size`` sizes the loop from a first estimate with the selector's
        diodes, S, X, Y and G in it and draws a lag-lead network at SO that
-       holds 56.1 degrees at every corner and state by that estimate
+       holds 56.2 degrees at every corner and state by that estimate
        (doc/sizing.md). The classab bench and its rows
        (``gorvik:bench:classab``), the settle bench's least MP and MN current
        and small-step overshoot, and a .pz run of the full schematic must
@@ -363,7 +363,7 @@ Findings
        it (the class AB run found 79 to 83 dB with plain feeds).
      - ``gorvik size`` prints each feed (doc/sizing.md). The VDD-referred
        feeds are self-cascoded sinks of 23 MOhm, whose share is 34 dB alone
-       and 96 dB with the class AB loop's estimated 62.9 dB at 100 kHz. The
+       and 97 dB with the class AB loop's estimated 62.9 dB at 100 kHz. The
        psrr bench (``busdrv:spec:psrr_vdd_100k*``) and the PSRR prediction
        row (``gorvik:size:predict``) decide and are not built yet.
    * - F-2
@@ -395,8 +395,8 @@ Findings
      - high
      - The loop gets its own compensation (D-1's fix).
      - ``gorvik size``'s estimate without a network crosses at 39.8 MHz with
-       25 degrees at tt_27 at rest, and the drawn lag-lead network (1.67 kOhm,
-       23.9 pF) holds 56.1 degrees everywhere by the estimate. A transient of
+       22.3 degrees at tt_27 at rest, and the drawn lag-lead network (1.67 kOhm,
+       23.9 pF) holds 56.2 degrees everywhere by the estimate. A transient of
        an earlier sizing at tt_27 showed no oscillation. The classab bench
        (``gorvik:bench:classab``) must confirm it.
    * - K-2

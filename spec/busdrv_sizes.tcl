@@ -61,5 +61,5 @@ capacitors {
 }
 
 resistors {
-    RS {model sky130_fd_pr__res_xhigh_po_1p41 length 1.015 a so b ns bulk vss}
+    RS {model sky130_fd_pr__res_xhigh_po_1p41 length 1.095 a so b ns bulk vss}
 }

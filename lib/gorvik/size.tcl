@@ -398,6 +398,10 @@ proc gorvik::size::design {table targets conditions rows} {
 # Slewing at I/C until the remaining error equals the slope of linear
 # settling, then settling at tau = 1/(2 pi beta GBW)
 proc gorvik::size::settling {current capacitance gbw feedback step accuracy} {
+    foreach {name value} [list current $current capacitance $capacitance GBW $gbw "feedback factor" $feedback \
+            step $step "error band" $accuracy] {
+        gorvik::acm::positive $name $value
+    }
     set slew [expr {$current / $capacitance}]
     set tau [expr {1.0 / (2.0 * acos(-1) * $feedback * $gbw)}]
     set linear [expr {$slew * $tau}]
@@ -726,6 +730,9 @@ proc gorvik::size::stackmisses {checks node} {
 # The key of a dict of figures whose value is least, or greatest; equal
 # values keep the first
 proc gorvik::size::least {figures {sense least}} {
+    if {$sense ni {least greatest}} {
+        error "no pick '$sense', known: least, greatest"
+    }
     if {![dict size $figures]} {
         error "no figures to pick the $sense of"
     }
@@ -1008,18 +1015,22 @@ proc gorvik::size::classab {design} {
 }
 
 # RESISTOR
-# xhigh_po as its wrappers call sky130_fd_pr__res_xhigh_po__base: one end
-# of rcon = -46.62/w^2 + 331.73/w + 20.576 Ohm and a body of 2000 l/w Ohm,
-# nominal. The narrowest wrapper whose body is at least the least length
-# is drawn.
+# xhigh_po as the kit's combined models write it (models_resistors.spice),
+# nominal: two heads of 188.2/(weff + 1.41) Ohm and a body of
+# 2000 (l - 0.0592)/weff Ohm, weff = w - 0.056, for w of 0.69 um or more.
+# The narrowest wrapper whose body is at least the least length is drawn.
 proc gorvik::size::resistance {width length} {
-    expr {-46.62 / ($width * $width) + 331.73 / $width + 20.576 + 2000.0 * $length / $width}
+    gorvik::acm::positive "resistor width" $width
+    gorvik::acm::positive "resistor length" $length
+    set weff [expr {$width - 0.056 - 0.0672 * max(0.69 - $width, 0.0)}]
+    expr {2.0 * 188.2 / ($weff + 1.41) + 2000.0 * ($length - 0.0592) / $weff}
 }
 
 proc gorvik::size::resistor {value} {
     variable resistor
     foreach {name width} [dict get $resistor widths] {
-        set length [expr {($value - [resistance $width 0.0]) * $width / 2000.0}]
+        set weff [expr {$width - 0.056 - 0.0672 * max(0.69 - $width, 0.0)}]
+        set length [expr {($value - 2.0 * 188.2 / ($weff + 1.41)) * $weff / 2000.0 + 0.0592}]
         if {$length >= [dict get $resistor least]} {
             set length [ongrid $length]
             return [dict create model sky130_fd_pr__res_xhigh_po_$name width $width length $length \

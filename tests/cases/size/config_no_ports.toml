@@ -1,0 +1,4 @@
+[[cell]]
+name = "busdrv"
+layout = "build/layout/busdrv.mag"
+schematic = "cells/busdrv.spice"

@@ -14,7 +14,7 @@ The figures below are from `bin/gorvik size` on the committed files unless a lin
 
 ## Circuit as sized
 
-The block follows the plan (../shared/architecture.md, "Circuit"), and the sizing settles the points that the plan left open.
+The block is the folded-cascode class AB amplifier of Class AB CMOS Operational Amplifier for Low Supply Voltage (thesis), section 4.3, with an nMOS input pair, adapted to 1.8 V and a resistive load. The sizing settles these points of the circuit.
 
 - **Units.** Every bias mirror device, M3 to M10, the tail M0 and the diode MS at S are fingers of one mirror unit per polarity, L = 2 um and W = 3 um, so that each gate line drives devices of one model bin (review case C-4). IBIAS is 5 units of nfet, 1 uA a unit at level 2.47 at tt_27. The pfet units carry the same 1 uA (level 5.1), so every feed is a whole number of units. The input pair is one pair_unit a side (two fingers of 5/1 um), the output devices are out_finger units of 5/0.5 um, and the selector's pfet devices are 5/0.5 um.
 - **Bias root (case C-3).** IBIAS flows into MB0, the composite diode of the nfet generator (MB0A over the chain MB0B), which needs no other current. MB0's gate line drives the lowest device of the VCN stack (MB7N) and the three self-cascoded sinks MF1 to MF3 that feed the pfet generator's branches (VBP, VCP and VG7P). VBP and VCP then feed, through the cascoded pfet sources MS1 and MS2, the nfet generator's VCN stack and its mirror input VBN. Every branch therefore draws its current from IBIAS through devices that conduct at any VCN and VCP, and there is no zero-current state and no start-up device. The power-up bench of a later issue checks this at ss_m20 and ff_85.
@@ -32,7 +32,7 @@ The steps run in this order. A step that cannot meet its goal says so in its lin
 3. **Folding branches.** M7 and M8 must carry at least 3 gm1 (review case R1-3), which takes 14 units (14 uA) a branch. The count then grows until the first-estimate phase margin at tt_27 meets its goal, which it already does (75.7 degrees).
 4. **Generators and gain.** Both generators run at the unit current with the design A of spec/busdrv.tcl (1000). The least gain over the corners must meet its goal, and the design A rises tenfold while it does not and still grows (case F-2). Here A = 1000 already gives 85.2 dB at sf_85, the least corner, against the goal of 83 dB. The generators put 0.220 V (nfet) and 0.260 V (pfet) across the mirrors at tt_27.
 5. **Headroom.** At each of the eleven corners, with that corner's table, every device of the signal path must have VDS at least the table's VDSsat at the check gain A = 20 plus 30 mV, each at the output state where its VDS is least. At ff_85 and fs_85, X must hold VDS9 plus M7's need at full sink (MI at its floor) and Y must hold VDS10 plus M8's need at full source (case C-2). A stack that is short narrows the fingers of MI and MSI (for X) or MN and MSN (for Y). No row is short, and X keeps 146 mV to spare at ff_85.
-6. **Class AB loop.** The loop through S is estimated from the ACM figures with the capacitances of each node: M9 and M10 move X and Y together, X sees CC1's return from G through M5 below G's pole, the senses and the selector's diodes pass the change to the stacks, and the stacks return it into MS and the network. Without a network the loop crosses at 39.8 MHz with 25 degrees at tt_27 at rest (case K-1). The resistor sets the loop gain above the network's zero, so it places the crossover at a share of the selector diodes' pole, and the capacitor puts the zero at a share of the crossover. Candidates run from the smallest capacitor up, each over the eleven corners at rest, full sink and full source, and the first that holds 55 degrees everywhere is drawn. The result is RS = 1.67 kOhm (xhigh_po 1.41 um wide, 1.015 um long) and CS = 115 units (23.9 pF), with a least margin of 56.1 degrees at ff_m20 at full source, a crossing at 27.4 MHz and 19.6 dB of gain margin. The loop keeps 62.9 dB of gain at 100 kHz at tt_27.
+6. **Class AB loop.** The loop through S is estimated from the ACM figures with the capacitances of each node: M9 and M10 move X and Y together, X sees CC1's return from G through M5 below G's pole, the senses and the selector's diodes pass the change to the stacks, and the stacks return it into MS and the network. Without a network the loop crosses at 42.0 MHz with 22.3 degrees at tt_27 at rest (case K-1). The resistor sets the loop gain above the network's zero, so it places the crossover at a share of the selector diodes' pole, and the capacitor puts the zero at a share of the crossover. Candidates run from the smallest capacitor up, each over the eleven corners at rest, full sink and full source, and the first that holds 55 degrees everywhere is drawn. The result is RS = 1.67 kOhm (xhigh_po 1.41 um wide, 1.095 um long) and CS = 115 units (23.9 pF), with a least margin of 56.2 degrees at ff_m20 at full source, a crossing at 27.3 MHz and 19.6 dB of gain margin. The loop keeps 62.9 dB of gain at 100 kHz at tt_27.
 7. **Feeds, IQ and budget.** Each bias feed's output resistance is printed with its share of the supply rejection at 100 kHz, alone and divided by the class AB loop (below). IQ is printed with its one-sigma mismatch spread from the kit's VT matching constants, and the supply current at its highest corner with IQ three sigma high must stay under the goal of 110 uA.
 
 Lengths and finger widths come only from the ACM table. A corner, length or finger width that the table lacks stops the sizing with a message that names it.
@@ -64,7 +64,7 @@ Lengths and finger widths come only from the ACM table. A corner, length or fing
 | MDP1, MDP2 (pair dummies) | nfet 5/1 | 2 | 0 | | |
 | CC1, CC2 | mim_unit 10 x 10 | 2 each | | | |
 | CS | mim_unit 10 x 10 | 115 | | | |
-| RS | res_xhigh_po_1p41, L 1.015 um | 1 | | | |
+| RS | res_xhigh_po_1p41, L 1.095 um | 1 | | | |
 
 The nfet generator draws its series devices at r = 1/5 for r = 0.206, and the pfet generator at 1/3 for 0.322 (design A = 1000). The netlist has one instance a finger and a device a unit of a chain, 244 transistors, 119 capacitor units and the resistor. Each transistor carries ad, as, pd and ps of one finger as xschem's sky130 symbols write them for nf = 1 (W x 0.29 um and 2 (W + 0.29) um).
 
@@ -105,10 +105,10 @@ IQ's one-sigma mismatch spread is 12.1 % (3.9 uA), most of it from the selector'
 
 | Feed | Output resistance | Share of PSRR at 100 kHz alone | with the class AB loop |
 |---|---|---|---|
-| MF1, M3 and M4's gate line (self-cascode) | 23.1 MOhm | 34.1 dB | 95.6 dB |
-| MF2, MF3 (pfet generator) | 23.1 MOhm | 34.1 dB | 95.6 dB |
-| MS1, MS2 (nfet generator, cascoded) | 3450 MOhm | 84.7 dB | 146 dB |
-| tail M0 (plain) | 0.67 MOhm | 28.5 dB | 89.9 dB |
+| MF1, M3 and M4's gate line (self-cascode) | 23.1 MOhm | 34.1 dB | 97.0 dB |
+| MF2, MF3 (pfet generator) | 23.1 MOhm | 34.1 dB | 97.0 dB |
+| MS1, MS2 (nfet generator, cascoded) | 3450 MOhm | 84.7 dB | 148 dB |
+| tail M0 (plain) | 0.67 MOhm | 28.5 dB | 91.3 dB |
 
 A feed of current I and output resistance R moves the device it biases, of current ID, by ID/(I R) per volt of its rail, and that error reaches the input as if divided by gm1/2. The class AB loop divides a common-mode error of X and Y by 1 + T at 100 kHz. Every share stays far over the psrr goal of 60 dB with the loop closed, so no feed is cascoded further. The tail is referred to VSS and to the input's common mode, not to VDD. The psrr bench decides.
 
@@ -116,7 +116,8 @@ A feed of current I and output resistance R moves the device it biases, of curre
 
 The sizing's figures are first estimates. These runs compared them with the kit's models.
 
-- tests/size.test runs an operating point of cells/busdrv.spice at tt_27 in a unity-gain follower and holds the supply current, MN's current, VDS9, VSD3 and X to the sizing's own figures.
+- tests/size.test runs an operating point of cells/busdrv.spice at tt_27 in a unity-gain follower and holds five of the sizing's own figures to it. In its run on the committed files the supply current was 100.1 uA against 94.0 uA (+6.5 %, limit 15 %), MN's current 36.3 uA against IQ = 32.0 uA (+13.4 %, limit 20 %), VDS9 0.2232 V against 0.2204 V (+1.3 %), VSD3 0.2675 V against 0.2601 V (+2.9 %) and X 0.6432 V against 0.6334 V (+1.6 %, limit 10 %).
+- The same file measures RS alone in ngspice and holds it within 2 % of the formula the sizing draws it by, the nominal xhigh_po of the kit's combined models (two heads of 188.2/(weff + 1.41) Ohm and a body of 2000 (l - 0.0592)/weff Ohm). A first version took the libs.ref wrapper's base model, whose one end of rcon and body of 2000 l/w put RS 7.5 % above ngspice, and that test found it.
 - A one-off operating point of the same follower at all eleven corners (a deck written for this note and not kept) gave a supply current of 97.8 to 102.5 uA, IQ (MN's current) of 34.7 to 38.0 uA against 32 uA predicted, VDS9 of 0.196 to 0.256 V and the tail at 0.194 to 0.296 V. IQ comes out 8 to 19 % high, partly because MS sits at VDS = VGS while M9 sits at 0.2 to 0.26 V, and partly from the selector's own error at rest (doc/selector.md).
 - A one-off open-loop AC run (the loop opened at DC by 1 MH and 1 F, not kept) gave a unity-gain frequency of 18.9 MHz at tt_27, 14.3 MHz at ss_85 and 20.7 MHz at ff_85, with 72, 76 and 64 degrees of phase. An earlier version sized with GBW = gm1/(2 pi CC2) put CC2 at 1.04 pF, and the same run gave 8.8 MHz at tt_27 and 6.9 MHz at ss_85, under the 10 MHz limit. That is why step 2 uses the Y-side form.
 - A one-off transient of an earlier sizing (CC2 = 1.04 pF, the network 46 pF) at tt_27 with a 10 mV input step showed no oscillation of the class AB loop.
