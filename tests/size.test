@@ -317,29 +317,7 @@ refused size-8.10 {no wrapper for 0.999 of a 1 um body 5.73 um wide} {
 # NGSPICE
 # RS alone at 0.1 V, and busdrv at tt_27 as a unity-gain follower with the
 # full load, each an operating point in its own run folder
-proc operating {key vectors step output} {
-    if {$step == 0} {
-        return [list op "print [join $vectors]"]
-    }
-    set printed {}
-    foreach {-> name value} [regexp -all -line -inline {^(\S+) = (\S+)$} $output] {
-        dict set printed [string tolower $name] $value
-    }
-    foreach vector $vectors {
-        if {![dict exists $printed $vector] || ![string is double -strict [dict get $printed $vector]]} {
-            error "ngspice printed no number for $vector"
-        }
-    }
-    set ::operating($key) $printed
-    return done
-}
-
-proc simulate {key deck vectors} {
-    set start [clock milliseconds]
-    gorvik::spice::run [list [dict create folder [file join $::scratch $key] deck $deck driver [list operating $key $vectors]]]
-    puts [format "ngspice %s: %.2f s" $key [expr {([clock milliseconds] - $start) * 1e-3}]]
-    return $::operating($key)
-}
+source [file join $root tests busdrv.tcl]
 
 set corner [dict get $table corners tt_27]
 set models [gorvik::spice::models $corner all]
@@ -349,21 +327,18 @@ if {[catch {dict get [gorvik::size::design $table $targets $conditions $rows] ch
 set resistor [dict get $sizes resistors RS]
 set rswidth [string map {p .} [lindex [split [dict get $resistor model] _] end]]
 
-set deck [join [list "* network resistor RS alone" {*}$models ".temp [dict get $corner temp]" "va a 0 0.1" \
+set rsdeck [join [list "* network resistor RS alone" {*}$models ".temp [dict get $corner temp]" "va a 0 0.1" \
     "xrs a 0 0 [dict get $resistor model] l=[dict get $resistor length]" .end] \n]
-if {[catch {simulate rs $deck {i(va)}} rsrun]} {
-    set rsfailure $rsrun
-}
-
-# The IBIAS source hangs from VDD, so I(VDD) already carries it
-set nodes [dict create VDD vdd VSS 0 INP inp INN out OUT out IBIAS ibias VDDO vddo VSSO vsso VSSI vssi SO so SI si]
-set deck [join [list "* busdrv as a unity-gain follower" {*}$models ".temp [dict get $corner temp]" \
-    "vdd vdd 0 [dict get $corner vdd]" "vinp inp 0 [dict get $conditions common]" "vreturn return 0 [dict get $conditions return]" \
-    "ibias vdd ibias [dict get $targets bias reference]" "vvddo vdd vddo 0" "vvsso vsso 0 0" "vvssi vssi 0 0" "vs so si 0" \
-    "rload out return [dict get $conditions resistance]" "cload out return [dict get $conditions capacitance]" \
-    "x1 [join [lmap port $ports {dict get $nodes $port}]] busdrv" ".include \"[file normalize cells/busdrv.spice]\"" .end] \n]
-if {[catch {simulate follower $deck {i(vdd) i(vvsso) v(x1.sx) v(x1.f1) v(x1.x)}} follower] && ![info exists followerfailure]} {
-    set followerfailure $follower
+set deck [follower "busdrv as a unity-gain follower" $corner $models $conditions $targets $ports cells/busdrv.spice]
+if {[catch {simulate $scratch [list rs $rsdeck {op "print i(va)"} {i(va)} \
+        follower $deck {op "print i(vdd) i(vvsso) v(x1.sx) v(x1.f1) v(x1.x)"} {i(vdd) i(vvsso) v(x1.sx) v(x1.f1) v(x1.x)}]} runs]} {
+    set rsfailure $runs
+    if {![info exists followerfailure]} {
+        set followerfailure $runs
+    }
+} else {
+    set rsrun [dict get $runs rs]
+    set follower [dict get $runs follower]
 }
 
 test size-9.1 {RS by an ngspice operating point against gorvik::size::resistance} -body {

@@ -1,0 +1,142 @@
+package require tcltest 2.5
+namespace import tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require gorvik
+
+cd $root
+set scratch [file join $root build test review.[pid]]
+file mkdir $scratch
+source [file join $root tests busdrv.tcl]
+
+proc gorvik {program args} {
+    if {[catch {exec tclsh $program {*}$args 2>@1} output options]} {
+        set status [dict get $options -errorcode]
+        if {[lindex $status 0] ne "CHILDSTATUS"} {
+            error $output
+        }
+        regsub {\nchild process exited abnormally$} $output {} output
+        return [list [lindex $status 2] $output]
+    }
+    list 0 $output
+}
+
+set limitspath signoff/busdrv.limits.toml
+set table [gorvik::acm::load devices/sky130_acm.tcl]
+set conditions [gorvik::size::conditions $limitspath]
+set targets [gorvik::size::targets spec/busdrv.tcl]
+set ports [gorvik::size::ports signoff/busdrv.toml]
+set limit [lindex [dict get [gorvik::size::rows [gorvik::limits::read $limitspath] $limitspath] psrr_vdd_100k] 1]
+
+# THE NETWORK LEFT OUT
+# A copy of the project writes busdrv without RS and CS through a planted
+# change, so the class AB loop runs without its own compensation
+set copy [file join $scratch no_network]
+file mkdir $copy
+foreach part {bin lib spec devices signoff} {
+    file copy [file join $root $part] $copy
+}
+exec patch -p1 -d $copy -i [file join $root tests patches classab_no_network.patch]
+lassign [gorvik [file join $copy bin gorvik] size -out written] code output
+set bare [file join $copy written busdrv.spice]
+if {$code} {
+    set barefailure "gorvik size with the planted change failed: $output"
+}
+
+# RUNS
+# Operating points at tt_27, ss_m20 and ff_85, ss_m20 also from VCN = 0 and
+# VCP = VDD; 3 us of the follower at tt_27 with and without the network, a
+# 10 mV input step at 1 us; AC on VDD at tt_27; and a power-up from every node at 0 V with
+# VDD rising in 1 us at ss_m20 and ff_85
+proc deck {corner {netlist cells/busdrv.spice} {lines {}} {sources {}}} {
+    global table conditions targets ports
+    set description [dict merge [dict get $table corners $corner] [dict create name $corner]]
+    follower "busdrv at $corner" $description [gorvik::spice::models $description all] \
+        $conditions $targets $ports $netlist $lines $sources
+}
+
+set currents {i(vvddo) i(vvssi) i(vvsso) v(x1.vcn) v(x1.vcp)}
+set swing {"meas tran high max i(vvsso) from=2u to=3u" "meas tran low min i(vvsso) from=2u to=3u"}
+set step [dict create inp "pulse([dict get $conditions common] [expr {[dict get $conditions common] + 0.01}] 1u 1n 1n 10u 20u)"]
+set powerup {"meas tran iq avg i(vvsso) from=18u to=20u" "meas tran vcn find v(x1.vcn) at=20u" "meas tran vcp find v(x1.vcp) at=20u"}
+set jobs [list \
+    op_tt_27 [deck tt_27] [list op "print [join $currents]"] $currents \
+    op_ss_m20 [deck ss_m20] [list op "print [join $currents]"] $currents \
+    op_ff_85 [deck ff_85] [list op "print [join $currents]"] $currents \
+    zero_ss_m20 [deck ss_m20 cells/busdrv.spice {".nodeset v(x1.vcn)=0 v(x1.vcp)=1.8"}] [list op "print [join $currents]"] $currents \
+    network [deck tt_27 cells/busdrv.spice {} $step] [list "tran 1n 3u" {*}$swing] {high low} \
+    psrr [deck tt_27 cells/busdrv.spice {} {vdd "dc 1.8 ac 1"}] \
+        {"ac dec 10 1k 10meg" "meas ac vdd100k find vdb(out) at=100k" "meas ac vdd1m find vdb(out) at=1meg"} {vdd100k vdd1m} \
+    powerup_ss_m20 [deck ss_m20 cells/busdrv.spice {} {vdd "pwl(0 0 1u 1.8)"}] [list "tran 10n 20u uic" {*}$powerup] {iq vcn vcp} \
+    powerup_ff_85 [deck ff_85 cells/busdrv.spice {} {vdd "pwl(0 0 1u 1.8)"}] [list "tran 10n 20u uic" {*}$powerup] {iq vcn vcp}]
+if {![info exists barefailure]} {
+    lappend jobs bare [deck tt_27 $bare {} $step] [list "tran 1n 3u" {*}$swing] {high low}
+}
+if {[catch {simulate $scratch $jobs} runs]} {
+    set failure $runs
+}
+
+proc figure {key name} {
+    global runs failure
+    if {[info exists failure]} {
+        error $failure
+    }
+    dict get $runs $key $name
+}
+
+# K-1
+# Without its network the loop through S oscillates; with it MN's current
+# has settled within 1 % of IQ one microsecond after a 10 mV input step
+test review-1.1 {K-1: without RS and CS the class AB loop oscillates at tt_27} -body {
+    if {[info exists barefailure]} {error $barefailure}
+    set high [figure bare high]
+    set low [figure bare low]
+    list [expr {$high - $low > [figure op_tt_27 i(vvsso)]}] [format "MN from %.3g to %.3g uA" [expr {$low * 1e6}] [expr {$high * 1e6}]]
+} -match glob -result {1 *}
+
+test review-1.2 {K-1: with the network MN's current settles after a 10 mV step at tt_27} -body {
+    set swing [expr {[figure network high] - [figure network low]}]
+    set iq [figure op_tt_27 i(vvsso)]
+    list [expr {$swing < 0.01 * $iq}] [format "MN swings %.3g uA about %.4g uA" [expr {$swing * 1e6}] [expr {$iq * 1e6}]]
+} -match glob -result {1 *}
+
+# C-3, K-3
+# An operating point started from the zero-current state and a power-up
+# from 0 V both reach the biased state
+test review-2.1 {C-3: the operating point from VCN = 0 and VCP = VDD at ss_m20 is the biased one} -body {
+    set iq [figure op_ss_m20 i(vvsso)]
+    set zero [figure zero_ss_m20 i(vvsso)]
+    list [expr {abs($zero / $iq - 1.0) < 1e-3}] [format "IQ %.4g uA from the zero state, %.4g uA plain" [expr {$zero * 1e6}] [expr {$iq * 1e6}]]
+} -match glob -result {1 *}
+
+foreach {number corner} {2 ss_m20 3 ff_85} {
+    test review-2.$number "C-3, K-3: power-up at $corner ends biased, IQ within 2 % of the operating point" -body {
+        set iq [figure powerup_$corner iq]
+        set reference [figure op_$corner i(vvsso)]
+        list [expr {abs($iq / $reference - 1.0) < 0.02 && [figure powerup_$corner vcn] > 0.5}] \
+            [format "IQ %.4g uA against %.4g uA, VCN %.3f V, VCP %.3f V" [expr {$iq * 1e6}] [expr {$reference * 1e6}] \
+            [figure powerup_$corner vcn] [figure powerup_$corner vcp]]
+    } -match glob -result {1 *}
+}
+
+# D-4
+# At rest the load carries no current, so MP's current equals MN's. MD
+# shares VDDO with MP, so only I(VDDO) - I(VSSI) gives MP's current.
+test review-3.1 {D-4: I(VDDO) - I(VSSI) is MP's current at tt_27, I(VDDO) alone is not} -body {
+    set vddo [figure op_tt_27 i(vvddo)]
+    set mp [expr {$vddo - [figure op_tt_27 i(vvssi)]}]
+    set mn [figure op_tt_27 i(vvsso)]
+    list [expr {abs($mp / $mn - 1.0) < 0.01}] [expr {$vddo / $mn - 1.0 > 0.05}] \
+        [format "I(VDDO) %.4g uA, less I(VSSI) %.4g uA, MN %.4g uA" [expr {$vddo * 1e6}] [expr {$mp * 1e6}] [expr {$mn * 1e6}]]
+} -match glob -result {1 1 *}
+
+# F-1, F-3
+# Supply rejection from VDD with the self-cascoded feeds and the real
+# selector, against the specification's row at tt_27
+test review-4.1 {F-1, F-3: PSRR from VDD at 100 kHz at tt_27 meets its row} -body {
+    set rejection [expr {-[figure psrr vdd100k]}]
+    list [expr {$rejection >= $limit}] [format "%.3g dB at 100 kHz, %.3g dB at 1 MHz, limit %g dB" $rejection [expr {-[figure psrr vdd1m]}] $limit]
+} -match glob -result {1 *}
+
+file delete -force $scratch
+cleanupTests
