@@ -342,9 +342,13 @@ Findings
      - IBIAS flows into MB0, the nfet generator's composite diode, which
        drives the VCN stack's lowest device and the self-cascoded sinks that
        feed the pfet generator. Each of these conducts at any VCN and VCP, so
-       every branch draws from IBIAS (doc/sizing.md). The power-up bench and
-       an operating point from VCN = 0 and VCP = VDD at ss_m20 and ff_85 come
-       with the op bench (``busdrv:spec:iq*``) and are not built yet.
+       every branch draws from IBIAS (doc/sizing.md). In tests/review.test an
+       operating point at ss_m20 started from VCN = 0 and VCP = VDD lands on
+       the biased state (IQ 38.05 uA, as from the plain start), and a
+       power-up from every node at 0 V with VDD rising in 1 us ends biased at
+       ss_m20 and ff_85 (IQ 38.05 and 34.67 uA, VCN 0.910 and 0.875 V),
+       tests review-2.1 to review-2.3. The op bench's own power-up
+       (``busdrv:spec:iq*``) is not built yet.
    * - C-5
      - VDDO was the source and well of MP alone, but MP is interdigitated with
        MD, whose source was on VDD, so the shared well would short VDD and
@@ -363,9 +367,11 @@ Findings
        it (the class AB run found 79 to 83 dB with plain feeds).
      - ``gorvik size`` prints each feed (doc/sizing.md). The VDD-referred
        feeds are self-cascoded sinks of 23 MOhm, whose share is 34 dB alone
-       and 97 dB with the class AB loop's estimated 62.9 dB at 100 kHz. The
-       psrr bench (``busdrv:spec:psrr_vdd_100k*``) and the PSRR prediction
-       row (``gorvik:size:predict``) decide and are not built yet.
+       and 97 dB with the class AB loop's estimated 62.9 dB at 100 kHz. Test
+       review-4.1 runs AC on VDD of the follower at tt_27 with the real
+       selector: 80.4 dB at 100 kHz and 57.9 dB at 1 MHz. The psrr bench at
+       every corner (``busdrv:spec:psrr_vdd_100k*``) and the PSRR prediction
+       row (``gorvik:size:predict``) are not built yet.
    * - F-2
      - At sf 85 C, M9 and M10 at 0.25 V left the gain at 77.8 dB, and longer
        channels barely helped.
@@ -385,8 +391,9 @@ Findings
      - medium
      - The psrr bench runs on the block with its real selector, and the
        classab bench measures that loop.
-     - cells/busdrv.spice carries the transistor-level split selector. The
-       psrr and classab benches (``busdrv:spec:psrr_vdd_100k*``,
+     - cells/busdrv.spice carries the transistor-level split selector, and
+       test review-4.1 runs PSRR at tt_27 with it (see F-1). The psrr and
+       classab benches at every corner (``busdrv:spec:psrr_vdd_100k*``,
        ``gorvik:bench:classab``) are not built yet.
    * - K-1
      - A selector that steers all of M9 and M10's bias closes a 67 to 131 MHz
@@ -394,11 +401,15 @@ Findings
        before any input.
      - high
      - The loop gets its own compensation (D-1's fix).
-     - ``gorvik size``'s estimate without a network crosses at 39.8 MHz with
+     - ``gorvik size``'s estimate without a network crosses at 42.0 MHz with
        22.3 degrees at tt_27 at rest, and the drawn lag-lead network (1.67 kOhm,
-       23.9 pF) holds 56.2 degrees everywhere by the estimate. A transient of
-       an earlier sizing at tt_27 showed no oscillation. The classab bench
-       (``gorvik:bench:classab``) must confirm it.
+       23.9 pF) holds 56.2 degrees everywhere by the estimate. Test
+       review-1.1 builds busdrv without RS and CS through the planted change
+       ``tests/patches/classab_no_network.patch``, and in 3 us at tt_27 MN's
+       current swings from -2.5 to 701 uA. With the network, test review-1.2
+       finds MN settled to 0.05 nA of 35.8 uA one microsecond after a 10 mV
+       input step. The classab bench (``gorvik:bench:classab``) must still
+       measure the margins at every corner and state.
    * - K-2
      - With a 13 % share beside a standing current, the standing current's
        error reached IQ about 8 times magnified (IQ 21 to 49 uA over corners).
@@ -414,7 +425,8 @@ Findings
      - high
      - The start-up check covers the class AB loop too.
      - busdrv has no standing current at S, so MS carries the selector's
-       whole current. The power-up bench comes with C-3's.
+       whole current. The power-ups of C-3 (tests review-2.2 and review-2.3)
+       end with the output stage biased.
    * - K-4
      - A voltage injection alone at SO and SI shows a false second crossing at
        55 to 78 MHz.
@@ -458,8 +470,11 @@ Findings
      - MI's source gets its own port VSSI, and MP's current is I(VDDO) -
        I(VSSI).
      - cells/busdrv.spice and the port list in ``signoff/busdrv.toml`` carry
-       VSSI. The swing bench that reads it (``gorvik:bench:imin_ratio``) is
-       not built yet.
+       VSSI. Test review-3.1 reads the follower at rest at tt_27, where the
+       load carries no current: I(VDDO) - I(VSSI) is 36.30 uA against MN's
+       36.30 uA, while I(VDDO) alone reads 40.90 uA. The swing bench that
+       reads it at full sink and source (``gorvik:bench:imin_ratio``) is not
+       built yet.
    * - E-3
      - GBW taken as gm1/(2 pi CC2) puts CC2 twice too large. An open-loop AC
        run of a sizing with CC2 = 1.04 pF gave a unity-gain frequency of
