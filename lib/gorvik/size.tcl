@@ -284,7 +284,7 @@ proc gorvik::size::design {table targets conditions rows} {
     set pair [dict create device nfet_01v8 length [dict get $targets pair length] width [dict get $targets pair width] \
         fingers [dict get $targets pair fingers] chain 1]
     set pairis [expr {1e-6 / [dict get [figures $table $pair $corner 1e-6] level]}]
-    set least [expr {max(1, int(ceil([dict get $targets compensation least] / $unit - 1e-9)))}]
+    set fewest [expr {max(1, int(ceil([dict get $targets compensation least] / $unit - 1e-9)))}]
     set settle [dict get $targets settle]
     set found {}
     for {set tail 2} {$tail <= 60} {incr tail 2} {
@@ -297,7 +297,7 @@ proc gorvik::size::design {table targets conditions rows} {
             set slowest [expr {min($slowest, [dict get [figures $table $m1 $name $half] gm])}]
         }
         set cc2 [expr {int(floor($slowest / 2.0 / (2.0 * $pi * [dict get $goals gbw] * $unit)))}]
-        if {$cc2 < $least} continue
+        if {$cc2 < $fewest} continue
         set gbw [expr {$gm1 / 2.0 / (2.0 * $pi * $cc2 * $unit)}]
         set time [settling $half [expr {$cc2 * $unit}] $gbw [dict get $settle feedback] [dict get $settle step] [dict get $settle error]]
         if {$time <= [dict get $goals settle]} {
@@ -306,11 +306,11 @@ proc gorvik::size::design {table targets conditions rows} {
         }
     }
     if {![llength $found]} {
-        error "no tail up to 60 units gives CC2 of $least units and settling within [dict get $goals settle] s"
+        error "no tail up to 60 units gives CC2 of $fewest units and settling within [dict get $goals settle] s"
     }
     lassign $found tail units gm1 cc2 gbw time
     say [format "pair: tail %d units (%.4g uA), %d pair units a side (gm1 %.4g uS); CC2 %d units (%.4g pF, least %d) for GBW %.4g MHz (goal %.4g); slew %.3g V/us, settling %.4g ns (goal %.4g)" \
-        $tail [expr {$tail * $current * 1e6}] $units [expr {$gm1 * 1e6}] $cc2 [expr {$cc2 * $unit * 1e12}] $least \
+        $tail [expr {$tail * $current * 1e6}] $units [expr {$gm1 * 1e6}] $cc2 [expr {$cc2 * $unit * 1e12}] $fewest \
         [expr {$gbw * 1e-6}] [expr {[dict get $goals gbw] * 1e-6}] [expr {$half / ($cc2 * $unit) * 1e-6}] \
         [expr {$time * 1e9}] [expr {[dict get $goals settle] * 1e9}]]
     set cc1 [expr {max(1, round($cc2 * [dict get $targets compensation ratio]))}]

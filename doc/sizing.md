@@ -17,7 +17,7 @@ The figures below are from `bin/gorvik size` on the committed files unless a lin
 The block is the folded-cascode class AB amplifier of Class AB CMOS Operational Amplifier for Low Supply Voltage (thesis), section 4.3, with an nMOS input pair, adapted to 1.8 V and a resistive load. The sizing settles these points of the circuit.
 
 - **Units.** Every bias mirror device, M3 to M10, the tail M0 and the diode MS at S are fingers of one mirror unit per polarity, L = 2 um and W = 3 um, so that each gate line drives devices of one model bin (review case C-4). IBIAS is 5 units of nfet, 1 uA a unit at level 2.47 at tt_27. The pfet units carry the same 1 uA (level 5.1), so every feed is a whole number of units. The input pair is one pair_unit a side (two fingers of 5/1 um), the output devices are out_finger units of 5/0.5 um, and the selector's pfet devices are 5/0.5 um.
-- **Bias root (case C-3).** IBIAS flows into MB0, the composite diode of the nfet generator (MB0A over the chain MB0B), which needs no other current. MB0's gate line drives the lowest device of the VCN stack (MB7N) and the three self-cascoded sinks MF1 to MF3 that feed the pfet generator's branches (VBP, VCP and VG7P). VBP and VCP then feed, through the cascoded pfet sources MS1 and MS2, the nfet generator's VCN stack and its mirror input VBN. Every branch therefore draws its current from IBIAS through devices that conduct at any VCN and VCP, and there is no zero-current state and no start-up device. The power-up bench of a later issue checks this at ss_m20 and ff_85.
+- **Bias root (case C-3).** IBIAS flows into MB0, the composite diode of the nfet generator (MB0A over the chain MB0B), which needs no other current. MB0's gate line drives the lowest device of the VCN stack (MB7N) and the three self-cascoded sinks MF1 to MF3 that feed the pfet generator's branches (VBP, VCP and VG7P). VBP and VCP then feed, through the cascoded pfet sources MS1 and MS2, the nfet generator's VCN stack and its mirror input VBN. Every branch therefore draws its current from IBIAS through devices that conduct at any VCN and VCP, and there is no zero-current state and no start-up device. Tests review-2.1 to review-2.3 show the block reaching its biased state from VCN = 0 and VCP = VDD and from a power-up at ss_m20 and ff_85.
 - **Line S.** The split selector of doc/selector.md steers the whole of line S (cases K-1, K-2, D-1). Its stacks drain into SO. SO joins SI at the level above, and SI carries the diode MS and the gates of M9 and M10. IQ is then sense x I(MS), and I(MS) is the folding current scaled by MS over M9, so IQ follows IBIAS and nothing else at first order.
 - **Class AB compensation.** The lag-lead network RS in series with CS runs from SO to VSS. RS is an xhigh_po resistor of the kit, CS an array of mim_unit.
 - **Ports (case C-5, D-4).** MP and MD have their sources and n-well on VDDO, MN its source on VSSO and MI its source on VSSI, so MP's current is I(VDDO) - I(VSSI). signoff/busdrv.toml lists VSSI among the ports.
