@@ -183,28 +183,28 @@ proc gorvik::size::parallel {device} {
     expr {[dict exists $device parallel] ? [dict get $device parallel] : 1}
 }
 
-# VDS where the table's gms/gds reaches the check gain, and gds at a VDS
+# VDS where the table's gms/gds reaches the check gain, and gds at a VDS.
+# A VDS past the grid reads its last column; gds falls with VDS, so the
+# input pair's 1.2 to 1.3 V reads a little high.
 proc gorvik::size::saturation {table figures check} {
     gorvik::cascode::saturation [dict get $figures entry] [dict get $table levels] [dict get $table vds] \
-        [clamp $table [dict get $figures level]] $check
+        [inside $table [dict get $figures level]] $check
 }
 
 proc gorvik::size::gds {table figures current vds} {
     set grid [dict get $table vds]
     set vds [expr {min(max($vds, [lindex $grid 0]), [lindex $grid end])}]
     lassign [gorvik::cascode::tabulated [dict get $figures entry] [dict get $table levels] $grid \
-        [clamp $table [dict get $figures level]] $vds] gdsid
+        [inside $table [dict get $figures level]] $vds] gdsid
     expr {$gdsid * $current}
 }
 
-# A level outside the table's rows is read at the nearest row
-proc gorvik::size::clamp {table level} {
+# A level outside the table's rows stops the check rather than read a row
+# that does not hold it
+proc gorvik::size::inside {table level} {
     set levels [dict get $table levels]
-    if {$level < [lindex $levels 0]} {
-        return [lindex $levels 0]
-    }
-    if {$level > [lindex $levels end]} {
-        return [lindex $levels end]
+    if {$level < [lindex $levels 0] || $level > [lindex $levels end]} {
+        error "level [format %.3g $level] lies outside the table's levels [lindex $levels 0] to [lindex $levels end]"
     }
     return $level
 }
@@ -330,9 +330,10 @@ proc gorvik::size::design {table targets conditions rows} {
         incr fold
         dict set design fold $fold
     }
-    say [format "folding: %d units a branch (%.4g uA), gm of M7 and M8 %.4g uS = %.3g gm1 (least %.3g); first-estimate PM %.3g degrees at tt_27 (goal %.3g); M9 and M10 are %d units over the diode's %d at S" \
+    say [format "folding: %d units a branch (%.4g uA), gm of M7 and M8 %.4g uS = %.3g gm1 (least %.3g); first-estimate PM %.3g degrees at tt_27 (goal %.3g%s); M9 and M10 are %d units over the diode's %d at S" \
         $fold [expr {$fold * $current * 1e6}] [expr {$fold * $current * $gmid7 * 1e6}] \
-        [expr {$fold * $current * $gmid7 / $gm1}] [dict get $targets folding ratio] $pm [dict get $goals pm] $fold $diode]
+        [expr {$fold * $current * $gmid7 / $gm1}] [dict get $targets folding ratio] $pm [dict get $goals pm] \
+        [expr {$pm < [dict get $goals pm] ? ", MISS" : ""}] $fold $diode]
     say [format "compensation: CC1 %d units (%.4g pF) from G to F1, CC2 %d units (%.4g pF) from OUT to SY" \
         $cc1 [expr {$cc1 * $unit * 1e12}] $cc2 [expr {$cc2 * $unit * 1e12}]]
 
@@ -348,10 +349,11 @@ proc gorvik::size::design {table targets conditions rows} {
             set design [generators $design]
             set checks [checks $design]
         }
-        set corner [least [dict get $checks gain]]
-        set value [dict get $checks gain $corner]
-        say [format "gain: design A = %g puts the mirrors at %.4g V (nfet) and %.4g V (pfet) at tt_27; least gain %.4g dB at %s (goal %.4g)" \
-            $gain [dict get $design generator n drop] [dict get $design generator p drop] $value $corner [dict get $goals gain]]
+        set worst [least [dict get $checks gain]]
+        set value [dict get $checks gain $worst]
+        say [format "gain: design A = %g puts the mirrors at %.4g V (nfet) and %.4g V (pfet) at tt_27; least gain %.4g dB at %s (goal %.4g)%s" \
+            $gain [dict get $design generator n drop] [dict get $design generator p drop] $value $worst [dict get $goals gain] \
+            [expr {$value < [dict get $goals gain] ? " MISS" : ""}]]
         if {![llength $best] || $value > [lindex $best 1]} {
             set best [list $gain $value $checks]
         }
@@ -1108,7 +1110,6 @@ proc gorvik::size::feeds {design} {
     set corner tt_27
     set current [dict get $design current]
     set vdd [dict get $table corners $corner vdd]
-    set check [dict get $design targets cascode check]
     set n [dict get $design generator n]
     set p [dict get $design generator p]
     set half [expr {[dict get $design tail] * $current / 2.0}]
@@ -1119,13 +1120,14 @@ proc gorvik::size::feeds {design} {
         capacitance [dict get $network capacitance]] 1e5]
     set rejection [expr {hypot(1.0 + [lindex $loop 0], [lindex $loop 1])}]
 
-    # A self-cascode: the unit over r units in the linear region
+    # A self-cascode: the unit over r units in the linear region, whose drain
+    # conductance at the joint's level is the lower device's; the upper unit
+    # sees about a pfet VSG below VDD less 0.1 V at its source
     set upper [figures $table [dict get $n unit] $corner $current]
     set lower [expr {2.0 * [dict get $upper is] * [dict get $n parallel] / [dict get $n chain] \
         / [dict get $upper phit] * (sqrt(1.0 + [dict get $upper ifs]) - 1.0)}]
     set vupper [expr {$vdd - [dict get [figures $table [dict get $p unit] $corner $current] vgs] - 0.1}]
     set composite [expr {[dict get $upper gms] / [gds $table $upper $current $vupper] / $lower}]
-    set cascoded [expr {[dict get $upper gms] / [gds $table $upper $current 0.5] / [gds $table $upper $current [dict get $n drop]]}]
     set pupper [figures $table [dict get $p unit] $corner $current]
     set pcascoded [expr {[dict get $pupper gms] / [gds $table $pupper $current 0.5] / [gds $table $pupper $current [dict get $p drop]]}]
     set tail [figures $table [dict get $devices M0] $corner [expr {2.0 * $half}]]
