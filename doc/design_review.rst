@@ -366,8 +366,9 @@ Findings
        feed is cascoded where that share, with the class AB loop closed, needs
        it (the class AB run found 79 to 83 dB with plain feeds).
      - ``gorvik size`` prints each feed (doc/sizing.md). The VDD-referred
-       feeds are self-cascoded sinks of 23 MOhm, whose share is 34 dB alone
-       and 97 dB with the class AB loop's estimated 62.9 dB at 100 kHz. Test
+       feeds are self-cascoded sinks of 56 MOhm (60 MOhm in ngspice, test
+       size-9.11), whose share is 42 dB alone and 105 dB with the class AB
+       loop's estimated 62.9 dB at 100 kHz. Test
        review-4.1 runs AC on VDD of the follower at tt_27 with the real
        selector: 80.4 dB at 100 kHz and 57.9 dB at 1 MHz. The psrr bench at
        every corner (``busdrv:spec:psrr_vdd_100k*``) and the PSRR prediction
@@ -483,7 +484,8 @@ Findings
        the signal (as F-1 notes), so only half of gm1 reaches it.
      - high
      - The sizing takes GBW = (gm1/2)/(2 pi CC2) at the slowest corner.
-     - The same AC run on the committed sizing (CC2 = 0.415 pF) gave 18.9,
-       14.3 and 20.7 MHz at tt_27, ss_85 and ff_85 (doc/sizing.md). The runs
-       were one-off decks, and the loop bench (``busdrv:spec:gbw*``) replaces
-       them.
+     - Test size-9.9 opens the loop of the committed sizing (CC2 = 0.415 pF)
+       at tt_27 and holds the unity-gain frequency within 30 % of the Y-side
+       GBW (18.7 MHz against 15.2 MHz). One-off runs at ss_85 and ff_85 gave
+       14.3 and 20.7 MHz. The loop bench at every corner
+       (``busdrv:spec:gbw*``) is not built yet.

@@ -329,9 +329,27 @@ set rswidth [string map {p .} [lindex [split [dict get $resistor model] _] end]]
 
 set rsdeck [join [list "* network resistor RS alone" {*}$models ".temp [dict get $corner temp]" "va a 0 0.1" \
     "xrs a 0 0 [dict get $resistor model] l=[dict get $resistor length]" .end] \n]
+# MF1 copies the root MB0 into VBP; its drain is swept across 0.65 to 0.75 V
+set lines [list "* the feed MF1 from the root MB0" {*}$models ".temp [dict get $corner temp]" \
+    "ibias 0 ibias [dict get $targets bias reference]" "vd vd 0 0.7" "vvss vss 0 0"]
+foreach name {MB0A MB0B MF1A MF1B} {
+    dict with sizes devices $name {
+        set top [expr {$name eq "MF1A" ? "vd" : $drain}]
+        lappend lines {*}[gorvik::cells::instances [string tolower $name] $top $gate $source $bulk \
+            $device $length $width [expr {$fingers * $parallel}] $chain]
+    }
+}
+set feeddeck [join [concat $lines .end] \n]
+
 set deck [follower "busdrv as a unity-gain follower" $corner $models $conditions $targets $ports cells/busdrv.spice]
+set open [follower "busdrv with its loop opened above DC" $corner $models $conditions $targets $ports cells/busdrv.spice \
+    {} [dict create inp "dc [dict get $conditions common] ac 1" open 1]]
 if {[catch {simulate $scratch [list rs $rsdeck {op "print i(va)"} {i(va)} \
-        follower $deck {op "print i(vdd) i(vvsso) v(x1.sx) v(x1.f1) v(x1.x)"} {i(vdd) i(vvsso) v(x1.sx) v(x1.f1) v(x1.x)}]} runs]} {
+        follower $deck {op "print i(vdd) i(vvsso) v(x1.sx) v(x1.f1) v(x1.x)"} {i(vdd) i(vvsso) v(x1.sx) v(x1.f1) v(x1.x)} \
+        open $open {"ac dec 20 1 1g" "meas ac gain find vdb(out) at=1" "meas ac ugf when vdb(out)=0" "meas ac phase find vp(out) when vdb(out)=0"} \
+        {gain ugf phase} \
+        feed $feeddeck {"dc vd 0.65 0.75 0.1" "let resistance = 0.1 / (i(vd)[0] - i(vd)[1])" "print resistance"} \
+        {resistance}]} runs]} {
     set rsfailure $runs
     if {![info exists followerfailure]} {
         set followerfailure $runs
@@ -339,6 +357,8 @@ if {[catch {simulate $scratch [list rs $rsdeck {op "print i(va)"} {i(va)} \
 } else {
     set rsrun [dict get $runs rs]
     set follower [dict get $runs follower]
+    set loop [dict get $runs open]
+    set feed [dict get $runs feed]
 }
 
 test size-9.1 {RS by an ngspice operating point against gorvik::size::resistance} -body {
@@ -358,6 +378,33 @@ foreach {number figure measured predicted limit} {
         within [expr $measured] [expr $predicted] $limit
     } -match glob -result {1 *}
 }
+
+# The open loop against the sizing's gain, its Y-side GBW and its
+# first-estimate phase margin at tt_27
+test size-9.8 {busdrv open loop at tt_27: gain at 1 Hz within 3 dB of the sizing} -body {
+    if {[info exists followerfailure]} {error $followerfailure}
+    set error [expr {[dict get $loop gain] - [dict get $checks gain tt_27]}]
+    list [expr {abs($error) <= 3.0}] [format "ngspice %.2f dB, sizing %.2f dB" [dict get $loop gain] [dict get $checks gain tt_27]]
+} -match glob -result {1 *}
+
+test size-9.9 {busdrv open loop at tt_27: unity-gain frequency against the sizing's GBW} -body {
+    if {[info exists followerfailure]} {error $followerfailure}
+    within [dict get $loop ugf] [dict get $checks gbw tt_27] 30.0
+} -match glob -result {1 *}
+
+test size-9.10 {busdrv open loop at tt_27: phase margin within 10 degrees of the first estimate} -body {
+    if {[info exists followerfailure]} {error $followerfailure}
+    set measured [expr {180.0 + [dict get $loop phase] * 180.0 / acos(-1)}]
+    set design [gorvik::size::design $table $targets $conditions $rows]
+    set predicted [dict get [gorvik::size::mainloop $design tt_27] pm]
+    list [expr {abs($measured - $predicted) <= 10.0}] [format "ngspice %.1f, estimate %.1f degrees" $measured $predicted]
+} -match glob -result {1 *}
+
+test size-9.11 {the feed MF1's output resistance about 0.7 V at tt_27 within 30 % of the sizing's} -body {
+    if {[info exists followerfailure]} {error $followerfailure}
+    set design [gorvik::size::design $table $targets $conditions $rows]
+    within [dict get $feed resistance] [lindex [gorvik::size::feeds $design] 0 1] 30.0
+} -match glob -result {1 *}
 
 test size-9.7 {the judging at 15 %: just inside, just past and a factor of 2 each way} -body {
     lmap measured {1.1499 1.1501 0.8499 2.0 0.5} {lindex [within $measured 1.0 15.0] 0}

@@ -1120,14 +1120,18 @@ proc gorvik::size::feeds {design} {
         capacitance [dict get $network capacitance]] 1e5]
     set rejection [expr {hypot(1.0 + [lindex $loop 0], [lindex $loop 1])}]
 
-    # A self-cascode: the unit over r units in the linear region, whose drain
-    # conductance at the joint's level is the lower device's; the upper unit
-    # sees about a pfet VSG below VDD less 0.1 V at its source
+    # A self-cascode: the unit over r units in the linear region. The lower
+    # devices' drain conductance is gmd at the joint, where their reverse
+    # level is the unit's source-side level ifs, with the source-side
+    # specific current ID/ifs scaled by r. The unit sees about a pfet VSG
+    # below VDD, less 0.1 V at its source.
     set upper [figures $table [dict get $n unit] $corner $current]
-    set lower [expr {2.0 * [dict get $upper is] * [dict get $n parallel] / [dict get $n chain] \
-        / [dict get $upper phit] * (sqrt(1.0 + [dict get $upper ifs]) - 1.0)}]
+    set ifs [dict get $upper ifs]
+    set lower [expr {2.0 * $current / $ifs * [dict get $n parallel] / [dict get $n chain] \
+        / [dict get $upper phit] * (sqrt(1.0 + $ifs) - 1.0)}]
     set vupper [expr {$vdd - [dict get [figures $table [dict get $p unit] $corner $current] vgs] - 0.1}]
-    set composite [expr {[dict get $upper gms] / [gds $table $upper $current $vupper] / $lower}]
+    set rupper [expr {1.0 / [gds $table $upper $current $vupper]}]
+    set composite [expr {$rupper + (1.0 + [dict get $upper gms] * $rupper) / $lower}]
     set pupper [figures $table [dict get $p unit] $corner $current]
     set pcascoded [expr {[dict get $pupper gms] / [gds $table $pupper $current 0.5] / [gds $table $pupper $current [dict get $p drop]]}]
     set tail [figures $table [dict get $devices M0] $corner [expr {2.0 * $half}]]

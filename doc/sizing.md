@@ -105,21 +105,23 @@ IQ's one-sigma mismatch spread is 12.1 % (3.9 uA), most of it from the selector'
 
 | Feed | Output resistance | Share of PSRR at 100 kHz alone | with the class AB loop |
 |---|---|---|---|
-| MF1, M3 and M4's gate line (self-cascode) | 23.1 MOhm | 34.1 dB | 97.0 dB |
-| MF2, MF3 (pfet generator) | 23.1 MOhm | 34.1 dB | 97.0 dB |
+| MF1, M3 and M4's gate line (self-cascode) | 56.2 MOhm | 41.9 dB | 105 dB |
+| MF2, MF3 (pfet generator) | 56.2 MOhm | 41.9 dB | 105 dB |
 | MS1, MS2 (nfet generator, cascoded) | 3450 MOhm | 84.7 dB | 148 dB |
 | tail M0 (plain) | 0.67 MOhm | 28.5 dB | 91.3 dB |
 
-A feed of current I and output resistance R moves the device it biases, of current ID, by ID/(I R) per volt of its rail, and that error reaches the input as if divided by gm1/2. The class AB loop divides a common-mode error of X and Y by 1 + T at 100 kHz. Every share stays far over the psrr goal of 60 dB with the loop closed, so no feed is cascoded further. The tail is referred to VSS and to the input's common mode, not to VDD. The psrr bench decides.
+A self-cascoded feed is a mirror unit over r units in the linear region. Its output resistance is r_u + (1 + gms r_u)/gmd, with gmd the lower devices' drain conductance at the joint, where their reverse level is the unit's source-side level and their specific current the source-side one scaled by r. A feed of current I and output resistance R moves the device it biases, of current ID, by ID/(I R) per volt of its rail, and that error reaches the input as if divided by gm1/2. The class AB loop divides a common-mode error of X and Y by 1 + T at 100 kHz. Every share stays far over the psrr goal of 60 dB with the loop closed, so no feed is cascoded further. The tail is referred to VSS and to the input's common mode, not to VDD. The psrr bench decides.
 
 ## Checks against ngspice
 
 The sizing's figures are first estimates. These runs compared them with the kit's models.
 
 - tests/size.test runs an operating point of cells/busdrv.spice at tt_27 in a unity-gain follower and holds five of the sizing's own figures to it. In its run on the committed files the supply current was 100.1 uA against 94.0 uA (+6.5 %, limit 15 %), MN's current 36.3 uA against IQ = 32.0 uA (+13.4 %, limit 20 %), VDS9 0.2232 V against 0.2204 V (+1.3 %), VSD3 0.2675 V against 0.2601 V (+2.9 %) and X 0.6432 V against 0.6334 V (+1.6 %, limit 10 %).
+- The same file opens the follower's loop above DC (1 MH and 1 F) at tt_27. The gain at 1 Hz was 89.6 dB against the sizing's 87.7 dB (limit 3 dB), the unity-gain frequency 18.7 MHz against the Y-side GBW of 15.2 MHz (+23 %, limit 30 %), and the phase margin 72.0 degrees against the first estimate's 75.7 (limit 10 degrees).
+- It sweeps the drain of the feed MF1, fed from the root MB0, from 0.65 to 0.75 V at tt_27: 59.9 MOhm against the sizing's 56.2 MOhm (limit 30 %). A first version took the lower devices' gate-side specific current and left out the unit's own resistance, which put the feed at 23.1 MOhm; a scratch sweep of 67 MOhm found it.
 - The same file measures RS alone in ngspice and holds it within 2 % of the formula the sizing draws it by, the nominal xhigh_po of the kit's combined models (two heads of 188.2/(weff + 1.41) Ohm and a body of 2000 (l - 0.0592)/weff Ohm). A first version took the libs.ref wrapper's base model, whose one end of rcon and body of 2000 l/w put RS 7.5 % above ngspice, and that test found it.
 - A one-off operating point of the same follower at all eleven corners (a deck written for this note and not kept) gave a supply current of 97.8 to 102.5 uA, IQ (MN's current) of 34.7 to 38.0 uA against 32 uA predicted, VDS9 of 0.196 to 0.256 V and the tail at 0.194 to 0.296 V. IQ comes out 8 to 19 % high, partly because MS sits at VDS = VGS while M9 sits at 0.2 to 0.26 V, and partly from the selector's own error at rest (doc/selector.md).
-- A one-off open-loop AC run (the loop opened at DC by 1 MH and 1 F, not kept) gave a unity-gain frequency of 18.9 MHz at tt_27, 14.3 MHz at ss_85 and 20.7 MHz at ff_85, with 72, 76 and 64 degrees of phase. An earlier version sized with GBW = gm1/(2 pi CC2) put CC2 at 1.04 pF, and the same run gave 8.8 MHz at tt_27 and 6.9 MHz at ss_85, under the 10 MHz limit. That is why step 2 uses the Y-side form.
+- A one-off open-loop AC run of the same kind at ss_85 and ff_85 (not kept) gave 14.3 and 20.7 MHz with 76 and 64 degrees of phase. An earlier version sized with GBW = gm1/(2 pi CC2) put CC2 at 1.04 pF, and the same run gave 8.8 MHz at tt_27 and 6.9 MHz at ss_85, under the 10 MHz limit. That is why step 2 uses the Y-side form.
 - tests/review.test simulates the review cases on the committed schematic (doc/design_review.rst). Without RS and CS the class AB loop oscillates at tt_27 (MN from -2.5 to 701 uA), and with them MN settles after a 10 mV step. An operating point started from VCN = 0 and VCP = VDD at ss_m20, and power-ups from 0 V at ss_m20 and ff_85, all end in the biased state. I(VDDO) - I(VSSI) equals MN's current at rest. PSRR from VDD at tt_27 is 80.4 dB at 100 kHz and 57.9 dB at 1 MHz.
 
 ## Not yet done
