@@ -434,7 +434,14 @@ Findings
      - medium
      - The classab bench uses Middlebrook's two injections and prints the
        gain margin.
-     - Not built yet (``gorvik:bench:classab``).
+     - Test review-5.4 probes busdrv at tt_27 at rest with both injections:
+       from 30 to 300 MHz the voltage injection alone rises to +9.9 dB, a
+       false second crossing, while the loop gain stays at -5.0 dB or less.
+       Tests review-5.1 to review-5.3 hold the loop to the sizing's estimate:
+       a crossover of 10.4 MHz against 15.9 MHz (within a factor of 1.8), a
+       margin of 68.7 degrees against 73.9 (within 10 degrees) and 58.8 dB of
+       loop gain at 100 kHz against 62.9 dB (within 5 dB). The classab bench
+       at every corner and state (``gorvik:bench:classab``) is not built yet.
    * - D-1
      - With a 13 % share, IQ is the difference of the diode's current and the
        standing current, and the tail's mismatch moved it from 29 to 70 uA at

@@ -24,7 +24,7 @@ set table [gorvik::acm::load [file join $root devices sky130_acm.tcl]]
 set targets [gorvik::cells::targets [file join $root spec busdrv.tcl]]
 set limits [gorvik::limits::read [file join $root signoff busdrv.limits.toml]]
 set conditions [gorvik::size::conditions [file join $root signoff busdrv.limits.toml]]
-set full [gorvik::cells::full $limits $conditions]
+set full [dict get $conditions full]
 set sizes [gorvik::cells::sizes $table $targets]
 
 # COMMITTED CELLS

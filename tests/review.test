@@ -69,6 +69,19 @@ set jobs [list \
         {"ac dec 10 1k 10meg" "meas ac vdd100k find vdb(out) at=100k" "meas ac vdd1m find vdb(out) at=1meg"} {vdd100k vdd1m} \
     powerup_ss_m20 [deck ss_m20 cells/busdrv.spice {} {vdd "pwl(0 0 1u 1.8)"}] [list "tran 10n 20u uic" {*}$powerup] {iq vcn vcp} \
     powerup_ff_85 [deck ff_85 cells/busdrv.spice {} {vdd "pwl(0 0 1u 1.8)"}] [list "tran 10n 20u uic" {*}$powerup] {iq vcn vcp}]
+# Middlebrook's loop gain from a voltage and a current injection: with v
+# in series from SO to SI, Tv = -v(so)/v(si); with i into SI, Ti is the
+# current into the SO side over the current into SI; then
+# T = (Tv Ti - 1)/(Tv + Ti + 2)
+set middlebrook {
+    "ac dec 40 10k 1g" "let tvsave = -v(so)/v(si)"
+    "alter @vinj[acmag] = 0" "alter @iinj[acmag] = 1" "ac dec 40 10k 1g"
+    "let tv = ac1.tvsave" "let ti = i(vinj)/(1 - i(vinj))" "let t = (tv*ti - 1)/(tv + ti + 2)"
+    "let tdb = db(t)" "let tvdb = db(tv)" "let tph = 180/pi*cph(t)"
+    "meas ac crossover when tdb=0" "meas ac phase find tph when tdb=0" "meas ac low find tdb at=100k"
+    "meas ac late max tdb from=30meg to=300meg" "meas ac voltage max tvdb from=30meg to=300meg"
+}
+lappend jobs probe [deck tt_27 cells/busdrv.spice {} {probe 1}] $middlebrook {crossover phase low late voltage}
 if {![info exists barefailure]} {
     lappend jobs bare [deck tt_27 $bare {} $step] [list "tran 1n 3u" {*}$swing] {high low}
 }
@@ -136,6 +149,38 @@ test review-3.1 {D-4: I(VDDO) - I(VSSI) is MP's current at tt_27, I(VDDO) alone 
 test review-4.1 {F-1, F-3: PSRR from VDD at 100 kHz at tt_27 meets its row} -body {
     set rejection [expr {-[figure psrr vdd100k]}]
     list [expr {$rejection >= $limit}] [format "%.3g dB at 100 kHz, %.3g dB at 1 MHz, limit %g dB" $rejection [expr {-[figure psrr vdd1m]}] $limit]
+} -match glob -result {1 *}
+
+# K-4, R1-2
+# The class AB loop at tt_27 at rest against the sizing's first estimate,
+# and the voltage injection alone, which rises over 0 dB again at tens of
+# MHz where the loop gain stays under it
+set design [gorvik::size::design $table $targets $conditions [gorvik::size::rows [gorvik::limits::read $limitspath] $limitspath]]
+set estimate [dict get $design classab tt_27 rest]
+
+test review-5.1 {R1-2: the class AB loop's phase margin at tt_27 at rest within 10 degrees of the estimate} -body {
+    set measured [expr {180.0 + [figure probe phase]}]
+    list [expr {abs($measured - [dict get $estimate pm]) <= 10.0}] \
+        [format "Middlebrook %.1f degrees, estimate %.1f" $measured [dict get $estimate pm]]
+} -match glob -result {1 *}
+
+test review-5.2 {R1-2: the class AB loop's crossover at tt_27 at rest within a factor of 1.8 of the estimate} -body {
+    set ratio [expr {[dict get $estimate crossover] / [figure probe crossover]}]
+    list [expr {abs(log($ratio)) <= log(1.8)}] \
+        [format "Middlebrook %.3g MHz, estimate %.3g MHz" [expr {[figure probe crossover] * 1e-6}] [expr {[dict get $estimate crossover] * 1e-6}]]
+} -match glob -result {1 *}
+
+test review-5.3 {R1-2: the class AB loop gain at 100 kHz at tt_27 within 5 dB of the estimate} -body {
+    set network [dict get $design network]
+    lassign [gorvik::size::loop [dict replace [gorvik::size::parts $design tt_27 rest] \
+        resistance [dict get $network resistance] capacitance [dict get $network capacitance]] 1e5] re im
+    set predicted [expr {20.0 * log10(hypot($re, $im))}]
+    list [expr {abs([figure probe low] - $predicted) <= 5.0}] [format "Middlebrook %.1f dB, estimate %.1f dB" [figure probe low] $predicted]
+} -match glob -result {1 *}
+
+test review-5.4 {K-4: from 30 to 300 MHz the voltage injection alone rises over 0 dB again, the loop gain does not} -body {
+    list [expr {[figure probe voltage] > 0.0 && [figure probe late] < 0.0}] \
+        [format "voltage injection %.2f dB, loop gain %.2f dB at most" [figure probe voltage] [figure probe late]]
 } -match glob -result {1 *}
 
 file delete -force $scratch

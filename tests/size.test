@@ -45,7 +45,6 @@ set targets [gorvik::size::targets spec/busdrv.tcl]
 set limits [gorvik::limits::read $limitspath]
 set rows [gorvik::size::rows $limits $limitspath]
 set conditions [gorvik::size::conditions $limitspath]
-dict set conditions full [gorvik::cells::full $limits $conditions]
 foreach cell [dict get [gorvik::limits::read signoff/busdrv.toml] cell] {
     if {[dict get $cell name] eq "busdrv"} {
         set ports [dict get $cell ports]
@@ -98,7 +97,7 @@ refused size-2.11 {targets with an unknown goal noise} {goal noise 10e-9} {the t
 # LIMITS FILES
 test size-3.1 {load, common mode and binding rows of signoff/busdrv.limits.toml} -body {
     list [gorvik::size::conditions $limitspath] $rows
-} -result {{capacitance 5e-12 resistance 10000.0 return 0.9 common 0.9} {gain {min 80} gbw {min 10} pm {min 55} iq {max 120} psrr_vdd_100k {min 45} settle {max 500}}}
+} -result {{capacitance 5e-12 resistance 10000.0 return 0.9 common 0.9 full {sink 7.5e-5 source 7.5e-5}} {gain {min 80} gbw {min 10} pm {min 55} iq {max 120} psrr_vdd_100k {min 45} settle {max 500}}}
 
 proc bindingrows {path} {gorvik::size::rows [gorvik::limits::read $path] $path}
 

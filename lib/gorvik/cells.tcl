@@ -418,7 +418,7 @@ proc gorvik::cmd::cellcheck args {
     set table [gorvik::acm::load [file join $root [dict get $options table]]]
     set targets [gorvik::cells::targets [file join $root [dict get $options targets]]]
     set limits [file join $root [dict get $options limits]]
-    set full [gorvik::cells::full [gorvik::limits::read $limits] [gorvik::size::conditions $limits]]
+    set full [dict get [gorvik::size::conditions $limits] full]
     set sizes [gorvik::cells::sizes $table $targets]
     set paths {}
     foreach name $names {

@@ -18,6 +18,7 @@ namespace eval gorvik::size {
 # CONDITIONS
 # The load and the input common mode stand in the limits file's comment
 # lines, not in a row, so they are read from there with a strict pattern.
+# full holds the full sink and source currents of the swing rows.
 proc gorvik::size::conditions {path} {
     set text [gorvik::readfile $path "limits file"]
     set number {([0-9]+(?:\.[0-9]*)?(?:[eE][-+]?[0-9]+)?)}
@@ -28,8 +29,10 @@ proc gorvik::size::conditions {path} {
     if {![regexp -line "^#\\s*Input common mode $number V" $text -> common]} {
         error "limits file $path has no line '# Input common mode V V.'"
     }
-    dict create capacitance [expr {$capacitance * 1e-12}] resistance [expr {$resistance * 1e3}] \
-        return [expr {double($return)}] common [expr {double($common)}]
+    set result [dict create capacitance [expr {$capacitance * 1e-12}] resistance [expr {$resistance * 1e3}] \
+        return [expr {double($return)}] common [expr {double($common)}]]
+    dict set result full [gorvik::cells::full [gorvik::limits::read $path] $result]
+    return $result
 }
 
 # The binding rows the sizing needs, as name to bound value; a row missing,
@@ -1352,9 +1355,8 @@ proc gorvik::cmd::size args {
     } $args]
     set root $::gorvik::root
     set path [file join $root [dict get $options limits]]
-    set conditions [gorvik::size::conditions $path]
     set rows [gorvik::size::rows [gorvik::limits::read $path] $path]
-    dict set conditions full [gorvik::cells::full [gorvik::limits::read $path] $conditions]
+    set conditions [gorvik::size::conditions $path]
     set targets [gorvik::size::targets [file join $root [dict get $options targets]]]
     gorvik::size::goals $targets $rows
     set table [gorvik::acm::load [file join $root [dict get $options table]]]

@@ -122,11 +122,12 @@ The sizing's figures are first estimates. These runs compared them with the kit'
 - The same file measures RS alone in ngspice and holds it within 2 % of the formula the sizing draws it by, the nominal xhigh_po of the kit's combined models (two heads of 188.2/(weff + 1.41) Ohm and a body of 2000 (l - 0.0592)/weff Ohm). A first version took the libs.ref wrapper's base model, whose one end of rcon and body of 2000 l/w put RS 7.5 % above ngspice, and that test found it.
 - A one-off operating point of the same follower at all eleven corners (a deck written for this note and not kept) gave a supply current of 97.8 to 102.5 uA, IQ (MN's current) of 34.7 to 38.0 uA against 32 uA predicted, VDS9 of 0.196 to 0.256 V and the tail at 0.194 to 0.296 V. IQ comes out 8 to 19 % high, partly because MS sits at VDS = VGS while M9 sits at 0.2 to 0.26 V, and partly from the selector's own error at rest (doc/selector.md).
 - A one-off open-loop AC run of the same kind at ss_85 and ff_85 (not kept) gave 14.3 and 20.7 MHz with 76 and 64 degrees of phase. An earlier version sized with GBW = gm1/(2 pi CC2) put CC2 at 1.04 pF, and the same run gave 8.8 MHz at tt_27 and 6.9 MHz at ss_85, under the 10 MHz limit. That is why step 2 uses the Y-side form.
-- tests/review.test simulates the review cases on the committed schematic (doc/design_review.rst). Without RS and CS the class AB loop oscillates at tt_27 (MN from -2.5 to 701 uA), and with them MN settles after a 10 mV step. An operating point started from VCN = 0 and VCP = VDD at ss_m20, and power-ups from 0 V at ss_m20 and ff_85, all end in the biased state. I(VDDO) - I(VSSI) equals MN's current at rest. PSRR from VDD at tt_27 is 80.4 dB at 100 kHz and 57.9 dB at 1 MHz.
+- tests/review.test probes the class AB loop at tt_27 at rest with Middlebrook's voltage and current injections between SO and SI. It crosses at 10.4 MHz with 68.7 degrees against the estimate's 15.9 MHz and 73.9 degrees, and has 58.8 dB of gain at 100 kHz against 62.9 dB. The estimate is therefore high on the crossover and close on the margin at this point. The other corners and states are the classab bench's.
+- tests/review.test also simulates the review cases on the committed schematic (doc/design_review.rst). Without RS and CS the class AB loop oscillates at tt_27 (MN from -2.5 to 701 uA), and with them MN settles after a 10 mV step. An operating point started from VCN = 0 and VCP = VDD at ss_m20, and power-ups from 0 V at ss_m20 and ff_85, all end in the biased state. I(VDDO) - I(VSSI) equals MN's current at rest. PSRR from VDD at tt_27 is 80.4 dB at 100 kHz and 57.9 dB at 1 MHz.
 
 ## Not yet done
 
-- The class AB loop's margins are first estimates with rough capacitances. The classab bench (`gorvik:bench:classab`) and the prediction check (`gorvik:size:predict`) must confirm them, and the network's zero must be run at the resistor and capacitor corners.
+- The class AB loop's margins are first estimates with rough capacitances, compared with ngspice only at tt_27 at rest. The classab bench (`gorvik:bench:classab`) and the prediction check (`gorvik:size:predict`) must confirm them at every corner and state, and the network's zero must be run at the resistor and capacitor corners.
 - The main loop's phase margin estimate leaves out the X path and G's pole, which the AC run above shows to matter at ff_85.
 - MD stays at one finger, the output mirror's ratio of 8. G's pole at full sink is 9.8 MHz at tt_27, and the class AB estimate carries G through CC1's return at X. Whether MD needs more current at full sink (review case R2-3, D-3) is left to the classab bench.
 - IQ's prediction ignores the VDS difference between MS and M9 and the selector's error at rest, which together put IQ 8 to 19 % high in ngspice.
