@@ -383,8 +383,9 @@ Findings
        under its goal. With the mirrors at L = 2 um the least is 85.2 dB at
        sf_85 with M9 at 0.26 V (A = 1000). With L = 1 um units the same
        procedure reached only 76.4 dB there, and a larger A lowered it again
-       by squeezing M7. The loop bench at sf_85 and ff_85
-       (``busdrv:spec:gain*``) is not built yet.
+       by squeezing M7. Tests review-6.1 and review-6.2 open the follower's
+       loop above DC and read 87.0 dB at 1 Hz at both sf_85 and ff_85. The
+       loop bench (``busdrv:spec:gain*``) is not built yet.
    * - F-3
      - The feasibility run replaced the selector by a DC-only hold, so the
        selector's response to a common-mode disturbance of X and Y was

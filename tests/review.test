@@ -82,6 +82,10 @@ set middlebrook {
     "meas ac late max tdb from=30meg to=300meg" "meas ac voltage max tvdb from=30meg to=300meg"
 }
 lappend jobs probe [deck tt_27 cells/busdrv.spice {} {probe 1}] $middlebrook {crossover phase low late voltage}
+foreach corner {sf_85 ff_85} {
+    lappend jobs open_$corner [deck $corner cells/busdrv.spice {} [dict create inp "dc [dict get $conditions common] ac 1" open 1]] \
+        {"ac dec 10 1 10" "meas ac gain find vdb(out) at=1"} {gain}
+}
 if {![info exists barefailure]} {
     lappend jobs bare [deck tt_27 $bare {} $step] [list "tran 1n 3u" {*}$swing] {high low}
 }
@@ -150,6 +154,16 @@ test review-4.1 {F-1, F-3: PSRR from VDD at 100 kHz at tt_27 meets its row} -bod
     set rejection [expr {-[figure psrr vdd100k]}]
     list [expr {$rejection >= $limit}] [format "%.3g dB at 100 kHz, %.3g dB at 1 MHz, limit %g dB" $rejection [expr {-[figure psrr vdd1m]}] $limit]
 } -match glob -result {1 *}
+
+# F-2
+# The open-loop gain at 1 Hz where the sizing puts it least, against the
+# specification's gain row
+set gainlimit [lindex [dict get [gorvik::size::rows [gorvik::limits::read $limitspath] $limitspath] gain] 1]
+foreach {number corner} {1 sf_85 2 ff_85} {
+    test review-6.$number "F-2: the open-loop gain at $corner meets its row" -body {
+        list [expr {[figure open_$corner gain] >= $gainlimit}] [format "%.2f dB, limit %g dB" [figure open_$corner gain] $gainlimit]
+    } -match glob -result {1 *}
+}
 
 # K-4, R1-2
 # The class AB loop at tt_27 at rest against the sizing's first estimate,
