@@ -51,16 +51,26 @@ proc gorvik::uncomment {text} {
     }] \n
 }
 
-# Writes a file through a scratch file beside it, renamed at the end, so a
-# failed write leaves an earlier file as it was
+# Writes files through scratch files beside them, renamed only when all are
+# written, so a failed write leaves the earlier files as they were
+proc gorvik::writefiles {paths texts} {
+    set scratches {}
+    foreach path $paths text $texts {
+        set path [file normalize $path]
+        file mkdir [file dirname $path]
+        set scratch $path.[pid]
+        set channel [open $scratch w]
+        puts $channel $text
+        close $channel
+        lappend scratches $scratch $path
+    }
+    foreach {scratch path} $scratches {
+        file rename -force $scratch $path
+    }
+}
+
 proc gorvik::writefile {path text} {
-    set path [file normalize $path]
-    file mkdir [file dirname $path]
-    set scratch $path.[pid]
-    set channel [open $scratch w]
-    puts $channel $text
-    close $channel
-    file rename -force $scratch $path
+    writefiles [list $path] [list $text]
 }
 
 foreach part {sizes leaf acm limits spice mim extract acmcheck cascode selector cells size} {

@@ -288,19 +288,7 @@ proc gorvik::selector::scale {table sizes corner} {
 # The corner of a dict of corner to figure whose figure is least; equal
 # figures keep the first
 proc gorvik::selector::least {figures} {
-    if {![dict size $figures]} {
-        error "no figures to pick the least of"
-    }
-    set pick {}
-    dict for {corner value} $figures {
-        if {![string is double -strict $value] || $value != $value} {
-            error "figure '$value' at $corner is not a number"
-        }
-        if {![llength $pick] || $value < [lindex $pick 1]} {
-            set pick [list $corner $value]
-        }
-    }
-    lindex $pick 0
+    gorvik::size::least $figures least
 }
 
 # The stacks' level for given diode levels: the reference level at which

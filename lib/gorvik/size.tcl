@@ -1380,7 +1380,7 @@ proc gorvik::cmd::size args {
     foreach line $report {
         puts "size: $line"
     }
-    gorvik::size::writeall $paths [list $sizes $leaves $netlist]
+    gorvik::writefiles $paths [list $sizes $leaves $netlist]
     foreach path $paths {
         puts "size: wrote $path"
     }
@@ -1396,24 +1396,6 @@ proc gorvik::size::parse {text} {
         }
     }
     return $body
-}
-
-# Writes every file beside its place first and renames them only when all
-# are written, so a failure leaves the earlier files as they were
-proc gorvik::size::writeall {paths texts} {
-    set scratches {}
-    foreach path $paths text $texts {
-        set path [file normalize $path]
-        file mkdir [file dirname $path]
-        set scratch $path.[pid]
-        set channel [open $scratch w]
-        puts $channel $text
-        close $channel
-        lappend scratches $scratch $path
-    }
-    foreach {scratch path} $scratches {
-        file rename -force $scratch $path
-    }
 }
 
 # The printed lines: every step, the stacks, each corner's least headroom
