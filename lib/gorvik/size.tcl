@@ -284,8 +284,7 @@ proc gorvik::size::design {table targets conditions rows} {
     # (gm1/2)/(2 pi CC2). CC2 must be at least its least value, so that it and
     # not the wiring sets the poles; the tail grows until gm1 at its slowest
     # corner gives the GBW goal on it and the settling estimate meets its goal
-    set pair [dict create device nfet_01v8 length [dict get $targets pair length] width [dict get $targets pair width] \
-        fingers [dict get $targets pair fingers] chain 1]
+    set pair [pair $targets 1]
     set pairis [expr {1e-6 / [dict get [figures $table $pair $corner 1e-6] level]}]
     set fewest [expr {max(1, int(ceil([dict get $targets compensation least] / $unit - 1e-9)))}]
     set settle [dict get $targets settle]
@@ -293,7 +292,7 @@ proc gorvik::size::design {table targets conditions rows} {
     for {set tail 2} {$tail <= 60} {incr tail 2} {
         set half [expr {$tail * $current / 2.0}]
         set units [expr {max(1, round($half / ([dict get $targets pair level] * $pairis)))}]
-        set m1 [dict replace $pair fingers [expr {$units * [dict get $pair fingers]}]]
+        set m1 [pair $targets $units]
         set gm1 [dict get [figures $table $m1 $corner $half] gm]
         set slowest Inf
         foreach name [dict keys [dict get $table corners]] {
@@ -400,6 +399,12 @@ proc gorvik::size::design {table targets conditions rows} {
     return $design
 }
 
+# One side of the input pair: units of pair_unit
+proc gorvik::size::pair {targets units} {
+    dict create device nfet_01v8 length [dict get $targets pair length] width [dict get $targets pair width] \
+        fingers [expr {$units * [dict get $targets pair fingers]}] parallel 1 chain 1
+}
+
 # Slewing at I/C until the remaining error equals the slope of linear
 # settling, then settling at tau = 1/(2 pi beta GBW)
 proc gorvik::size::settling {current capacitance gbw feedback step accuracy} {
@@ -490,9 +495,7 @@ proc gorvik::size::devices {design} {
     set fold [dict get $design fold]
     set tail [dict get $design tail]
     set output [dict get $design output]
-    set pair [dict create device nfet_01v8 length [dict get $design targets pair length] \
-        width [dict get $design targets pair width] chain 1 \
-        fingers [expr {[dict get $design pairunits] * [dict get $design targets pair fingers]}]]
+    set pair [pair [dict get $design targets] [dict get $design pairunits]]
     set nseries [dict replace $nu parallel [dict get $n parallel] chain [dict get $n chain]]
     set pseries [dict replace $pu parallel [dict get $p parallel] chain [dict get $p chain]]
     set list {}
@@ -583,15 +586,10 @@ proc gorvik::size::checks {design} {
     set resistance [dict get $conditions resistance]
     set middle [dict get $conditions return]
     set full [dict get $conditions full]
-    set nu [dict get $design generator n unit]
-    set pu [dict get $design generator p unit]
-    set pair [dict create device nfet_01v8 length [dict get $targets pair length] \
-        width [dict get $targets pair width] chain 1 \
-        fingers [expr {[dict get $design pairunits] * [dict get $targets pair fingers]}]]
-    set foldn [dict replace $nu fingers [dict get $design fold]]
-    set foldp [dict replace $pu fingers [dict get $design fold]]
-    set threep [dict replace $pu fingers [expr {[dict get $design fold] + [dict get $design tail] / 2}]]
-    set tailn [dict replace $nu fingers [dict get $design tail]]
+    set devices [devices $design]
+    foreach {name device} {pair M1 foldn M9 foldp M5 threep M3 tailn M0} {
+        set $name [dict get $devices $device]
+    }
     set result [dict create rows {} stacks {}]
     foreach corner [dict keys [dict get $table corners]] {
         set vdd [dict get $table corners $corner vdd]
@@ -615,6 +613,7 @@ proc gorvik::size::checks {design} {
         set scale [gorvik::selector::scale $table [dict create unit [dict create length \
             [dict get $targets selector length] width [dict get $targets selector width]] \
             sensecurrent [expr {$iq / $sense}]] $corner]
+        dict set result scale $corner $scale
         set ib [dict get $scale ib]
         set sink [predict $ib $iq [dict get $full sink]]
         set source [predict $ib $iq [dict get $full source]]
@@ -891,11 +890,7 @@ proc gorvik::size::parts {design corner state} {
     set figures [dict get $checks state $corner $state]
     set in [dict get $figures in]
     set ip [dict get $figures ip]
-    set iq [dict get $checks iq $corner]
-    set scale [gorvik::selector::scale $table [dict create unit [dict create length \
-        [dict get $targets selector length] width [dict get $targets selector width]] \
-        sensecurrent [expr {$iq / $sense}]] $corner]
-    set per [dict get $scale current]
+    set per [dict get $checks scale $corner current]
     set lp [expr {$ip / $sense / $per}]
     set ln [expr {$in / $sense / $per}]
     set step 1e-4
@@ -1027,15 +1022,19 @@ proc gorvik::size::classab {design} {
 proc gorvik::size::resistance {width length} {
     gorvik::acm::positive "resistor width" $width
     gorvik::acm::positive "resistor length" $length
-    set weff [expr {$width - 0.056 - 0.0672 * max(0.69 - $width, 0.0)}]
+    set weff [effective $width]
     expr {2.0 * 188.2 / ($weff + 1.41) + 2000.0 * ($length - 0.0592) / $weff}
+}
+
+# The body's width in the model, with its narrowing under 0.69 um
+proc gorvik::size::effective {width} {
+    expr {$width - 0.056 - 0.0672 * max(0.69 - $width, 0.0)}
 }
 
 proc gorvik::size::resistor {value} {
     variable resistor
     foreach {name width} [dict get $resistor widths] {
-        set weff [expr {$width - 0.056 - 0.0672 * max(0.69 - $width, 0.0)}]
-        set length [expr {($value - 2.0 * 188.2 / ($weff + 1.41)) * $weff / 2000.0 + 0.0592}]
+        set length [expr {($value - [resistance $width 0.0592]) * [effective $width] / 2000.0 + 0.0592}]
         if {$length >= [dict get $resistor least]} {
             set length [ongrid $length]
             return [dict create model sky130_fd_pr__res_xhigh_po_$name width $width length $length \
@@ -1257,7 +1256,10 @@ proc gorvik::size::sizesfile {design} {
         "" "devices \{"]
     set devices [devices $design]
     dict for {name device} $devices {
-        lappend lines "    $name \{[dict filter $device key device length width fingers parallel chain drain gate source bulk]\}"
+        set fields [concat {*}[lmap key {device length width fingers parallel chain drain gate source bulk} {
+            list $key [dict get $device $key]
+        }]]
+        lappend lines "    $name \{$fields\}"
     }
     lappend lines "\}" "" "capacitors \{"
     set unit [dict get $design targets mim]
