@@ -2,26 +2,20 @@
 # tests/review.test
 
 # FOLLOWER
-# busdrv as a unity-gain follower with the specification's load, the
-# IBIAS reference from VDD, and VDDO, VSSO, VSSI and SO to SI joined through
-# 0 V sources. The IBIAS source hangs from VDD, so I(VDD) carries it too.
-# sources may give other values for vdd and inp than the DC levels, open 1
-# opens the loop above DC (INN then follows OUT through 1 MH and sits on
-# 1 F to ground), and probe 1 puts Middlebrook's two injections between SO
-# and SI: vinj in series and iinj into SI, both with AC magnitudes to alter.
+# busdrv as a unity-gain follower with one copy of gorvik::bench::copy, its
+# nodes and sources unsuffixed and its instance x1, so I(VDD) carries the
+# IBIAS reference too. sources may give other values for vdd and inp than
+# the DC levels, open 1 and probe 1 as the copy takes them.
 proc follower {title corner models conditions targets ports netlist {lines {}} {sources {}}} {
-    set nodes [dict create VDD vdd VSS 0 INP inp INN out OUT out IBIAS ibias VDDO vddo VSSO vsso VSSI vssi SO so SI si]
-    set sources [dict merge [dict create vdd [dict get $corner vdd] inp [dict get $conditions common] open 0 probe 0] $sources]
-    if {[dict get $sources open]} {
-        dict set nodes INN inn
-        lappend lines "lopen out inn 1e6" "copen inn 0 1"
+    set setting {}
+    foreach {key name} {vdd supply inp inp open open probe probe} {
+        if {[dict exists $sources $key]} {
+            dict set setting $name [dict get $sources $key]
+        }
     }
-    set join [expr {[dict get $sources probe] ? [list "vinj si so dc 0 ac 1" "iinj 0 si dc 0 ac 0"] : [list "vs so si 0"]}]
     join [list "* $title" {*}$models ".temp [dict get $corner temp]" \
-        "vdd vdd 0 [dict get $sources vdd]" "vinp inp 0 [dict get $sources inp]" "vreturn return 0 [dict get $conditions return]" \
-        "ibias vdd ibias [dict get $targets bias reference]" "vvddo vdd vddo 0" "vvsso vsso 0 0" "vvssi vssi 0 0" {*}$join \
-        "rload out return [dict get $conditions resistance]" "cload out return [dict get $conditions capacitance]" \
-        "x1 [join [lmap port $ports {dict get $nodes $port}]] busdrv" {*}$lines ".include \"[file normalize $netlist]\"" .end] \n
+        {*}[gorvik::bench::copy "" $conditions $targets $ports [dict get $corner vdd] $setting] \
+        {*}$lines ".include \"[file normalize $netlist]\"" .end] \n
 }
 
 # RUNS

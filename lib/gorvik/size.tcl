@@ -689,6 +689,44 @@ proc gorvik::size::checks {design} {
             + $iq * (1.0 + 1.0 / $mirror + 2.0 / $sense) + $iq / $sense}]
         dict set result vds9 $corner $vds9
         dict set result vsd3 $corner $vsd3
+
+        # OPERATING POINT AT EACH STATE
+        # Current, VGS and VDS of each signal-path device, magnitudes for
+        # the pfet; the output sits at the return level at rest and at the
+        # swing rows' levels at full sink and full source
+        set unitcurrent [expr {[dict get $design diode] * $current}]
+        set ms [figures $table [dict get $devices MS] $corner $unitcurrent]
+        set mirrors [list M0 [list [expr {2 * $half}] [dict get [figures $table $tailn $corner [expr {2 * $half}]] vgs] $vtail] \
+            M1 [list $half [expr {[dict get $conditions common] - $vtail}] [expr {$f1 - $vtail}]] \
+            M3 [list $three [dict get [figures $table $threep $corner $three] vgs] $vsd3] \
+            M9 [list $fold [dict get [figures $table $foldn $corner $fold] vgs] $vds9] \
+            MS [list $unitcurrent [dict get $ms vgs] [dict get $ms vgs]]]
+        set vgs5 [dict get [figures $table $foldp $corner $fold $vsd3] vgs]
+        set vgs7 [dict get [figures $table $foldn $corner $fold $vds9] vgs]
+        foreach name {rest sink source} level [list $middle [expr {$middle - [dict get $full sink] * $resistance}] \
+                [expr {$middle + [dict get $full source] * $resistance}]] {
+            lassign $state($name) in ip
+            set vsgd [dict get [figures $table [dict get $output md] $corner [expr {$ip / $mirror}]] vgs]
+            set diodes {}
+            foreach {sensed copy} [list n [expr {$in / $sense}] p [expr {$ip / $sense}]] {
+                dict set diodes $sensed [dict get [figures $table [dict get $design selectorunit] $corner $copy] vgs]
+            }
+            set point [dict merge $mirrors [dict create \
+                M2 [dict get $mirrors M1] M4 [dict get $mirrors M3] M10 [dict get $mirrors M9] \
+                M5 [list $fold $vgs5 [expr {$f1 - $x($name)}]] M6 [list $fold $vgs5 [expr {$f1 - $y($name)}]] \
+                M7 [list $fold $vgs7 [expr {$x($name) - $vds9}]] M8 [list $fold $vgs7 [expr {$y($name) - $vds9}]] \
+                MN [list $in $y($name) $level] \
+                MP [list $ip [dict get [figures $table [dict get $output mp] $corner $ip] vgs] [expr {$vdd - $level}]] \
+                MD [list [expr {$ip / $mirror}] $vsgd $vsgd] MI [list [expr {$ip / $mirror}] $x($name) [expr {$vdd - $vsgd}]] \
+                MSN [list [expr {$in / $sense}] $y($name) [expr {$vdd - [dict get $diodes n]}]] \
+                MSI [list [expr {$ip / $sense}] $x($name) [expr {$vdd - [dict get $diodes p]}]] \
+                SM4 [list [expr {$in / $sense}] [dict get $diodes n] [dict get $diodes n]] \
+                SM3 [list [expr {$ip / $sense}] [dict get $diodes p] [dict get $diodes p]]]]
+            dict for {device figures} $point {
+                lassign $figures id vgs vds
+                dict set result operating $corner $name $device [dict create id $id vgs $vgs vds $vds]
+            }
+        }
     }
     return $result
 }
