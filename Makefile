@@ -12,7 +12,7 @@ SIZED := build/size/busdrv_sizes.tcl build/size/leaf_sizes.tcl build/size/busdrv
 # Prints how long a stage took; the stage's exit code passes through
 STAGE = tclsh bin/stage
 
-.PHONY: all leaves devices acmcheck commit-devices cells cellcheck commit-cells size commit-size signoff test tcltest check-mim clean
+.PHONY: all leaves devices acmcheck commit-devices cells cellcheck commit-cells size commit-size opcheck startup signoff test tcltest check-mim clean
 
 all: leaves devices cells size signoff
 
@@ -64,6 +64,15 @@ commit-size: size
 	cp build/size/busdrv_sizes.tcl build/size/leaf_sizes.tcl spec/
 	cp build/size/busdrv.spice cells/
 
+# busdrv's operating point at every corner against the sizing, into
+# build/size/opcheck.tsv and opcheck.txt, and its start from the
+# zero-current states
+opcheck: size
+	$(STAGE) opcheck bin/gorvik opcheck -table $(DEVICES) -sizes build/size/busdrv_sizes.tcl -netlist build/size/busdrv.spice -out build/size
+
+startup: size
+	$(STAGE) startup bin/gorvik startup -table $(DEVICES) -netlist build/size/busdrv.spice
+
 signoff: leaves devices cells size
 	$(STAGE) signoff signoff run signoff/busdrv.toml -v
 
@@ -78,6 +87,8 @@ test: clean
 	$(MAKE) --no-print-directory devices
 	$(MAKE) --no-print-directory cells
 	$(MAKE) --no-print-directory size
+	$(MAKE) --no-print-directory opcheck
+	$(MAKE) --no-print-directory startup
 	$(MAKE) --no-print-directory tcltest
 	$(MAKE) --no-print-directory check-mim
 	$(MAKE) --no-print-directory signoff

@@ -41,9 +41,9 @@ test cells-1.1 {the committed cells are what the generator writes now} -body {
     list $code $differ
 } -result {0 {}}
 
-test cells-1.2 {the full sink and full source currents of the swing rows} -body {
+test cells-1.2 {the full sink and full source currents at the swing rows' levels, the load's 75 uA and the feedback resistor's 7.5 uA} -body {
     format "%.4g %.4g" [dict get $full sink] [dict get $full source]
-} -result {7.5e-05 7.5e-05}
+} -result {8.25e-05 8.25e-05}
 
 test cells-1.3 {a limits file without swing_high} -body {
     gorvik::cells::full [dict create spec [list {name swing_low max 0.15}]] $conditions

@@ -44,10 +44,8 @@ if {$code} {
 }
 
 # RUNS
-# Operating points at tt_27, ss_m20 and ff_85, ss_m20 also from VCN = 0 and
-# VCP = VDD; 3 us of the follower at tt_27 with and without the network, a
-# 10 mV input step at 1 us; AC on VDD at tt_27; and a power-up from every node at 0 V with
-# VDD rising in 1 us at ss_m20 and ff_85
+# The operating point at tt_27; 3 us of the follower at tt_27 with and
+# without the network, a 10 mV input step at 1 us; AC on VDD at tt_27
 proc deck {corner {netlist cells/busdrv.spice} {lines {}} {sources {}}} {
     global table conditions targets ports
     set description [dict merge [dict get $table corners $corner] [dict create name $corner]]
@@ -58,17 +56,11 @@ proc deck {corner {netlist cells/busdrv.spice} {lines {}} {sources {}}} {
 set currents {i(vvddo) i(vvssi) i(vvsso) v(x1.vcn) v(x1.vcp)}
 set swing {"meas tran high max i(vvsso) from=2u to=3u" "meas tran low min i(vvsso) from=2u to=3u"}
 set step [dict create inp "pulse([dict get $conditions common] [expr {[dict get $conditions common] + 0.01}] 1u 1n 1n 10u 20u)"]
-set powerup {"meas tran iq avg i(vvsso) from=18u to=20u" "meas tran vcn find v(x1.vcn) at=20u" "meas tran vcp find v(x1.vcp) at=20u"}
 set jobs [list \
     op_tt_27 [deck tt_27] [list op "print [join $currents]"] $currents \
-    op_ss_m20 [deck ss_m20] [list op "print [join $currents]"] $currents \
-    op_ff_85 [deck ff_85] [list op "print [join $currents]"] $currents \
-    zero_ss_m20 [deck ss_m20 cells/busdrv.spice {".nodeset v(x1.vcn)=0 v(x1.vcp)=1.8"}] [list op "print [join $currents]"] $currents \
     network [deck tt_27 cells/busdrv.spice {} $step] [list "tran 1n 3u" {*}$swing] {high low} \
     psrr [deck tt_27 cells/busdrv.spice {} {vdd "dc 1.8 ac 1"}] \
-        {"ac dec 10 1k 10meg" "meas ac vdd100k find vdb(out) at=100k" "meas ac vdd1m find vdb(out) at=1meg"} {vdd100k vdd1m} \
-    powerup_ss_m20 [deck ss_m20 cells/busdrv.spice {} {vdd "pwl(0 0 1u 1.8)"}] [list "tran 10n 20u uic" {*}$powerup] {iq vcn vcp} \
-    powerup_ff_85 [deck ff_85 cells/busdrv.spice {} {vdd "pwl(0 0 1u 1.8)"}] [list "tran 10n 20u uic" {*}$powerup] {iq vcn vcp}]
+        {"ac dec 10 1k 10meg" "meas ac vdd100k find vdb(out) at=100k" "meas ac vdd1m find vdb(out) at=1meg"} {vdd100k vdd1m}]
 # Middlebrook's loop gain from a voltage and a current injection: with v
 # in series from SO to SI, Tv = -v(so)/v(si); with i into SI, Ti is the
 # current into the SO side over the current into SI; then
@@ -116,25 +108,6 @@ test review-1.2 {K-1: with the network MN's current settles after a 10 mV step a
     set iq [figure op_tt_27 i(vvsso)]
     list [expr {$swing < 0.01 * $iq}] [format "MN swings %.3g uA about %.4g uA" [expr {$swing * 1e6}] [expr {$iq * 1e6}]]
 } -match glob -result {1 *}
-
-# C-3, K-3
-# An operating point started from the zero-current state and a power-up
-# from 0 V both reach the biased state
-test review-2.1 {C-3: the operating point from VCN = 0 and VCP = VDD at ss_m20 is the biased one} -body {
-    set iq [figure op_ss_m20 i(vvsso)]
-    set zero [figure zero_ss_m20 i(vvsso)]
-    list [expr {abs($zero / $iq - 1.0) < 1e-3}] [format "IQ %.4g uA from the zero state, %.4g uA plain" [expr {$zero * 1e6}] [expr {$iq * 1e6}]]
-} -match glob -result {1 *}
-
-foreach {number corner} {2 ss_m20 3 ff_85} {
-    test review-2.$number "C-3, K-3: power-up at $corner ends biased, IQ within 2 % of the operating point" -body {
-        set iq [figure powerup_$corner iq]
-        set reference [figure op_$corner i(vvsso)]
-        list [expr {abs($iq / $reference - 1.0) < 0.02 && [figure powerup_$corner vcn] > 0.5}] \
-            [format "IQ %.4g uA against %.4g uA, VCN %.3f V, VCP %.3f V" [expr {$iq * 1e6}] [expr {$reference * 1e6}] \
-            [figure powerup_$corner vcn] [figure powerup_$corner vcp]]
-    } -match glob -result {1 *}
-}
 
 # D-4
 # At rest the load carries no current, so MP's current equals MN's. MD

@@ -95,9 +95,9 @@ refused size-2.10 {targets without the goal pm} {
 refused size-2.11 {targets with an unknown goal noise} {goal noise 10e-9} {the targets have an unknown goal noise}
 
 # LIMITS FILES
-test size-3.1 {load, common mode and binding rows of signoff/busdrv.limits.toml} -body {
+test size-3.1 {load, common mode, swing levels, the full output currents with the feedback resistor's and the binding rows of signoff/busdrv.limits.toml} -body {
     list [gorvik::size::conditions $limitspath] $rows
-} -result {{capacitance 5e-12 resistance 10000.0 return 0.9 common 0.9 full {sink 7.5e-5 source 7.5e-5}} {gain {min 80} gbw {min 10} pm {min 55} iq {max 120} psrr_vdd_100k {min 45} settle {max 500}}}
+} -result {{capacitance 5e-12 resistance 10000.0 return 0.9 common 0.9 swing {sink 0.15 source 1.65} full {sink 8.25e-5 source 8.249999999999999e-5}} {gain {min 80} gbw {min 10} pm {min 55} iq {max 120} psrr_vdd_100k {min 45} settle {max 500}}}
 
 proc bindingrows {path} {gorvik::size::rows [gorvik::limits::read $path] $path}
 

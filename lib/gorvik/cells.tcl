@@ -32,6 +32,16 @@ proc gorvik::cells::targets {path} {
 # Full sink and full source current: the swing rows' levels into the load,
 # a dict with the resistance and its return level
 proc gorvik::cells::full {limits load} {
+    set levels [levels $limits]
+    set resistance [dict get $load resistance]
+    gorvik::acm::positive "load resistance" $resistance
+    set return [dict get $load return]
+    dict create sink [expr {($return - [dict get $levels swing_low]) / $resistance}] \
+        source [expr {([dict get $levels swing_high] - $return) / $resistance}]
+}
+
+# The swing rows' output levels
+proc gorvik::cells::levels {limits} {
     set levels {}
     foreach row [dict get $limits spec] {
         foreach {name bound} {swing_low max swing_high min} {
@@ -45,11 +55,7 @@ proc gorvik::cells::full {limits load} {
             error "the limits have no row $name"
         }
     }
-    set resistance [dict get $load resistance]
-    gorvik::acm::positive "load resistance" $resistance
-    set return [dict get $load return]
-    dict create sink [expr {($return - [dict get $levels swing_low]) / $resistance}] \
-        source [expr {([dict get $levels swing_high] - $return) / $resistance}]
+    return $levels
 }
 
 # NETLIST

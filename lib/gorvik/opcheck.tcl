@@ -86,12 +86,12 @@ proc gorvik::opcheck::vectors {sizes} {
     return $result
 }
 
-# The printed "name = value" lines as a dict of vector to number; a vector
-# missing, printed twice or not a number is an error
+# The printed "name = value" lines, print's and meas's, as a dict of vector
+# to number; a vector missing, printed twice or not a number is an error
 proc gorvik::opcheck::printed {output vectors what} {
     set found {}
     foreach line [split $output \n] {
-        if {![regexp {^\s*(\S+)\s+=\s+(\S+)\s*$} $line -> name value]} continue
+        if {![regexp {^\s*(\S+)\s+=\s+(\S+)(\s+(from|at|to)=.*)?\s*$} $line -> name value]} continue
         set name [string tolower $name]
         if {[dict exists $found $name]} {
             error "$what printed $name twice"
@@ -215,10 +215,7 @@ proc gorvik::opcheck::run {table design sizes netlist ports folder} {
     set conditions [dict get $design conditions]
     set targets [dict get $design targets]
     set check [dict get $targets cascode check]
-    set middle [dict get $conditions return]
-    set resistance [dict get $conditions resistance]
-    set levels [dict create sink [expr {$middle - [dict get $conditions full sink] * $resistance}] \
-        source [expr {$middle + [dict get $conditions full source] * $resistance}]]
+    set levels [dict get $conditions swing]
     set roles [roles $sizes]
     set vectors [vectors $sizes]
     set corners [dict keys [dict get $table corners]]
@@ -352,25 +349,11 @@ proc gorvik::opcheck::starts {corner conditions targets ports netlist} {
     return $result
 }
 
-# MN's and MP's currents of one start's printed figures
+# MN's and MP's currents of one start's printed figures; the op prints
+# i(vvsso) where meas names it i_vvsso
 proc gorvik::opcheck::outputs {output what} {
-    set found {}
-    foreach line [split $output \n] {
-        if {[regexp {^\s*(\S+)\s+=\s+(\S+)} $line -> name value]} {
-            dict set found [string map {( _ ) {}} [string tolower $name]] $value
-        }
-    }
-    foreach name {i_vvsso i_vvddo i_vvssi} {
-        if {![dict exists $found $name]} {
-            error "$what printed no value for $name"
-        }
-        set value [dict get $found $name]
-        if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
-            error "$what printed '$value' for $name, not a number"
-        }
-        set $name $value
-    }
-    dict create mn $i_vvsso mp [expr {$i_vvddo - $i_vvssi}]
+    set values [printed [string map {( _ ) {}} $output] {i_vvsso i_vvddo i_vvssi} $what]
+    dict create mn [dict get $values i_vvsso] mp [expr {[dict get $values i_vvddo] - [dict get $values i_vvssi]}]
 }
 
 proc gorvik::opcheck::startdriver {key commands step output} {
@@ -383,19 +366,24 @@ proc gorvik::opcheck::startdriver {key commands step output} {
 }
 
 # One row a start and output device: its current over the plain operating
-# point's, within the limit in percent
-proc gorvik::opcheck::started {corner start device current plain limit} {
-    if {!($plain > 0)} {
-        error "the plain operating point at $corner has $device at [format %.4g [expr {$plain * 1e6}]] uA, so nothing is biased to compare with"
+# point's, within the limit in percent. A plain operating point under the
+# floor is refused, since one that lands in a zero-current state would pass
+# every start that lands there too.
+proc gorvik::opcheck::started {corner start device current plain limit floor} {
+    if {!($plain >= $floor)} {
+        error [format "the plain operating point at %s has %s at %.4g uA, under the %.4g uA that counts as biased" \
+            $corner $device [expr {$plain * 1e6}] [expr {$floor * 1e6}]]
     }
     set error [expr {100.0 * ($current / $plain - 1.0)}]
     dict create corner $corner start $start device $device current $current plain $plain error $error \
         verdict [expr {abs($error) <= $limit ? "pass" : "fail"}]
 }
 
+# The floor is half the target IQ, as the row iq_least_mismatch holds
 proc gorvik::opcheck::startup {table conditions targets ports netlist folder} {
     variable results
     variable startup
+    set floor [expr {[dict get $targets output quiescent] / 2.0}]
     set results {}
     set jobs {}
     foreach name [dict get $startup corners] {
@@ -417,7 +405,7 @@ proc gorvik::opcheck::startup {table conditions targets ports netlist folder} {
         foreach start {zero line zero_tran line_tran power} {
             foreach device {mn mp} {
                 lappend rows [started $name $start $device [dict get $results [list $name $start] $device] \
-                    [dict get $results [list $name plain] $device] [dict get $startup limit]]
+                    [dict get $results [list $name plain] $device] [dict get $startup limit] $floor]
             }
         }
     }

@@ -18,7 +18,10 @@ namespace eval gorvik::size {
 # CONDITIONS
 # The load and the input common mode stand in the limits file's comment
 # lines, not in a row, so they are read from there with a strict pattern.
-# full holds the full sink and source currents of the swing rows.
+# swing holds the swing rows' output levels and full the output current at
+# each. The swing and settle benches run busdrv inverting through resistors
+# of gorvik::bench::feedback, so full counts the feedback resistor's current
+# beside the load's.
 proc gorvik::size::conditions {path} {
     set text [gorvik::readfile $path "limits file"]
     set number {([0-9]+(?:\.[0-9]*)?(?:[eE][-+]?[0-9]+)?)}
@@ -31,7 +34,15 @@ proc gorvik::size::conditions {path} {
     }
     set result [dict create capacitance [expr {$capacitance * 1e-12}] resistance [expr {$resistance * 1e3}] \
         return [expr {double($return)}] common [expr {double($common)}]]
-    dict set result full [gorvik::cells::full [gorvik::limits::read $path] $result]
+    set limits [gorvik::limits::read $path]
+    set load [gorvik::cells::full $limits $result]
+    set feedback $::gorvik::bench::feedback
+    set levels [gorvik::cells::levels $limits]
+    set low [dict get $levels swing_low]
+    set high [dict get $levels swing_high]
+    dict set result swing [dict create sink $low source $high]
+    dict set result full [dict create sink [expr {[dict get $load sink] + ($common - $low) / $feedback}] \
+        source [expr {[dict get $load source] + ($high - $common) / $feedback}]]
     return $result
 }
 
@@ -703,8 +714,7 @@ proc gorvik::size::checks {design} {
             MS [list $unitcurrent [dict get $ms vgs] [dict get $ms vgs]]]
         set vgs5 [dict get [figures $table $foldp $corner $fold $vsd3] vgs]
         set vgs7 [dict get [figures $table $foldn $corner $fold $vds9] vgs]
-        foreach name {rest sink source} level [list $middle [expr {$middle - [dict get $full sink] * $resistance}] \
-                [expr {$middle + [dict get $full source] * $resistance}]] {
+        foreach name {rest sink source} level [list $middle [dict get $conditions swing sink] [dict get $conditions swing source]] {
             lassign $state($name) in ip
             set vsgd [dict get [figures $table [dict get $output md] $corner [expr {$ip / $mirror}]] vgs]
             set diodes {}

@@ -66,17 +66,17 @@ tests/cells.test feeds the diodes of each stack circuit from ideal sources at tt
 
 The split relation holds within 7.1 % of its circuit and the unsplit within 10.6 %. Test cells-6.2, the unsplit stacks at 35 and 2.19 uA, misses its 10 % limit with the 0.5 um unit and stands in tests/misses. With the earlier 1 um unit every point was within 4.5 %. (A2.7) read with iN as M4's current puts 11.7 uA through a stack whose smaller input is 2.19 uA. These figures are from the stack circuits of tests/cells.test run through `gorvik::cells::stacks` on the committed sizes.
 
-The whole cell runs in `bin/gorvik cellcheck` (and in tests/cells.test). Two servos stand in for the amplifier. One moves X and Y together until the selector's current equals the reference, and the other moves them apart until OUT sits at 0.9 V. A current source drives OUT from full source (75 uA out of the pin) to full sink (75 uA into it). The check runs at tt_27 and at the corner where the predicted idle current is least, which is ss_m20 (0.5941 IQ against 0.5963 IQ at most, so the spread over corners is small). The idle current is held to the prediction within 20 %.
+The whole cell runs in `bin/gorvik cellcheck` (and in tests/cells.test). Two servos stand in for the amplifier. One moves X and Y together until the selector's current equals the reference, and the other moves them apart until OUT sits at 0.9 V. A current source drives OUT from full source (82.5 uA out of the pin) to full sink (82.5 uA into it), the swing rows' 75 uA into the load and the 7.5 uA that the inverting benches' 100 kOhm feedback resistor adds at 0.15 V and 1.65 V. The check runs at tt_27 and at the corner where the predicted idle current is least, which is ss_m20 (0.5870 IQ against 0.5886 IQ at most, so the spread over corners is small). The idle current is held to the prediction within 20 %.
 
 | Corner | Figure | ngspice (uA) | predicted (uA) | error |
 |---|---|---|---|---|
 | tt_27 | IQ at rest | 37.98 | 35.00 | +8.5 % |
-| tt_27 | MP at full sink | 22.85 | 20.83 | +9.7 % |
-| tt_27 | MN at full source | 23.32 | 20.83 | +12.0 % |
+| tt_27 | MP at full sink | 22.51 | 20.57 | +9.4 % |
+| tt_27 | MN at full source | 23.00 | 20.57 | +11.8 % |
 | ss_m20 | IQ at rest | 39.24 | 35.00 | +12.1 % |
-| ss_m20 | MP at full sink | 23.34 | 20.80 | +12.2 % |
-| ss_m20 | MN at full source | 24.33 | 20.80 | +17.0 % |
+| ss_m20 | MP at full sink | 22.96 | 20.54 | +11.8 % |
+| ss_m20 | MN at full source | 23.99 | 20.54 | +16.8 % |
 
-These figures are from `bin/gorvik cellcheck` on the committed cells. Most of the error is in IQ at rest, and the idle currents are 0.60 to 0.62 of the simulated IQ. Note that the cell holds OUT at 0.9 V. At the swing levels MN or MP leaves saturation while its sense does not, so the sense overstates the busy device's current and the idle device sits a little lower. The swing bench measures that case on the block.
+These figures are from `bin/gorvik cellcheck` on the committed cells. Most of the error is in IQ at rest, and the idle currents are 0.59 to 0.61 of the simulated IQ. Note that the cell holds OUT at 0.9 V. At the swing levels MN or MP leaves saturation while its sense does not, so the sense overstates the busy device's current and the idle device sits a little lower. The swing bench measures that case on the block.
 
-MD carries MP's current over 8, so its floor at full sink (review case R2-3) is 2.6 uA by prediction and 2.86 uA in the cell at tt_27.
+MD carries MP's current over 8, so its floor at full sink (review case R2-3) is 2.57 uA by prediction and 2.81 uA in the cell at tt_27.
