@@ -57,9 +57,9 @@ devices {
 capacitors {
     CC1 {units 2 top g bottom f1 width 10 length 10}
     CC2 {units 2 top sy bottom out width 10 length 10}
-    CS {units 115 top ns bottom vss width 10 length 10}
+    CS {units 104 top ns bottom vss width 10 length 10}
 }
 
 resistors {
-    RS {model sky130_fd_pr__res_xhigh_po_1p41 length 1.095 a so b ns bulk vss}
+    RS {model sky130_fd_pr__res_xhigh_po_1p41 length 1.105 a so b ns bulk vss}
 }

@@ -94,7 +94,7 @@ foreach {number state name role vds gain verdict} [list \
 }
 
 # IQ AND STARTS
-foreach {number ratio verdict} {1 1.0999 pass 2 1.1001 fail 3 0.9001 pass 4 0.8999 fail} {
+foreach {number ratio verdict} {1 1.0499 pass 2 1.0501 fail 3 0.9501 pass 4 0.9499 fail} {
     test opcheck-4.$number "IQ at $ratio times its prediction" -body {
         dict get [gorvik::opcheck::quiescent tt_27 [expr {32e-6 * $ratio}] 32e-6] verdict
     } -result $verdict

@@ -8,7 +8,7 @@ namespace eval gorvik::opcheck {
     # rows judge it there
     variable exempt {sink MN source MP}
     variable parameters {id vgs vds vdsat gm gds gmbs}
-    variable limits {iq 10.0}            ;# percent of the prediction
+    variable limits {iq 5.0}             ;# percent of the prediction
     variable states {rest sink source}
     variable startup {corners {ss_m20 ff_85} limit 20.0 ramp 1e-6 settle 20e-6 average 2e-6}
     variable results

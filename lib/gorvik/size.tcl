@@ -264,7 +264,8 @@ proc gorvik::size::design {table targets conditions rows} {
     # UNITS
     # IBIAS is split into whole mirror units near the target level, and the
     # diode at S into whole units, so that IQ = sense x diode x unit current
-    # comes nearest its target
+    # comes nearest its target to first order; the corner checks then carry
+    # IQ's second-order terms (gorvik::size::quiescent)
     set nunit [dict create device nfet_01v8 length [dict get $mirror length] width [dict get $mirror width] fingers 1 chain 1]
     set is [expr {1e-6 / [dict get [figures $table $nunit $corner 1e-6] level]}]
     set quiescent [dict get $output quiescent]
@@ -286,7 +287,7 @@ proc gorvik::size::design {table targets conditions rows} {
     lassign $best -> root diode current
     set level [expr {$current / $is}]
     set iq [expr {$sense * $diode * $current}]
-    say [format "units: IBIAS %.3g uA into %d units of nfet %s/%s, %.4g uA a unit (level %.3g); the diode at S is %d units, so IQ = %d x %d x %.4g uA = %.4g uA (target %.4g)" \
+    say [format "units: IBIAS %.3g uA into %d units of nfet %s/%s, %.4g uA a unit (level %.3g); the diode at S is %d units, so IQ = %d x %d x %.4g uA = %.4g uA to first order (target %.4g)" \
         [expr {$reference * 1e6}] $root [dict get $mirror width] [dict get $mirror length] [expr {$current * 1e6}] \
         $level $diode $sense $diode [expr {$current * 1e6}] [expr {$iq * 1e6}] [expr {$quiescent * 1e6}]]
 
@@ -593,7 +594,6 @@ proc gorvik::size::checks {design} {
     set output [dict get $design output]
     set sense [dict get $targets output sense]
     set mirror [dict get $targets output mirror]
-    set iq [expr {$sense * [dict get $design diode] * $current}]
     set resistance [dict get $conditions resistance]
     set middle [dict get $conditions return]
     set full [dict get $conditions full]
@@ -619,6 +619,7 @@ proc gorvik::size::checks {design} {
         set vsd3 [below $table $foldp $corner $fold $gate(p)]
         set f1 [expr {$vdd - $vsd3}]
         set vtail [below $table $pair $corner $half [dict get $conditions common]]
+        set iq [dict get [quiescent $table $design $corner $vds9 $vdd] iq]
 
         # OUTPUT STATES
         set scale [gorvik::selector::scale $table [dict create unit [dict create length \
@@ -1510,8 +1511,11 @@ proc gorvik::size::report {design rows} {
     set spread [iqspread $design]
     set iq [dict get $checks iq tt_27]
     set largest [least [dict get $spread terms] greatest]
-    lappend lines [format "IQ: %.4g uA at every corner to first order (the unit current is fixed by IBIAS); one sigma of mismatch from the kit's VT constants %.3g %% (%.3g uA), most from %s" \
-        [expr {$iq * 1e6}] [expr {100.0 * [dict get $spread total]}] [expr {$iq * [dict get $spread total] * 1e6}] $largest]
+    set low [least [dict get $checks iq]]
+    set high [least [dict get $checks iq] greatest]
+    lappend lines [format "IQ: %.4g uA at tt_27, %.4g uA at %s to %.4g uA at %s, with MS against M9, the selector's diodes and MN against MSN each at its own VDS; one sigma of mismatch from the kit's VT constants %.3g %% (%.3g uA), most from %s" \
+        [expr {$iq * 1e6}] [expr {[dict get $checks iq $low] * 1e6}] $low [expr {[dict get $checks iq $high] * 1e6}] $high \
+        [expr {100.0 * [dict get $spread total]}] [expr {$iq * [dict get $spread total] * 1e6}] $largest]
     set supply [dict get $checks supply]
     set high [least $supply greatest]
     lassign [dict get $rows iq] bound limit
