@@ -15,11 +15,6 @@ cload out return 5p
 vs so si 0
 xdut vdd 0 inp out out ibias vddo vsso vssi so si busdrv
 
-* On some mismatch samples the operating point needs gmin stepping, whose
-* first steps drive the xhigh_po resistor's behavioural body out of range;
-* the output's own level as a start avoids that
-.nodeset v(out)=0.9
-
 .control
 op
 let iq_ua = -1e6*i(vdd)
