@@ -29,14 +29,22 @@ How the table is kept
 A later review of the changed plan found cases C-1 to C-5, a feasibility run
 of the topology found F-1 to F-3, a run with a transistor-level selector found
 K-1 to K-4, and a review of the class AB change found D-1 to D-4. Rows E-1 to
-E-3 are cases that the project's own ngspice runs found.
+E-3 are cases that the project's own ngspice runs found. A review of the first
+runs of the sized schematic found S-1 to S-4. S-4 (IQ off its prediction) is
+entered below; S-1 to S-3 (the class AB loop at high output levels, the
+settle bench's ringing and overshoot) belong to the classab and settle
+benches and are not entered yet.
 
 So far the project holds the repository, the ``pair_unit`` and ``mim_unit``
 leaf layouts with their DRC, LVS and PEX through ``signoff run``, a hand check
 of the MIM unit's capacitance, the ACM table with its second simulation at tt
 (doc/acm.md), the cascode generator and selector cells with their ngspice
-checks (doc/cascode.md, doc/selector.md), and busdrv's sizes and schematic
-from ``gorvik size`` (doc/sizing.md). No bench of the block is built yet.
+checks (doc/cascode.md, doc/selector.md), busdrv's sizes and schematic
+from ``gorvik size`` (doc/sizing.md), and the first bench of the block: the
+op bench, which signoff runs on the schematic at all eleven corners and on 40
+mismatch samples at two of them, with ``gorvik opcheck`` and ``gorvik
+startup`` beside it (doc/sizing.md, "Operating point" and "Start-up"). No
+other bench of the block is built yet, and the block has no layout.
 
 Findings
 --------
@@ -87,7 +95,7 @@ Findings
        for balance.
      - ``gorvik size`` sizes the loop from a first estimate with the selector's
        diodes, S, X, Y and G in it and draws a lag-lead network at SO that
-       holds 56.2 degrees at every corner and state by that estimate
+       holds 55.3 degrees at every corner and state by that estimate
        (doc/sizing.md). The classab bench and its rows
        (``gorvik:bench:classab``), the settle bench's least MP and MN current
        and small-step overshoot, and a .pz run of the full schematic must
@@ -106,8 +114,8 @@ Findings
        uA a branch). The loop bench reports every crossing and the least
        margin.
      - ``gorvik size`` keeps gm of M7 and M8 at 3.2 gm1 (14 uA a branch) and
-       prints a first estimate of the Y side's pole pair (72 MHz, damping 0.9,
-       at tt_27). The rest comes with the open-loop matrix and the prediction
+       prints a first estimate of the Y side's pole pair (75.9 MHz, damping
+       0.86, at tt_27). The rest comes with the open-loop matrix and the prediction
        check (``gorvik:size:matrix``, ``gorvik:size:predict``) as prediction rows for
        the pole nearest GBW and for PM. The loop bench prints crossings and
        gain margin at ff_85, ss_85 and tt_m20 (``busdrv:spec:pm*``). gorvik
@@ -150,7 +158,7 @@ Findings
        its gms/gds to at least 20 (119 to 163) and the table's gms/gds at that
        VDS within 10 %
        (doc/cascode.md). ``gorvik size`` reads each device's gds at its own
-       VDS from the table for the gain of every corner (85.2 dB least, at
+       VDS from the table for the gain of every corner (85.8 dB least, at
        sf_85) and checks the stacks under MI and MN as C-2 asks. Still to come
        are a prediction row for the gds of each device
        (``gorvik:size:predict``) and the gain at ff_85 and fs_85 after
@@ -237,7 +245,9 @@ Findings
        one corner with the reason for that corner. They fail until their
        benches exist and stand pending under the locked rows
        ``busdrv:spec:gain*``, ``gbw*``, ``pm*``, ``iq*``, ``psrr_vdd_100k*``
-       and ``settle*``. No bench is built yet.
+       and ``settle*``. Of their benches only op is built: iq_mismatch passes
+       on the schematic (see K-2) and stays pending as
+       ``busdrv:spec:iq_mismatch`` until it runs after extraction.
    * - R2-3
      - Nothing in the plan checks the class AB loop's margin where MD idles.
        With MD at 2 uA, gm of 36 uS and C_G + CC1 of 0.5 pF, the pole at G is
@@ -253,11 +263,12 @@ Findings
        full sink, not at rest.
      - MD's floor is MP's idle current at full sink over the MP to MD ratio.
        The cells-3 tests hold MP's idle current at full sink in the selector
-       cell to the split relation's prediction (22.85 uA in ngspice against
-       20.83 uA at tt_27, so MD carries 2.9 uA). ``gorvik size`` runs its
+       cell to the split relation's prediction (22.51 uA in ngspice against
+       20.57 uA at tt_27 at 82.5 uA of output current, so MD carries 2.8 uA).
+       ``gorvik size`` runs its
        class AB estimate at rest, full sink and full source at every corner,
        with G in it through CC1's return at X, and prints G's pole at full
-       sink (9.8 MHz at tt_27). The classab bench (``gorvik:bench:classab``)
+       sink (10.8 MHz at tt_27). The classab bench (``gorvik:bench:classab``)
        must confirm it and is not built yet.
    * - C-1
      - The gate-side fit gets gm right, but its n (about 1.5 nfet, 1.95 pfet)
@@ -330,10 +341,19 @@ Findings
        MN at full source, at ff and fs 85 C. A failing node is raised through
        a narrower MI or MN.
      - ``gorvik size`` prints both stacks at ff_85 and fs_85 (X at full sink
-       0.550 V against 0.404 V needed at ff_85) and narrows MI and MSI or MN
+       0.554 V against 0.404 V needed at ff_85) and narrows MI and MSI or MN
        and MSN where a stack is short. It checks M7 at full sink and M8 at
-       full source at every corner besides. The swing and classab benches
-       (``gorvik:bench:swing_low``, ``gorvik:bench:classab``) must confirm it.
+       full source at every corner besides, with full sink and source at the
+       swing rows' 75 uA plus the inverting benches' 7.5 uA of feedback
+       current. ``gorvik opcheck`` runs the schematic at all eleven corners at
+       rest, full sink and full source (inverting, output at 0.15 and 1.65 V)
+       and holds every signal-path device to VDS at least ngspice's vdsat and
+       gms/gds at least 20. M7 at full sink and M8 at full source keep
+       0.289 V or more at 85 C (0.302 V at ff_85 against a vdsat of
+       0.096 V, gms/gds 145), and no held device leaves saturation
+       (doc/sizing.md, "Operating point"). The swing and classab benches
+       (``gorvik:bench:swing_low``, ``gorvik:bench:classab``) must still
+       confirm it on the extracted block.
    * - C-3
      - Cascoded bias feeds have a zero-current state. With VCN at 0 V every
        nMOS cascode is off, no pMOS diode gets current, and VCN stays at 0 V.
@@ -342,13 +362,18 @@ Findings
      - IBIAS flows into MB0, the nfet generator's composite diode, which
        drives the VCN stack's lowest device and the self-cascoded sinks that
        feed the pfet generator. Each of these conducts at any VCN and VCP, so
-       every branch draws from IBIAS (doc/sizing.md). In tests/review.test an
-       operating point at ss_m20 started from VCN = 0 and VCP = VDD lands on
-       the biased state (IQ 38.05 uA, as from the plain start), and a
-       power-up from every node at 0 V with VDD rising in 1 us ends biased at
-       ss_m20 and ff_85 (IQ 38.05 and 34.67 uA, VCN 0.910 and 0.875 V),
-       tests review-2.1 to review-2.3. The op bench's own power-up
-       (``busdrv:spec:iq*``) is not built yet.
+       every branch draws from IBIAS (doc/sizing.md). ``gorvik startup``
+       starts the follower at ss_m20 and ff_85 five ways: operating points
+       from VCN = 0 and VCP = VDD and from line S at 0 V, 20 us transients
+       from the same states, and a power-up with VDD rising in 1 us from
+       every node at 0 V. Every start ends within 0.1 % of the plain
+       operating point (MN 38.05 and 34.67 uA). The planted change
+       ``tests/patches/feeds_on_vcn.patch`` roots the feeds in VCN, which
+       recreates the zero-current state, and the three transient starts then
+       end with MN under 0.42 uA and fail (tests opcheck-9.*). The two
+       operating-point starts still find the biased state there, because
+       Newton leaves the nodeset; that case stands in tests/misses
+       (opcheck-9.3), so the transient starts are the check.
    * - C-5
      - VDDO was the source and well of MP alone, but MP is interdigitated with
        MD, whose source was on VDD, so the shared well would short VDD and
@@ -368,7 +393,7 @@ Findings
      - ``gorvik size`` prints each feed (doc/sizing.md). The VDD-referred
        feeds are self-cascoded sinks of 56 MOhm (60 MOhm in ngspice, test
        size-9.11), whose share is 42 dB alone and 105 dB with the class AB
-       loop's estimated 62.9 dB at 100 kHz. Test
+       loop's estimated 63.0 dB at 100 kHz. Test
        review-4.1 runs AC on VDD of the follower at tt_27 with the real
        selector: 80.4 dB at 100 kHz and 57.9 dB at 1 MHz. The psrr bench at
        every corner (``busdrv:spec:psrr_vdd_100k*``) and the PSRR prediction
@@ -380,8 +405,8 @@ Findings
      - The cascode bias levels are set with each corner's gds table.
      - ``gorvik size`` computes the gain at every corner from the table's gds
        at each device's VDS and raises the design A while the least gain is
-       under its goal. With the mirrors at L = 2 um the least is 85.2 dB at
-       sf_85 with M9 at 0.26 V (A = 1000). With L = 1 um units the same
+       under its goal. With the mirrors at L = 2 um the least is 85.8 dB at
+       sf_85 with M9 at 0.25 V (A = 1000). With L = 1 um units the same
        procedure reached only 76.4 dB there, and a larger A lowered it again
        by squeezing M7. Tests review-6.1 and review-6.2 open the follower's
        loop above DC and read 87.0 dB at 1 Hz at both sf_85 and ff_85. The
@@ -403,13 +428,13 @@ Findings
        before any input.
      - high
      - The loop gets its own compensation (D-1's fix).
-     - ``gorvik size``'s estimate without a network crosses at 42.0 MHz with
-       22.3 degrees at tt_27 at rest, and the drawn lag-lead network (1.67 kOhm,
-       23.9 pF) holds 56.2 degrees everywhere by the estimate. Test
+     - ``gorvik size``'s estimate without a network crosses at 43.8 MHz with
+       23.1 degrees at tt_27 at rest, and the drawn lag-lead network (1.68 kOhm,
+       21.6 pF) holds 55.3 degrees everywhere by the estimate. Test
        review-1.1 builds busdrv without RS and CS through the planted change
        ``tests/patches/classab_no_network.patch``, and in 3 us at tt_27 MN's
        current swings from -2.5 to 701 uA. With the network, test review-1.2
-       finds MN settled to 0.05 nA of 35.8 uA one microsecond after a 10 mV
+       finds MN settled to 0.05 nA about 36.3 uA one microsecond after a 10 mV
        input step. The classab bench (``gorvik:bench:classab``) must still
        measure the margins at every corner and state.
    * - K-2
@@ -418,17 +443,26 @@ Findings
      - high
      - No share is used (D-1).
      - The selector steers the whole of S. ``gorvik size`` prints IQ's
-       spread from the kit's VT matching constants (12.1 % one sigma, most
-       from the selector's stacks). The op bench at every corner and the
-       iq_mismatch row (``busdrv:spec:iq*``) are not built yet.
+       spread from the kit's VT matching constants (11.9 % one sigma, most
+       from the selector's stacks). In ``signoff run`` the op bench gives a
+       supply current of 97.8 to 102.5 uA over the eleven corners on the
+       schematic (row iq), and the row iq_mismatch gives 91.9 to 114.2 uA on
+       40 samples at ss_m20, the highest corner, against the limit of
+       120 uA; MN's current there has a sigma of 9.0 %. Both rows stay
+       pending (``busdrv:spec:iq``, ``busdrv:spec:iq_mismatch``) until they
+       are run after extraction.
    * - K-3
      - A standing current at or above the diode's current gives a second
        operating point with no output current.
      - high
      - The start-up check covers the class AB loop too.
      - busdrv has no standing current at S, so MS carries the selector's
-       whole current. The power-ups of C-3 (tests review-2.2 and review-2.3)
-       end with the output stage biased.
+       whole current. ``gorvik startup`` (see C-3) also starts the follower
+       from line S at 0 V, as an operating point and as a 20 us transient,
+       at ss_m20 and ff_85, and MN and MP end within 0.1 % of the plain
+       operating point. A power-up cannot see a second state that needs a
+       mismatch to appear; D-1's least output-current row judges that on
+       samples.
    * - K-4
      - A voltage injection alone at SO and SI shows a false second crossing at
        55 to 78 MHz.
@@ -436,12 +470,12 @@ Findings
      - The classab bench uses Middlebrook's two injections and prints the
        gain margin.
      - Test review-5.4 probes busdrv at tt_27 at rest with both injections:
-       from 30 to 300 MHz the voltage injection alone rises to +9.9 dB, a
+       from 30 to 300 MHz the voltage injection alone rises to +10.0 dB, a
        false second crossing, while the loop gain stays at -5.0 dB or less.
        Tests review-5.1 to review-5.3 hold the loop to the sizing's estimate:
-       a crossover of 10.4 MHz against 15.9 MHz (within a factor of 1.8), a
-       margin of 68.7 degrees against 73.9 (within 10 degrees) and 58.8 dB of
-       loop gain at 100 kHz against 62.9 dB (within 5 dB). The classab bench
+       a crossover of 10.6 MHz against 17.5 MHz (within a factor of 1.8), a
+       margin of 67.4 degrees against 73.2 (within 10 degrees) and 58.8 dB of
+       loop gain at 100 kHz against 63.0 dB (within 5 dB). The classab bench
        at every corner and state (``gorvik:bench:classab``) is not built yet.
    * - D-1
      - With a 13 % share, IQ is the difference of the diode's current and the
@@ -450,9 +484,13 @@ Findings
      - high
      - The selector steers the whole of S and the class AB loop gets a
        lag-lead network at SO.
-     - Built as described in doc/sizing.md. The iq_mismatch row and a least
-       output-current row on 40 samples (``busdrv:spec:iq*``) are not built
-       yet.
+     - Built as described in doc/sizing.md. The project row
+       iq_least_mismatch runs the op bench on 40 samples at ff_85, where IQ
+       is least, and holds the lesser of MN's and MP's current at rest to at
+       least 17.5 uA, half the design's IQ, so that a sample with no output
+       current fails. On the schematic the samples give 29.5 to 39.7 uA
+       (``signoff run``, SIGNOFF OPEN). The row stays pending
+       (``busdrv:spec:iq_least_mismatch``) until it is run after extraction.
    * - D-2
      - The selector's diode node took 9 to 28 degrees at the class AB
        crossovers, so a model with S alone predicts too much margin.
@@ -460,7 +498,7 @@ Findings
      - The model carries the selector's diode node.
      - In busdrv the selector's stacks drain straight into line S, so the
        selector's diode nodes are its pfet diodes SM3 and SM4. ``gorvik
-       size``'s estimate carries both as poles (160 MHz at tt_27 at rest)
+       size``'s estimate carries both as poles (176 MHz at tt_27 at rest)
        and places the crossover under them. The prediction rows
        (``gorvik:size:predict``) are not built yet.
    * - D-3
@@ -469,8 +507,8 @@ Findings
      - medium
      - MD is sized from the loop's predicted margin with G in it.
      - The estimate carries G through CC1's return at X at each state. MD
-       stays at one finger (4 uA at rest, 2.9 uA at full sink in the selector
-       cell), and the estimate holds its margin with it. The classab bench
+       stays at one finger (4.5 uA at rest by the sizing, 2.8 uA at full sink
+       in the selector cell), and the estimate holds its margin with it. The classab bench
        (``gorvik:bench:classab``) must confirm it.
    * - D-4
      - MP and MD do not mirror at a fixed ratio, so the VDDO current read
@@ -497,3 +535,17 @@ Findings
        GBW (18.7 MHz against 15.2 MHz). One-off runs at ss_85 and ff_85 gave
        14.3 and 20.7 MHz. The loop bench at every corner
        (``busdrv:spec:gbw*``) is not built yet.
+   * - S-4
+     - The sizing predicted IQ as sense x diode x unit current, 32 uA, and the
+       schematic gave 34.7 to 38.1 uA over the corners (8 to 19 % high).
+     - low
+     - The prediction carries the VDS difference between MS and M9 and the
+       selector's own error at rest.
+     - ``gorvik::size::quiescent`` carries MS against M9 along their shared
+       gate from VDS9 to VGS, the selector's diodes and stacks at their own
+       VDS, and MN against MSN at their VDS, each from the ACM table
+       (studies/iq/README.md). ``gorvik opcheck`` holds MN's current at rest
+       to it within 5 % at all eleven corners, and it lies within 0.35 %
+       (34.67 to 38.05 uA against 34.70 to 38.09 uA). The two attempts and
+       the network that the new IQ redrew stand in doc/attempts.md. A
+       prediction row for IQ (``gorvik:size:predict``) is not built yet.

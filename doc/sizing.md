@@ -29,10 +29,10 @@ The steps run in this order. A step that cannot meet its goal says so in its lin
 
 1. **Units.** IBIAS is split into whole mirror units within 30 % of the target level, and the diode at S into whole units, choosing the pair whose first-order IQ = sense x diode x unit current comes nearest the target. Here that is 5 units and 4 units, IQ = 32 uA to first order against the target of 35 uA. The corner checks then predict IQ with its second-order terms (step 7), 36.3 uA at tt_27.
 2. **Pair, tail and CC2.** Above a few kHz only the Y side carries the signal (review case F-1), so GBW = (gm1/2)/(2 pi CC2). CC2 is the largest whole number of mim_unit that meets the GBW goal with gm1 at its slowest corner, and at least 0.4 pF so that it, not the wiring, sets the poles. The tail grows in pairs of units until that CC2 exists and the settling estimate (slewing at (I0/2)/CC2, then linear settling at beta = 1/2 to 0.1 % of 1 V) meets its goal. The result is a tail of 8 uA, CC2 = 2 units (0.415 pF), GBW 15.2 MHz at tt_27 and 13.4 MHz at ss_85, and 194 ns of settling.
-3. **Folding branches.** M7 and M8 must carry at least 3 gm1 (review case R1-3), which takes 14 units (14 uA) a branch. The count then grows until the first-estimate phase margin at tt_27 meets its goal, which it already does (75.7 degrees).
-4. **Generators and gain.** Both generators run at the unit current with the design A of spec/busdrv.tcl (1000). The least gain over the corners must meet its goal, and the design A rises tenfold while it does not and still grows (case F-2). Here A = 1000 already gives 85.2 dB at sf_85, the least corner, against the goal of 83 dB. The generators put 0.220 V (nfet) and 0.260 V (pfet) across the mirrors at tt_27.
+3. **Folding branches.** M7 and M8 must carry at least 3 gm1 (review case R1-3), which takes 14 units (14 uA) a branch. The count then grows until the first-estimate phase margin at tt_27 meets its goal, which it already does (77.6 degrees).
+4. **Generators and gain.** Both generators run at the unit current with the design A of spec/busdrv.tcl (1000). The least gain over the corners must meet its goal, and the design A rises tenfold while it does not and still grows (case F-2). Here A = 1000 already gives 85.8 dB at sf_85, the least corner, against the goal of 83 dB. The generators put 0.220 V (nfet) and 0.260 V (pfet) across the mirrors at tt_27.
 5. **Headroom.** At each of the eleven corners, with that corner's table, every device of the signal path must have VDS at least the table's VDSsat at the check gain A = 20 plus 30 mV, each at the output state where its VDS is least. At ff_85 and fs_85, X must hold VDS9 plus M7's need at full sink (MI at its floor) and Y must hold VDS10 plus M8's need at full source (case C-2). A stack that is short narrows the fingers of MI and MSI (for X) or MN and MSN (for Y). No row is short, and X keeps 150 mV to spare at ff_85. Full sink and full source are the swing rows' 75 uA into the load plus the 7.5 uA that the inverting benches' 100 kOhm feedback resistor carries at 0.15 V and 1.65 V, so 82.5 uA.
-6. **Class AB loop.** The loop through S is estimated from the ACM figures with the capacitances of each node: M9 and M10 move X and Y together, X sees CC1's return from G through M5 below G's pole, the senses and the selector's diodes pass the change to the stacks, and the stacks return it into MS and the network. Without a network the loop crosses at 42.0 MHz with 22.3 degrees at tt_27 at rest (case K-1). The resistor sets the loop gain above the network's zero, so it places the crossover at a share of the selector diodes' pole, and the capacitor puts the zero at a share of the crossover. Candidates run from the smallest capacitor up, each over the eleven corners at rest, full sink and full source, and the first that holds 55 degrees everywhere is drawn. The result is RS = 1.68 kOhm (xhigh_po 1.41 um wide, 1.105 um long) and CS = 104 units (21.6 pF), with a least margin of 55.3 degrees at ff_m20 at full source, a crossing at 30.7 MHz and 19.4 dB of gain margin. The loop keeps 63.0 dB of gain at 100 kHz at tt_27.
+6. **Class AB loop.** The loop through S is estimated from the ACM figures with the capacitances of each node: M9 and M10 move X and Y together, X sees CC1's return from G through M5 below G's pole, the senses and the selector's diodes pass the change to the stacks, and the stacks return it into MS and the network. Without a network the loop crosses at 43.8 MHz with 23.1 degrees at tt_27 at rest (case K-1). The resistor sets the loop gain above the network's zero, so it places the crossover at a share of the selector diodes' pole, and the capacitor puts the zero at a share of the crossover. Candidates run from the smallest capacitor up, each over the eleven corners at rest, full sink and full source, and the first that holds 55 degrees everywhere is drawn. The result is RS = 1.68 kOhm (xhigh_po 1.41 um wide, 1.105 um long) and CS = 104 units (21.6 pF), with a least margin of 55.3 degrees at ff_m20 at full source, a crossing at 30.7 MHz and 19.4 dB of gain margin. The loop keeps 63.0 dB of gain at 100 kHz at tt_27.
 7. **Feeds, IQ and budget.** Each bias feed's output resistance is printed with its share of the supply rejection at 100 kHz, alone and divided by the class AB loop (below). IQ at each corner comes from gorvik::size::quiescent (lib/gorvik/quiescent.tcl), which carries three second-order terms from the table: MS against M9 along their shared gate from VDS9 to VGS, the selector's diodes and stacks at their own VDS (the diodes' channel-length modulation, the lower stack device in the linear region, the upper one's body effect), and MN against MSN at their VDS. studies/iq/README.md derives each term and measures it apart. IQ is printed with its one-sigma mismatch spread from the kit's VT matching constants, and the supply current at its highest corner with IQ three sigma high must stay under the goal of 110 uA.
 
 Lengths and finger widths come only from the ACM table. A corner, length or finger width that the table lacks stops the sizing with a message that names it.
@@ -169,7 +169,7 @@ On the committed schematic every start ends in the biased state at both corners,
 
 - The class AB loop's margins are first estimates with rough capacitances, compared with ngspice only at tt_27 at rest. The classab bench (`gorvik:bench:classab`) and the prediction check (`gorvik:size:predict`) must confirm them at every corner and state, and the network's zero must be run at the resistor and capacitor corners.
 - The main loop's phase margin estimate leaves out the X path and G's pole, which the AC run above shows to matter at ff_85.
-- MD stays at one finger, the output mirror's ratio of 8. G's pole at full sink is 9.8 MHz at tt_27, and the class AB estimate carries G through CC1's return at X. Whether MD needs more current at full sink (review case R2-3, D-3) is left to the classab bench.
+- MD stays at one finger, the output mirror's ratio of 8. G's pole at full sink is 10.8 MHz at tt_27, and the class AB estimate carries G through CC1's return at X. Whether MD needs more current at full sink (review case R2-3, D-3) is left to the classab bench.
 - The unit choice of step 1 compares first-order IQ. With the second-order terms the chosen pair gives 36.3 uA at tt_27 (+3.8 % on the target), and 4 units over a diode of 3 would give about 33.8 uA (-3.4 %), so the two lie about equally far from it. The choice was left as it is, since the class AB redesign of review case S-1 may move the output stage.
 - The three-sigma supply estimate of 117.7 uA misses the goal of 110 uA, and the largest of 40 mismatch samples at ss_m20 (114.2 uA) does too. Both are under the 120 uA limit.
 - IQ's second-order terms are predicted at rest only. At full sink and full source the senses leave their rest levels, and the idle currents there are the swing bench's (`gorvik:bench:imin_ratio`).
