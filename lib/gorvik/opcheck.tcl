@@ -412,25 +412,40 @@ proc gorvik::opcheck::startup {table conditions targets ports netlist folder} {
     return $rows
 }
 
+# The inputs that opcheck and startup share, from the command's options:
+# every path joined to the project's root, the limits' conditions and rows,
+# the targets, the ACM table, busdrv's ports and a readable netlist
+proc gorvik::opcheck::inputs {options} {
+    set root $::gorvik::root
+    set paths {}
+    dict for {key value} $options {
+        dict set paths $key [file join $root $value]
+    }
+    set limits [dict get $paths limits]
+    set netlist [dict get $paths netlist]
+    if {![file readable $netlist]} {
+        error "netlist $netlist is missing or unreadable"
+    }
+    set rows [gorvik::size::rows [gorvik::limits::read $limits] $limits]
+    set targets [gorvik::size::targets [dict get $paths targets]]
+    gorvik::size::goals $targets $rows
+    dict create paths $paths rows $rows targets $targets \
+        conditions [gorvik::size::conditions $limits] \
+        table [gorvik::acm::load [dict get $paths table]] \
+        ports [gorvik::size::ports [dict get $paths configuration]]
+}
+
 proc gorvik::cmd::startup args {
-    set options [gorvik::options {
+    set inputs [gorvik::opcheck::inputs [gorvik::options {
         table devices/sky130_acm.tcl
         targets spec/busdrv.tcl
         limits signoff/busdrv.limits.toml
         configuration signoff/busdrv.toml
         netlist cells/busdrv.spice
-    } $args]
+    } $args]]
+    dict with inputs {}
+    set netlist [dict get $paths netlist]
     set root $::gorvik::root
-    foreach key {table targets limits configuration netlist} {
-        set $key [file join $root [dict get $options $key]]
-    }
-    set conditions [gorvik::size::conditions $limits]
-    set targets [gorvik::size::targets $targets]
-    set table [gorvik::acm::load $table]
-    set ports [gorvik::size::ports $configuration]
-    if {![file readable $netlist]} {
-        error "netlist $netlist is missing or unreadable"
-    }
     set failed 0
     foreach row [gorvik::opcheck::startup $table $conditions $targets $ports $netlist [file join $root build run startup]] {
         dict with row {
@@ -448,7 +463,7 @@ proc gorvik::cmd::startup args {
 # COMMAND
 proc gorvik::cmd::opcheck args {
     set start [clock microseconds]
-    set options [gorvik::options {
+    set inputs [gorvik::opcheck::inputs [gorvik::options {
         table devices/sky130_acm.tcl
         targets spec/busdrv.tcl
         limits signoff/busdrv.limits.toml
@@ -456,20 +471,12 @@ proc gorvik::cmd::opcheck args {
         sizes spec/busdrv_sizes.tcl
         netlist cells/busdrv.spice
         out build/size
-    } $args]
+    } $args]]
+    dict with inputs {}
+    foreach key {sizes netlist out} {
+        set $key [dict get $paths $key]
+    }
     set root $::gorvik::root
-    foreach key {table targets limits configuration sizes netlist out} {
-        set $key [file join $root [dict get $options $key]]
-    }
-    set rows [gorvik::size::rows [gorvik::limits::read $limits] $limits]
-    set conditions [gorvik::size::conditions $limits]
-    set targets [gorvik::size::targets $targets]
-    gorvik::size::goals $targets $rows
-    set table [gorvik::acm::load $table]
-    set ports [gorvik::size::ports $configuration]
-    if {![file readable $netlist]} {
-        error "netlist $netlist is missing or unreadable"
-    }
     set sizes [dict get [gorvik::size::parse [gorvik::readfile $sizes "sizes file"]] devices]
     set design [gorvik::size::design $table $targets $conditions $rows]
 
