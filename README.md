@@ -98,4 +98,4 @@ Every tool the specification names is served on this machine, so no substitute i
 | benches/ | ngspice benches of the specification (benches/README.md) |
 | signoff/ | the locked limits, the configuration and the pending list |
 | tests/ | tcltest files, their inputs in tests/cases/, planted bugs in tests/patches/, listed misses in tests/misses |
-| doc/ | design notes and the design review |
+| doc/ | design notes, the design review and the record of attempts (doc/attempts.md) |
