@@ -313,6 +313,28 @@ refused size-8.10 {no wrapper for 0.999 of a 1 um body 5.73 um wide} {
     gorvik::size::resistor [expr {0.999 * [hand 5.73 1.0]}]
 } {no xhigh_po wrapper gives * Ohm with a body of 1.0 um or more}
 
+# DEVICE FIGURES FROM TWO TABLES
+# A copy of the table with one entry's isq doubled must halve that device's
+# level, whichever of the two tables is read first, so that entries kept
+# from one table are never read for the other
+set sizetable [gorvik::acm::load devices/sky130_acm.tcl]
+set sizedevice [dict create device nfet_01v8 length 1 width 1 fingers 1 chain 1]
+set sizekey [list nfet_01v8 1 1 tt_27]
+set doubled $sizetable
+foreach key [dict keys [dict get $sizetable entries]] {
+    lassign $key d l w c
+    if {$d eq "nfet_01v8" && $l == 1 && $w == 1 && $c eq "tt_27"} {
+        dict set doubled entries $key isq [expr {2.0 * [dict get $sizetable entries $key isq]}]
+    }
+}
+foreach {number first second} [list 11 $sizetable $doubled 12 $doubled $sizetable] {
+    test size-8.$number "level of nfet 1/1 at tt_27 from two tables, [expr {$number == 11 ? {the committed one} : {the doubled one}}] first" -body {
+        set a [dict get [gorvik::size::figures $first $sizedevice tt_27 1e-6] level]
+        set b [dict get [gorvik::size::figures $second $sizedevice tt_27 1e-6] level]
+        format %.6f [expr {$number == 11 ? $a / $b : $b / $a}]
+    } -result 2.000000
+}
+
 # NGSPICE
 # RS alone at 0.1 V, and busdrv at tt_27 as a unity-gain follower with the
 # full load, each an operating point in its own run folder

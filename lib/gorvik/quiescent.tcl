@@ -7,7 +7,6 @@ namespace eval gorvik::size {
 # stacks must pass MS's current, which fixes the senses. MSI is not MSN,
 # because IP = IN reaches MSI through MP over MD, each at its own VDS.
 proc gorvik::size::quiescent {table design corner vds9 vdd} {
-    variable entries
     foreach {name value} [list VDS9 $vds9 VDD $vdd] {
         gorvik::acm::positive $name $value
     }
@@ -40,10 +39,6 @@ proc gorvik::size::quiescent {table design corner vds9 vdd} {
     if {$return >= $vdd} {
         error "return level $return V is not under VDD = $vdd V"
     }
-
-    # figures keeps its entries keyed without the table, so they are
-    # dropped to avoid reading another table's
-    array unset entries
 
     # MS AGAINST M9
     set m9 [held $table [dict get $design generator n unit] $corner $current $vds9]
@@ -87,11 +82,9 @@ proc gorvik::size::quiescent {table design corner vds9 vdd} {
 # Currents a and b and drops xa and xb of the stacks with M3 at ip, M4 at
 # in and the drains at vso. Stack A's lower device is on M4's gate.
 proc gorvik::size::stacks {table unit corner ip in vso vdd} {
-    variable entries
     foreach {name value} [list IP $ip IN $in "the stacks' drain level" $vso VDD $vdd] {
         gorvik::acm::positive $name $value
     }
-    array unset entries
     set p [diode $table $unit $corner $ip]
     set n [diode $table $unit $corner $in]
     lassign [stack $table $n $in $p $ip $vso $vdd] a xa

@@ -11,6 +11,7 @@ namespace eval gorvik::size {
     variable headroom {ff_85 fs_85}      ;# corners of the stack checks
     variable steps                       ;# lines printed by the procedure
     variable entries                     ;# table entries by device, length, width and corner
+    variable entriestable                ;# the table those entries were read from
     variable predictions                 ;# the selector's idle currents by level and output current
     variable resistor {widths {0p35 0.35 0p69 0.69 1p41 1.41 2p85 2.85 5p73 5.73} least 1.0}
 }
@@ -171,9 +172,15 @@ proc gorvik::size::say {text} {
 
 # DEVICE FIGURES
 # Level, source-side level, gm, gms and VGS of a device dict at a corner and
-# current, its source vsb above its bulk
+# current, its source vsb above its bulk. The table's entries are kept as
+# they are found, and dropped when another table is passed.
 proc gorvik::size::figures {table device corner current {vsb 0.0}} {
     variable entries
+    variable entriestable
+    if {![info exists entriestable] || $entriestable ne $table} {
+        array unset entries
+        set entriestable $table
+    }
     set key [list [dict get $device device] [dict get $device length] [dict get $device width] $corner]
     if {![info exists entries($key)]} {
         set entries($key) [gorvik::acm::entry $table {*}$key]
@@ -247,10 +254,8 @@ proc gorvik::size::ongrid {value} {
 # the line it prints.
 proc gorvik::size::design {table targets conditions rows} {
     variable steps
-    variable entries
     variable predictions
     set steps {}
-    array unset entries
     array unset predictions
     set corner tt_27
     set goals [dict get $targets goals]
