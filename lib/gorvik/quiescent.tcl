@@ -106,7 +106,6 @@ proc gorvik::size::stack {table lower lowercurrent upper uppercurrent vso vdd} {
     set near [profile $table $lower]
     set base [expr {log($lowercurrent) - [along $near [dict get $lower vds]]}]
     set rail [expr {log($uppercurrent * [drainratio $table $upper [dict get $upper vds] $room])}]
-    dict set upper gms [logs [dict get $upper entry] gms_id]
     set gap [list apply {{table upper rail room near base vs drop h} {
         expr {$base + [gorvik::size::along $near [expr {$vs + $h}]] - $rail \
             - [gorvik::size::sourcefall $table $upper $room $vs $drop $h]}
@@ -172,8 +171,10 @@ proc gorvik::size::sourcefall {table upper room vs drop h} {
 
 proc gorvik::size::sourceslope {table upper room vs drop} {
     set grid [dict get $table vds]
-    expr {-[surface $table [dict get $upper gms] [expr {[dict get $upper level] * exp($drop)}] \
-        [expr {min($room - $vs, [lindex $grid end])}]]}
+    set level [inside $table [expr {[dict get $upper level] * exp($drop)}]]
+    lassign [gorvik::cascode::tabulated [dict get $upper entry] [dict get $table levels] $grid $level \
+        [expr {min($room - $vs, [lindex $grid end])}]] -> gmsid
+    expr {-$gmsid}
 }
 
 # DRAIN RATIO
@@ -199,19 +200,6 @@ proc gorvik::size::profile {table figures} {
 }
 
 # LOOKUP
-# The table's values are read as gorvik::cascode::tabulated reads them:
-# their logarithms linear in ln level between rows and linear in VDS
-proc gorvik::size::logs {entry name} {
-    lmap row [dict get $entry $name] {
-        lmap value $row {
-            if {![string is double -strict $value] || !($value > 0)} {
-                error "the table's $name holds $value, not a positive number"
-            }
-            expr {log($value)}
-        }
-    }
-}
-
 # The row above a level and the level's weight towards it
 proc gorvik::size::between {table level} {
     set levels [dict get $table levels]
@@ -222,24 +210,6 @@ proc gorvik::size::between {table level} {
     }
     set low [lindex $levels $upper-1]
     list $upper [expr {log($level / $low) / log([lindex $levels $upper] / $low)}]
-}
-
-proc gorvik::size::surface {table logs level vds} {
-    set grid [dict get $table vds]
-    if {$vds < [lindex $grid 0] || $vds > [lindex $grid end]} {
-        error "VDS = [format %.4g $vds] V lies outside the table's [lindex $grid 0] to [lindex $grid end] V"
-    }
-    lassign [between $table $level] upper weight
-    set k 1
-    while {$k < [llength $grid] - 1 && $vds > [lindex $grid $k]} {
-        incr k
-    }
-    set a [lindex $grid $k-1]
-    set t [expr {($vds - $a) / ([lindex $grid $k] - $a)}]
-    lassign [lrange [lindex $logs $upper-1] $k-1 $k] l0 l1
-    lassign [lrange [lindex $logs $upper] $k-1 $k] h0 h1
-    set low [expr {$l0 + ($l1 - $l0) * $t}]
-    expr {exp($low + ($h0 + ($h1 - $h0) * $t - $low) * $weight)}
 }
 
 # ln ID at vds less ln ID at the grid's first VDS, along a profile. ln gds/ID

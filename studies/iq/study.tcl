@@ -236,9 +236,8 @@ foreach name $chosen {
     set lower [expr {$in * [gorvik::size::drainratio $table $n [dict get $n vds] $vx]}]
     set rail [expr {$ip * [gorvik::size::drainratio $table $p [dict get $p vds] $room]}]
     set drop 0.0
-    set upper [dict replace $p gms [gorvik::size::logs [dict get $p entry] gms_id]]
     for {set k 0} {$k < 8} {incr k} {
-        set drop [gorvik::size::sourcefall $table $upper $room [expr {$k * $vx / 8.0}] $drop [expr {$vx / 8.0}]]
+        set drop [gorvik::size::sourcefall $table $p $room [expr {$k * $vx / 8.0}] $drop [expr {$vx / 8.0}]]
     }
 
     # ACM as the split relation reads it, each diode's current a source-side

@@ -108,7 +108,7 @@ MP over MD matters for the selector. At rest IP = IN, so MSI carries MSN's curre
 
 ## The prediction
 
-`gorvik::size::quiescent table design corner vds9 vdd` takes the unit on M9's gate at vds9 and reads VGS of MS from its row, so I(MS) = diode x unit current x MS/M9. It then solves for the senses at rest. MSN and its diode SM4 give MN's fingers at the return level, MD and MP carry IQ back to MSI through MI, and the stacks of both diodes must pass I(MS). Every figure is the table's: the fit for levels and VGS, gds/ID along rows for drain ratios, gms/ID for the upper devices' source drop, and ACM's linear region under the grid. It returns iq with its parts (ms, stack, in, ip, mn, mp, si) and took 0.20 and 0.23 s for the eleven corners in two runs of the study.
+`gorvik::size::quiescent table design corner vds9 vdd` takes the unit on M9's gate at vds9 and reads VGS of MS from its row, so I(MS) = diode x unit current x MS/M9. It then solves for the senses at rest. MSN and its diode SM4 give MN's fingers at the return level, MD and MP carry IQ back to MSI through MI, and the stacks of both diodes must pass I(MS). Every figure is the table's: the fit for levels and VGS, gds/ID along rows for drain ratios, gms/ID for the upper devices' source drop, and ACM's linear region under the grid. It returns iq with its parts (ms, stack, in, ip, mn, mp, si) and took 0.24 s for the eleven corners in each of two runs of the study (0.14 and 0.15 s before the upper devices' gms/ID was read through gorvik::cascode::tabulated).
 
 | Corner | MS/M9 | I(MS) (uA) | MSN (uA) | MSI (uA) | stacks over the senses' mean | MN/MSN | MP/MD | IQ (uA) |
 |---|---|---|---|---|---|---|---|---|
