@@ -12,7 +12,7 @@ SIZED := build/size/busdrv_sizes.tcl build/size/leaf_sizes.tcl build/size/busdrv
 # Prints how long a stage took; the stage's exit code passes through
 STAGE = tclsh bin/stage
 
-.PHONY: all leaves devices acmcheck commit-devices cells cellcheck commit-cells size commit-size opcheck startup signoff test tcltest check-mim clean
+.PHONY: all leaves devices acmcheck commit-devices cells cellcheck commit-cells size commit-size opcheck startup predict signoff test tcltest check-mim clean
 
 all: leaves devices cells size signoff
 
@@ -72,6 +72,11 @@ opcheck: size
 
 startup: size
 	$(STAGE) startup bin/gorvik startup -table $(DEVICES) -netlist build/size/busdrv.spice
+
+# The open-loop model against ngspice at tt_27, into build/size/predict.tsv;
+# tests/predict.test runs it on the committed files
+predict: size
+	$(STAGE) predict bin/gorvik predict -table $(DEVICES) -sizes build/size/busdrv_sizes.tcl -netlist build/size/busdrv.spice -out build/size
 
 signoff: leaves devices cells size
 	$(STAGE) signoff signoff run signoff/busdrv.toml -v

@@ -29,7 +29,7 @@ How the table is kept
 A later review of the changed plan found cases C-1 to C-5, a feasibility run
 of the topology found F-1 to F-3, a run with a transistor-level selector found
 K-1 to K-4, and a review of the class AB change found D-1 to D-4. Rows E-1 to
-E-3 are cases that the project's own ngspice runs found. A review of the first
+E-7 are cases that the project's own ngspice runs found. A review of the first
 runs of the sized schematic found S-1 to S-4. S-4 (IQ off its prediction) is
 entered below; S-1 to S-3 (the class AB loop at high output levels, the
 settle bench's ringing and overshoot) belong to the classab and settle
@@ -43,8 +43,10 @@ checks (doc/cascode.md, doc/selector.md), busdrv's sizes and schematic
 from ``gorvik size`` (doc/sizing.md), and the first bench of the block: the
 op bench, which signoff runs on the schematic at all eleven corners and on 40
 mismatch samples at two of them, with ``gorvik opcheck`` and ``gorvik
-startup`` beside it (doc/sizing.md, "Operating point" and "Start-up"). No
-other bench of the block is built yet, and the block has no layout.
+startup`` beside it (doc/sizing.md, "Operating point" and "Start-up"), and
+the open-loop model of the block with ``gorvik predict``, which holds it to
+ngspice at tt_27 (doc/model.md). No other bench of the block is built yet,
+and the block has no layout.
 
 Findings
 --------
@@ -113,14 +115,17 @@ Findings
        SX, SY, F1, F2 and S. gm_c of each cascode is at least 3 gm1 (about 12
        uA a branch). The loop bench reports every crossing and the least
        margin.
-     - ``gorvik size`` keeps gm of M7 and M8 at 3.2 gm1 (14 uA a branch) and
-       prints a first estimate of the Y side's pole pair (75.9 MHz, damping
-       0.86, at tt_27). The rest comes with the open-loop matrix and the prediction
-       check (``gorvik:size:matrix``, ``gorvik:size:predict``) as prediction rows for
-       the pole nearest GBW and for PM. The loop bench prints crossings and
-       gain margin at ff_85, ss_85 and tt_m20 (``busdrv:spec:pm*``). gorvik
-       predict on the quarter-CC patch must predict a PM under 55 degrees
-       (``gorvik:fault:cc_quarter``). None of these is built yet.
+     - ``gorvik size`` keeps gm of M7 and M8 at 3.2 gm1 (14 uA a branch).
+       The four-node matrix and the full model are built (doc/model.md).
+       Test model-6.4 quarters CC1 and CC2 in the model at tt_27. (A3.5) in
+       the thesis's form keeps 85 degrees, the matrix with its capacitances
+       restored gives 18 and the full model has no margin left. ``gorvik
+       predict`` holds the full model's pole nearest GBW (the SY pair, 52.4
+       MHz against 55.9 MHz) and PM (69.2 against 72.0 degrees) to ngspice
+       at tt_27, and its crossing rule takes the least margin over every
+       crossing (tests model-3.7, model-3.8). The loop bench at ff_85, ss_85
+       and tt_m20 (``busdrv:spec:pm*``) and the quarter-CC fault on the
+       block (``gorvik:fault:cc_quarter``) are not built yet.
    * - R1-4
      - With CC1 returned to SX, which is referred to VSS, G is held against VSS
        above the dominant pole. PSRR then falls to about (CC2/CC1) GBW/f, which
@@ -130,9 +135,11 @@ Findings
      - high
      - CC1 returns to F1, the source of the pMOS cascode, which follows VDD.
        The matrix has a VDD column.
-     - Covered by the psrr bench at each corner
-       (``busdrv:spec:psrr_vdd_100k*``) and by a prediction row for PSRR at 100
-       kHz within 3 dB (``gorvik:size:predict``). None of these is built yet.
+     - cells/busdrv.spice returns CC1 to F1. Test model-6.5 moves CC1 to SX
+       in the full model at tt_27, and PSRR from VDD at 100 kHz falls from
+       81.4 to 49.5 dB. ``gorvik predict`` holds the model's PSRR to ngspice
+       within 3 dB (81.4 against 80.4 dB). The psrr bench at each corner
+       (``busdrv:spec:psrr_vdd_100k*``) is not built yet.
    * - R1-5
      - The cascode generator of Class AB CMOS Operational Amplifier for Low
        Supply Voltage (thesis), section 3.4, places M3, M4, M9 and M10 near
@@ -146,7 +153,7 @@ Findings
        design A is kept apart from the check's A, and VDS of M9 and M10 comes
        from the table. The sizing checks that VDS9 + VDS7 fits under VGS of MN
        at ff and fs 85 C.
-     - The table of gds/ID and gms/ID against VDS at five inversion levels is
+     - The table of gds/ID and gms/ID against VDS at six inversion levels is
        built for every corner, length and finger width
        (``devices/sky130_acm.tcl``). The tests acmcheck-3.* hold VDSsat at A =
        10 of every device at tt to a drain sweep within 15 %, with the pfet at
@@ -158,11 +165,14 @@ Findings
        its gms/gds to at least 20 (119 to 163) and the table's gms/gds at that
        VDS within 10 %
        (doc/cascode.md). ``gorvik size`` reads each device's gds at its own
-       VDS from the table for the gain of every corner (85.8 dB least, at
-       sf_85) and checks the stacks under MI and MN as C-2 asks. Still to come
-       are a prediction row for the gds of each device
-       (``gorvik:size:predict``) and the gain at ff_85 and fs_85 after
-       extraction (``busdrv:spec:gain*``).
+       VDS from the table for the gain of every corner (86.0 dB least, at
+       sf_85) and checks the stacks under MI and MN as C-2 asks. ``gorvik
+       predict`` holds the model's gds of 24 devices to ngspice's operating
+       point at tt_27 within 20 % (-18.4 to +2.6 %, see E-7). Test
+       predict-1.3 puts gds = ID/10 V in place of the table and fails the gds
+       rows of M5, M6, M9 and M10. The DC gain alone would not catch it
+       (87.5 against 89.6 dB). The gain at ff_85 and fs_85 after extraction
+       (``busdrv:spec:gain*``) is not built yet.
    * - R1-6
      - imin_ratio needs the output devices' currents. On the extracted netlist
        the devices are renumbered and @m[...] works only on the schematic, so
@@ -198,8 +208,9 @@ Findings
        process.
      - The extraction loads the models section by section and runs one
        process a corner. CI prints its wall time as ``stage extract`` (16.5 s
-       for all eleven corners in a .ci/run on a clean clone). The prediction
-       sweeps are timed when they are built (``gorvik:size:predict``).
+       for all eleven corners in a .ci/run on a clean clone). ``gorvik
+       predict`` runs its operating point, AC runs and the 20 drain sweeps in
+       one ngspice process (33 s wall time for the whole check at tt_27).
    * - R1-9
      - In a cascoded-Miller loop, CC at a quarter of its size can leave 50 to
        54 degrees of phase margin when the design has 82 to 105. The planted
@@ -395,9 +406,11 @@ Findings
        size-9.11), whose share is 42 dB alone and 105 dB with the class AB
        loop's estimated 63.0 dB at 100 kHz. Test
        review-4.1 runs AC on VDD of the follower at tt_27 with the real
-       selector: 80.4 dB at 100 kHz and 57.9 dB at 1 MHz. The psrr bench at
-       every corner (``busdrv:spec:psrr_vdd_100k*``) and the PSRR prediction
-       row (``gorvik:size:predict``) are not built yet.
+       selector: 80.4 dB at 100 kHz and 57.9 dB at 1 MHz. The model's VDD
+       column carries every feed, the pfet ones as devices (see E-6), and
+       ``gorvik predict`` gives 81.4 dB against ngspice's 80.4 dB. The psrr
+       bench at every corner (``busdrv:spec:psrr_vdd_100k*``) is not built
+       yet.
    * - F-2
      - At sf 85 C, M9 and M10 at 0.25 V left the gain at 77.8 dB, and longer
        channels barely helped.
@@ -405,7 +418,7 @@ Findings
      - The cascode bias levels are set with each corner's gds table.
      - ``gorvik size`` computes the gain at every corner from the table's gds
        at each device's VDS and raises the design A while the least gain is
-       under its goal. With the mirrors at L = 2 um the least is 85.8 dB at
+       under its goal. With the mirrors at L = 2 um the least is 86.0 dB at
        sf_85 with M9 at 0.25 V (A = 1000). With L = 1 um units the same
        procedure reached only 76.4 dB there, and a larger A lowered it again
        by squeezing M7. Tests review-6.1 and review-6.2 open the follower's
@@ -499,8 +512,11 @@ Findings
      - In busdrv the selector's stacks drain straight into line S, so the
        selector's diode nodes are its pfet diodes SM3 and SM4. ``gorvik
        size``'s estimate carries both as poles (176 MHz at tt_27 at rest)
-       and places the crossover under them. The prediction rows
-       (``gorvik:size:predict``) are not built yet.
+       and places the crossover under them. The full model carries them as
+       DN and DP (doc/model.md), and ``gorvik predict`` holds its class AB
+       crossover within 13 % and its margin within 8.1 degrees of
+       Middlebrook's probe at tt_27 at rest, full sink and full source. See
+       E-5 for the margin at full source.
    * - D-3
      - A rule keeping G's pole above the class AB crossover would need MD at
        2.3 to 5 uA at full sink and push the supply to 116 to 126 uA.
@@ -533,8 +549,11 @@ Findings
      - Test size-9.9 opens the loop of the committed sizing (CC2 = 0.415 pF)
        at tt_27 and holds the unity-gain frequency within 30 % of the Y-side
        GBW (18.7 MHz against 15.2 MHz). One-off runs at ss_85 and ff_85 gave
-       14.3 and 20.7 MHz. The loop bench at every corner
-       (``busdrv:spec:gbw*``) is not built yet.
+       14.3 and 20.7 MHz. (A3.13) of the thesis, GBW = 2 gmI/CC2, makes the
+       same mistake. Test model-6.2 holds gmI/(2 pi CC2) = 15.2 MHz within
+       20 % of the full model's 17.1 MHz and the printed form outside it.
+       The loop bench at every corner (``busdrv:spec:gbw*``) is not built
+       yet.
    * - S-4
      - The sizing predicted IQ as sense x diode x unit current, 32 uA, and the
        schematic gave 34.7 to 38.1 uA over the corners (8 to 19 % high).
@@ -545,7 +564,55 @@ Findings
        gate from VDS9 to VGS, the selector's diodes and stacks at their own
        VDS, and MN against MSN at their VDS, each from the ACM table
        (studies/iq/README.md). ``gorvik opcheck`` holds MN's current at rest
-       to it within 5 % at all eleven corners, and it lies within 0.35 %
-       (34.67 to 38.05 uA against 34.70 to 38.09 uA). The two attempts and
-       the network that the new IQ redrew stand in doc/attempts.md. A
-       prediction row for IQ (``gorvik:size:predict``) is not built yet.
+       to it within 5 % at all eleven corners, and it lies within 0.5 %
+       (34.67 to 38.05 uA against 34.70 to 38.15 uA). The two attempts and
+       the network that the new IQ redrew stand in doc/attempts.md. The
+       idle-current row of the prediction check needs the swing bench and is
+       not built yet (``gorvik:size:predict``).
+   * - E-4
+     - ngspice's pole-zero analysis cannot serve the plan's pole rows. On
+       busdrv's open loop it returns no usable pole (studies/pz/README.md).
+     - medium
+     - The first pole is read as the -3 dB point of the open-loop .ac, and
+       the poles above it by a second-order fit of the .ac from a quarter to
+       four times the GBW.
+     - ``gorvik predict`` (doc/model.md, "Measured side"). The fit applied to
+       the model's own response reads its SY pair at 69.6 MHz where the
+       eigenvalue lies at 52.4 MHz, so the second-pole row compares two
+       methods about 30 % apart. Tests model-3.3 and model-3.4 hold the fit
+       to two known poles given in both orders.
+   * - E-5
+     - The sizing's class AB estimate keeps at least 55.3 degrees at every
+       corner and state, but at full source at tt_27 Middlebrook's probe
+       reads 17.6 degrees at a 33.5 MHz crossover. The full model agrees
+       (18.0 degrees at 38.5 MHz).
+     - high
+     - Not fixed yet. The class AB network must be sized from the full model
+       or from the classab bench, not from the sizing's estimate.
+     - ``gorvik predict``'s rows classab_pm at source (doc/model.md). The
+       classab bench over the output range (``gorvik:bench:classab``) is not
+       built yet.
+   * - E-6
+     - A model that takes every bias feed as its output resistance alone puts
+       VCN's supply sensitivity 100 times low (5.5e-5 against 6.5e-3 V/V in
+       ngspice) and PSRR from VDD at 100 kHz at 84.4 dB against 80.4, because
+       the gates of the pfet feeds MS1A and MS2A follow VDD only to 1.4e-3.
+     - medium
+     - The generators and the pfet feeds are devices of the model. The nfet
+       feeds, whose gates sit on IBIAS, stay as output resistances.
+     - ``gorvik predict``'s PSRR row, 81.4 against 80.4 dB. The figures of
+       the resistance-only model come from one-off runs while the model was
+       built and are not repeated by a test.
+   * - E-7
+     - The first run of ``gorvik predict`` read the gds of M3 and M4 22.3 %
+       under the model (2.57 against 1.99 uS). The table's interpolation
+       between levels 3 and 10 divided the levels as integers (10/3 gave 3),
+       which weighted the level-10 row too much at every level between
+       them, and the pfet mirror units sit at level 5.1, where gds/ID at
+       0.25 to 0.3 V falls 1.6 to 2.1 times over that gap.
+     - medium
+     - Both interpolations (``gorvik::cascode::tabulated`` and
+       ``gorvik::size::between``) divide as reals, and the table holds a row
+       at level 5 as well. The sizes and netlists did not move.
+     - Tests cascode-8.6 and cascode-8.7 interpolate between integer levels
+       3 and 10. ``gorvik predict`` now reads M3 and M4 at -10.0 %.

@@ -128,6 +128,7 @@ foreach {number file message} {
     4 no_vt0.tcl {ACM table */no_vt0.tcl: entry nfet_01v8 1 5 tt_27 has no vt0}
     5 unbalanced.tcl {ACM table */unbalanced.tcl is not a Tcl dict: *}
     6 absent.tcl {ACM table */absent.tcl is missing or unreadable}
+    7 negative_cgd.tcl {ACM table */negative_cgd.tcl: entry nfet_01v8 1 5 tt_27 has cgd = '-1e-16', not a positive number}
 } {
     test acm-4.$number "a bad table: $file" -body {
         gorvik::acm::load [file join $cases $file]

@@ -285,6 +285,18 @@ test cascode-8.2 {at level sqrt(10), halfway between the rows in log} -body {
     lmap value [gorvik::cascode::tabulated $entry $levels $grid [expr {sqrt(10.0)}] 0.1] {format %.6g $value}
 } -result {4 14.1421}
 
+# Levels 3 and 10 written as integers, as the table writes them: 10/3 must
+# not divide as integers (3), which would put sqrt(30) at 0.547 of the way
+test cascode-8.6 {at level sqrt(30) between integer levels 3 and 10, halfway in log} -body {
+    lmap value [gorvik::cascode::tabulated $entry {3 10} $grid [expr {sqrt(30.0)}] 0.1] {format %.6g $value}
+} -result {4 14.1421}
+
+test cascode-8.7 {the sizing's profile at level sqrt(30) between integer levels 3 and 10, halfway in log} -body {
+    set table [dict create levels {3 10} vds $grid]
+    set figures [dict create level [expr {sqrt(30.0)}] entry $entry ifs 5.0 phit 0.0259]
+    lrange [dict get [gorvik::size::profile $table $figures] values] 0 1
+} -result {4.0 2.0}
+
 # Halfway between 0.1 and 0.2 V the values meet in log: sqrt(2 x 1), not 1.5
 test cascode-8.3 {at 0.15 V, halfway between two grid points} -body {
     lmap value [gorvik::cascode::tabulated $entry $levels $grid 1 0.15] {format %.6g $value}

@@ -384,5 +384,165 @@ test extract-7.8 {the corners of a good limits file} -body {
     gorvik::limits::corners [file join $cases limits two_corners.toml]
 } -result {{name tt_27 process tt vdd 1.8 temp 27 res typ cap typ} {name ss_85 process ss vdd 1.8 temp 85 res high cap high}}
 
+# CAPACITANCE STEP
+# Printed currents for nfet_01v8 L = 2 W = 3 at 1 MHz: 2 pi 1 MHz times
+# 1 fF is 6.283185307 nA, so the gate line gives Cgd = 1 fF and a drain
+# line of three times that gives Cdb = 2 fF.
+proc printed {gate drain} {
+    set lines {}
+    foreach source {vco vcs} value [list $gate $drain] {
+        if {$value ne ""} {
+            lappend lines "imag(i(${source}_xn_l2_w3)) = $value"
+        }
+    }
+    join $lines \n
+}
+
+proc capacitances {device output} {
+    gorvik::extract::driver caps {name tt_27 temp 27} $device 2 3 3 $output
+}
+
+test extract-8.1 {the step's figures from printed currents} -setup {
+    array unset gorvik::extract::results
+} -body {
+    set returned [capacitances nfet_01v8 [printed 6.283185307e-09 -1.884955592e-08]]
+    list $returned [lmap pair $gorvik::extract::results(caps,nfet_01v8,2,3) {
+        lmap value $pair {format %.4g $value}
+    }]
+} -cleanup {
+    array unset gorvik::extract::results
+} -result {done {{1e-15 2e-15}}}
+
+# The pfet runs mirrored, so both currents change sign
+test extract-8.2 {the mirrored pfet's currents give the same figures} -setup {
+    array unset gorvik::extract::results
+} -body {
+    set output [string map {_xn_ _xp_} [printed -6.283185307e-09 1.884955592e-08]]
+    capacitances pfet_01v8 $output
+    lmap value [lindex $gorvik::extract::results(caps,pfet_01v8,2,3) 0] {format %.4g $value}
+} -cleanup {
+    array unset gorvik::extract::results
+} -result {1e-15 2e-15}
+
+foreach {number case gate drain message} {
+    3 {no drain line} 6.283185307e-09 {}
+        {nfet_01v8 L=2 W=3 at tt_27: the capacitance step printed no current for vcs_xn_l2_w3}
+    4 {a garbled drain value} 6.283185307e-09 -1.884955592e-08x
+        {nfet_01v8 L=2 W=3 at tt_27: the capacitance step printed '-1.884955592e-08x' for vcs_xn_l2_w3, not a number}
+    5 {a drain current below the gate's} 6.283185307e-09 -3.141592654e-09
+        {nfet_01v8 L=2 W=3 at tt_27: the capacitance step gives Cgd 1e-15 F and Cdb -5e-16 F, not both positive}
+    6 {an infinite drain current} 6.283185307e-09 -Inf
+        {nfet_01v8 L=2 W=3 at tt_27: the capacitance step printed '-Inf' for vcs_xn_l2_w3, not a number}
+    7 {gate and drain currents in the same sense} 6.283185307e-09 1.884955592e-08
+        {nfet_01v8 L=2 W=3 at tt_27: the capacitance step's gate and drain currents (6.283e-09 and 1.885e-08 A) do not flow in opposite senses}
+} {
+    test extract-8.$number "the step refuses $case" -setup {
+        array unset gorvik::extract::results
+    } -body {
+        capacitances nfet_01v8 [printed $gate $drain]
+    } -cleanup {
+        array unset gorvik::extract::results
+    } -returnCodes error -result $message
+}
+
+# SECOND SIMULATION OF THE CAPACITANCES
+# The mirror unit L = 2 W = 3 of both devices at tt_27, drain at 0.9 V and
+# gate at the level-3 voltage of a quick extraction run. An AC deck written
+# like the step's, read by the step itself, is compared within 5 % with a
+# transient one: the drain ramps at 2 mV/us through 0.9 V and back, and the
+# currents at 0.9 V on the two slopes are subtracted, which cancels the
+# drain's DC current and leaves twice C dV/dt. The transient runs the pfet
+# the right way up with the currents' senses kept, so a swapped sense in the
+# mirrored decks shows as a sign. So does the extraction run's own figure.
+# The committed table is held to 25 % only, against a factor of 2 or a
+# swapped sense, because a rebuilt table may bias level 3 elsewhere.
+proc collects {name commands step output} {
+    if {$step == 0} {
+        return $commands
+    }
+    set ::outputs($name) $output
+    return done
+}
+
+proc deviation {what figure reference limit} {
+    set share [expr {100.0 * ($figure / $reference - 1.0)}]
+    if {abs($share) <= $limit} {
+        return {}
+    }
+    list [format "%s: %.4g F against %.4g F (%+.1f %%, limit %g %%)" $what $figure $reference $share $limit]
+}
+
+test extract-8.6 {Cgd and Cdb of the AC step against a transient ramp and the table} -body {
+    set table [gorvik::acm::load devices/sky130_acm.tcl]
+    set corner [dict merge [dict get $table corners tt_27] {name tt_27}]
+    set folder [file join $scratch capacitance]
+    set devices {nfet_01v8 pfet_01v8}
+
+    # LEVEL-3 GATES
+    set fresh [gorvik::extract::run [list $corner] $folder $devices 2 3]
+    set level [lsearch -real -exact $gorvik::extract::levels 3]
+    foreach command [lindex $gorvik::extract::results(1,gates) $level] {
+        regexp {^alter vo_(\S+) dc=(\S+)$} $command -> tag gate
+        set gates($tag) $gate
+    }
+    array unset gorvik::extract::results
+
+    # DECKS
+    # Gear integration, because the trapezoidal rule can ring on a
+    # capacitor's current at the corners of the ramp
+    set models [gorvik::spice::models $corner [gorvik::extract::modelfiles $corner]]
+    set geometry [gorvik::cells::geometry 3]
+    set jobs {}
+    foreach device $devices {
+        set tag [gorvik::extract::tag $device 2 3]
+        set sign [gorvik::extract::sign $device]
+        set instance "[gorvik::extract::model $device] w=3 l=2 nf=1 $geometry"
+        set ac [list "* capacitance AC $device" {*}$models ".options abstol=1e-15" ".temp [dict get $corner temp]" \
+            "vd d 0 dc [expr {$sign * 0.9}] ac $sign" "vcs_$tag dc d 0" "vco_$tag gc 0 dc $gates($tag)" \
+            "x$tag dc gc 0 0 $instance" .end]
+        lappend jobs [dict create folder [file join $folder ac_$device] deck [join $ac \n] \
+            driver [list collects ac_$device [list "ac lin 1 1e6 1e6" "print imag(i(vco_$tag)) imag(i(vcs_$tag))"]]]
+
+        set rail [expr {$sign > 0 ? 0 : [dict get $corner vdd]}]
+        set transient [list "* capacitance transient $device" {*}$models ".options abstol=1e-15 method=gear" \
+            ".temp [dict get $corner temp]" "vs s 0 $rail" "vg g 0 [expr {$rail + $gates($tag)}]" \
+            "vd d 0 pwl(0 0.88 2u 0.88 22u 0.92 42u 0.88)" "vdrain d dm 0" "vgate g gm 0" \
+            "x$tag dm gm s s $instance" .end]
+        lappend jobs [dict create folder [file join $folder transient_$device] deck [join $transient \n] \
+            driver [list collects transient_$device [list "set wr_singlescale" "set wr_vecnames" \
+                "tran 0.1u 42u 0 0.1u" "wrdata ramp.txt vdrain#branch vgate#branch"]]]
+    }
+    gorvik::spice::run $jobs
+
+    # FIGURES
+    set problems {}
+    set slope 2e3
+    foreach device $devices {
+        gorvik::extract::driver caps $corner $device 2 3 3 $outputs(ac_$device)
+        lassign [lindex $gorvik::extract::results(caps,$device,2,3) 0] cgd cdb
+
+        set data [gorvik::spice::table [file join $folder transient_$device ramp.txt]]
+        set time [dict get $data time]
+        foreach name {vdrain#branch vgate#branch} {
+            lassign [lmap at {12e-6 32e-6} {gorvik::extract::interpolate $time [dict get $data $name] $at}] rising falling
+            set charge($name) [expr {($rising - $falling) / (2.0 * $slope)}]
+        }
+        set rampcgd [expr {-$charge(vgate#branch)}]
+        set rampcdb [expr {$charge(vdrain#branch) - $rampcgd}]
+
+        set entry [dict get $table entries [list $device 2 3 tt_27]]
+        set step [dict get $fresh entries [list $device 2 3 tt_27]]
+        lappend problems {*}[deviation "$device Cgd, AC against transient" $cgd $rampcgd 5] \
+            {*}[deviation "$device Cdb, AC against transient" $cdb $rampcdb 5] \
+            {*}[deviation "$device Cgd, extraction run against transient" [dict get $step cgd] $rampcgd 5] \
+            {*}[deviation "$device Cdb, extraction run against transient" [dict get $step cdb] $rampcdb 5] \
+            {*}[deviation "$device Cgd, table against AC" [dict get $entry cgd] $cgd 25] \
+            {*}[deviation "$device Cdb, table against AC" [dict get $entry cdb] $cdb 25]
+    }
+    return $problems
+} -cleanup {
+    array unset gorvik::extract::results
+} -result {}
+
 file delete -force $scratch
 cleanupTests

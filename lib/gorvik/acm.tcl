@@ -178,6 +178,13 @@ proc gorvik::acm::load {path} {
                 error "ACM table $path: entry $key has $name = '$value', not a number"
             }
         }
+        # cgd and cdb came with the capacitance step; a table without them
+        # still serves the sizing, and the open-loop model refuses it
+        foreach name {cgd cdb} {
+            if {[dict exists $entry $name] && !([string is double -strict [dict get $entry $name]] && [dict get $entry $name] > 0)} {
+                error "ACM table $path: entry $key has $name = '[dict get $entry $name]', not a positive number"
+            }
+        }
         foreach name {n isq nb} {
             if {!([dict get $entry $name] > 0)} {
                 error "ACM table $path: entry $key has $name = [dict get $entry $name], not positive"

@@ -1,5 +1,6 @@
 namespace eval gorvik::bench {
     variable feedback 100e3              ;# Ohm, input and feedback resistors of the inverting amplifier
+    variable opening {inductance 1e6 capacitance 1}  ;# H and F of the open follower's DC loop
 }
 
 # ONE COPY OF BUSDRV
@@ -18,6 +19,7 @@ namespace eval gorvik::bench {
 #                  in series and iinj into SI, to be altered by the control
 proc gorvik::bench::copy {name conditions targets ports vdd {setting {}}} {
     variable feedback
+    variable opening
     set setting [dict merge [dict create configuration follower level {} supply {} inp {} open 0 probe 0] $setting]
     set s [expr {$name eq "" ? "" : "_$name"}]
     set instance x[expr {$name eq "" ? 1 : $name}]
@@ -36,7 +38,8 @@ proc gorvik::bench::copy {name conditions targets ports vdd {setting {}}} {
         follower {
             if {[dict get $setting open]} {
                 dict set nodes INN inn$s
-                lappend lines "lopen$s out$s inn$s 1e6" "copen$s inn$s 0 1"
+                lappend lines "lopen$s out$s inn$s [dict get $opening inductance]" \
+                    "copen$s inn$s 0 [dict get $opening capacitance]"
             }
         }
         inverting {

@@ -93,7 +93,7 @@ proc gorvik::cascode::tabulated {entry levels grid level vds} {
     }
     set low [lindex $levels $upper-1]
     set high [lindex $levels $upper]
-    set weight [expr {log($level / $low) / log($high / $low)}]
+    set weight [expr {log(double($level) / $low) / log(double($high) / $low)}]
     lmap name {gds_id gms_id} {
         set rows [dict get $entry $name]
         foreach row [lrange $rows $upper-1 $upper] {

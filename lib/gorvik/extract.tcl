@@ -9,8 +9,9 @@ namespace eval gorvik::extract {
     variable drainstep 0.005            ;# V, drain sweeps
     variable plateau {1e-10 3e-9}       ;# A, weak-inversion window of the linear method
     variable plateauleast 5
-    variable levels {0.3 1 3 10 30}     ;# of the gds table
+    variable levels {0.3 1 3 5 10 30}   ;# of the gds table
     variable vds {0.05 0.075 0.1 0.125 0.15 0.2 0.25 0.3 0.4 0.5 0.6 0.8 1.0 1.2}
+    variable capacitance {level 3 vds 0.9 frequency 1e6}  ;# bias and frequency of the capacitance step
     variable results
 }
 
@@ -317,18 +318,23 @@ proc gorvik::extract::drain {vd columns} {
 }
 
 # DECK
+# Each device twice: one for the sweeps, and one with the drain and source
+# areas of the netlists on sources of its own for the capacitance step, so
+# that the sweeps' figures do not move with the junctions
 proc gorvik::extract::deck {corner devices lengths widths} {
     set lines [list "* gorvik extract [dict get $corner name]"]
     lappend lines {*}[gorvik::spice::models $corner [modelfiles $corner]]
     lappend lines ".options abstol=1e-15" ".temp [dict get $corner temp]"
-    lappend lines "vg g 0 0" "vd d 0 1" "egp gp 0 g 0 -1" "edp dp 0 d 0 -1"
+    lappend lines "vg g 0 0" "vd d 0 dc 1 ac 1" "egp gp 0 g 0 -1" "edp dp 0 d 0 -1"
     foreach device $devices {
         set side [side $device]
         foreach length $lengths {
             foreach width $widths {
                 set tag [tag $device $length $width]
                 lappend lines "vs_$tag d$tag d$side 0" "vo_$tag g$tag g$side 0" \
-                    "$tag d$tag g$tag 0 0 [model $device] w=$width l=$length nf=1"
+                    "$tag d$tag g$tag 0 0 [model $device] w=$width l=$length nf=1" \
+                    "vcs_$tag dc$tag d$side 0" "vco_$tag gc$tag g$side 0" \
+                    "${tag}_c dc$tag gc$tag 0 0 [model $device] w=$width l=$length nf=1 [gorvik::cells::geometry $width]"
             }
         }
     }
@@ -347,12 +353,15 @@ proc gorvik::extract::modelfiles {corner} {
 
 # DRIVER
 # Step 0 runs the gate sweeps, step 1 fits every device and runs the drain
-# sweeps at the fitted levels, step 2 builds the gds table.
+# sweeps at the fitted levels, step 2 builds the gds table and runs one AC
+# point with every device at the capacitance level, step 3 reads each
+# device's gate-drain and drain-bulk capacitance from it.
 proc gorvik::extract::driver {key corner devices lengths widths step output} {
     variable results
     variable gatestep
     variable drainstep
     variable levels
+    variable capacitance
     set phit [gorvik::acm::phit [dict get $corner temp]]
     set all {}
     foreach device $devices {
@@ -398,6 +407,7 @@ proc gorvik::extract::driver {key corner devices lengths widths step output} {
                     }
                 }
             }
+            set results($key,gates) $gates
             set index 0
             foreach level $levels {
                 lappend commands {*}[lindex $gates $index] "dc vd 0 1.8 $drainstep" "wrdata drain$index.txt [join $all]"
@@ -423,6 +433,57 @@ proc gorvik::extract::driver {key corner devices lengths widths step output} {
                 }
                 incr index
             }
+            set index [lsearch -real -exact $levels [dict get $capacitance level]]
+            set commands [list {*}[string map {"alter vo_" "alter vco_"} [lindex $results($key,gates) $index]] "alter vd dc=[dict get $capacitance vds]" "save all" \
+                "ac lin 1 [dict get $capacitance frequency] [dict get $capacitance frequency]"]
+            foreach device $devices {
+                foreach length $lengths {
+                    foreach width $widths {
+                        set tag [tag $device $length $width]
+                        lappend commands "print imag(i(vco_$tag)) imag(i(vcs_$tag))"
+                    }
+                }
+            }
+            return $commands
+        }
+        3 {
+            set omega [expr {2.0 * acos(-1) * [dict get $capacitance frequency]}]
+            set printed {}
+            foreach line [split $output \n] {
+                if {[regexp {^\s*imag\(i\((vc[os]_\S+)\)\)\s+=\s+(\S+)\s*$} $line -> name value]} {
+                    dict set printed [string tolower $name] $value
+                }
+            }
+            foreach device $devices {
+                foreach length $lengths {
+                    foreach width $widths {
+                        set tag [tag $device $length $width]
+                        set where "$device L=$length W=$width at [dict get $corner name]"
+                        foreach side {o s} {
+                            if {![dict exists $printed vc${side}_$tag]} {
+                                error "$where: the capacitance step printed no current for vc${side}_$tag"
+                            }
+                            set word [dict get $printed vc${side}_$tag]
+                            if {![string is double -strict $word] || $word != $word || abs($word) == Inf} {
+                                error "$where: the capacitance step printed '$word' for vc${side}_$tag, not a number"
+                            }
+                        }
+                        # The drain's source feeds Cgd and Cdb, and the gate's
+                        # returns Cgd's current, so the two flow in opposite senses
+                        set gate [dict get $printed vco_$tag]
+                        set drain [dict get $printed vcs_$tag]
+                        if {!($gate * $drain < 0)} {
+                            error "$where: the capacitance step's gate and drain currents ([format %.4g $gate] and [format %.4g $drain] A) do not flow in opposite senses"
+                        }
+                        set cgd [expr {abs($gate) / $omega}]
+                        set cdb [expr {abs($drain) / $omega - $cgd}]
+                        if {!($cgd > 0) || !($cdb > 0)} {
+                            error "$where: the capacitance step gives Cgd [format %.3g $cgd] F and Cdb [format %.3g $cdb] F, not both positive"
+                        }
+                        lappend results($key,$device,$length,$width) [list $cgd $cdb]
+                    }
+                }
+            }
             return done
         }
     }
@@ -430,7 +491,7 @@ proc gorvik::extract::driver {key corner devices lengths widths step output} {
 }
 
 # ENTRY
-proc gorvik::extract::entry {fit thesis tables length width} {
+proc gorvik::extract::entry {fit thesis tables capacitances length width} {
     set area [expr {double($length) / $width}]
     set gdsid [lmap table $tables {lindex $table 0}]
     set gmsid [lmap table $tables {lindex $table 1}]
@@ -447,6 +508,7 @@ proc gorvik::extract::entry {fit thesis tables length width} {
         vt0_linear [format %.4f [dict get $thesis vt0]] \
         isq_linear [format %.4g [expr {[dict get $thesis is] * $area}]] \
         plateau_spread [format %.2f [dict get $thesis spread]] \
+        cgd [format %.4g [lindex $capacitances 0]] cdb [format %.4g [lindex $capacitances 1]] \
         gds_id $gdsid gms_id $gmsid
 }
 
@@ -502,9 +564,9 @@ proc gorvik::extract::run {corners folder {devicelist {}} {lengthlist {}} {width
             foreach length $lengthlist {
                 foreach width $widthlist {
                     lassign $results($key,$device,$length,$width) fit thesis
-                    set tables [lrange $results($key,$device,$length,$width) 2 end]
+                    set tables [lrange $results($key,$device,$length,$width) 2 end-1]
                     dict set entries [list $device $length $width [dict get $corner name]] \
-                        [entry $fit $thesis $tables $length $width]
+                        [entry $fit $thesis $tables [lindex $results($key,$device,$length,$width) end] $length $width]
                 }
             }
         }
@@ -527,7 +589,8 @@ proc gorvik::extract::write {table path} {
     set lines [list \
         "# Generated by bin/gorvik extract (lib/gorvik/extract.tcl) from the $::gorvik::kit models through ngspice; not edited by hand." \
         "# Keyed by device, length (um), finger width (um) and corner. isq in A, vt0 in V, errors in % and mV." \
-        "# gds_id and gms_id in 1/V, a row a level of the levels list, a column a VDS of the vds list."]
+        "# gds_id and gms_id in 1/V, a row a level of the levels list, a column a VDS of the vds list." \
+        "# cgd and cdb in F a finger: gate to drain and drain to bulk at level [dict get $::gorvik::extract::capacitance level] and VDS [dict get $::gorvik::extract::capacitance vds] V, drain and source areas as the netlists draw them."]
     foreach key {kit window limits levels vds} {
         lappend lines [list $key [dict get $table $key]]
     }

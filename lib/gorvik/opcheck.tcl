@@ -11,6 +11,16 @@ namespace eval gorvik::opcheck {
     variable limits {iq 5.0}             ;# percent of the prediction
     variable states {rest sink source}
     variable startup {corners {ss_m20 ff_85} limit 20.0 ramp 1e-6 settle 20e-6 average 2e-6}
+    # Inputs of the commands that run the sized block, and their defaults
+    variable defaults {
+        table devices/sky130_acm.tcl
+        targets spec/busdrv.tcl
+        limits signoff/busdrv.limits.toml
+        configuration signoff/busdrv.toml
+        sizes spec/busdrv_sizes.tcl
+        netlist cells/busdrv.spice
+        out build/size
+    }
     variable results
 }
 
@@ -436,13 +446,7 @@ proc gorvik::opcheck::inputs {options} {
 }
 
 proc gorvik::cmd::startup args {
-    set inputs [gorvik::opcheck::inputs [gorvik::options {
-        table devices/sky130_acm.tcl
-        targets spec/busdrv.tcl
-        limits signoff/busdrv.limits.toml
-        configuration signoff/busdrv.toml
-        netlist cells/busdrv.spice
-    } $args]]
+    set inputs [gorvik::opcheck::inputs [gorvik::options [dict remove $gorvik::opcheck::defaults sizes out] $args]]
     dict with inputs {}
     set netlist [dict get $paths netlist]
     set root $::gorvik::root
@@ -463,15 +467,7 @@ proc gorvik::cmd::startup args {
 # COMMAND
 proc gorvik::cmd::opcheck args {
     set start [clock microseconds]
-    set inputs [gorvik::opcheck::inputs [gorvik::options {
-        table devices/sky130_acm.tcl
-        targets spec/busdrv.tcl
-        limits signoff/busdrv.limits.toml
-        configuration signoff/busdrv.toml
-        sizes spec/busdrv_sizes.tcl
-        netlist cells/busdrv.spice
-        out build/size
-    } $args]]
+    set inputs [gorvik::opcheck::inputs [gorvik::options $gorvik::opcheck::defaults $args]]
     dict with inputs {}
     foreach key {sizes netlist out} {
         set $key [dict get $paths $key]

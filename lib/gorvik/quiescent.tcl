@@ -209,7 +209,7 @@ proc gorvik::size::between {table level} {
         incr upper
     }
     set low [lindex $levels $upper-1]
-    list $upper [expr {log($level / $low) / log([lindex $levels $upper] / $low)}]
+    list $upper [expr {log(double($level) / $low) / log(double([lindex $levels $upper]) / $low)}]
 }
 
 # ln ID at vds less ln ID at the grid's first VDS, along a profile. ln gds/ID

@@ -860,18 +860,6 @@ proc gorvik::size::loop {parts f} {
     list [expr {$gm9 * ($tre * $yre + $tim * $yim) / $d}] [expr {$gm9 * ($tim * $yre - $tre * $yim) / $d}]
 }
 
-proc gorvik::size::add {a b} {list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]}
-proc gorvik::size::multiply {a b} {
-    lassign $a p q
-    lassign $b r s
-    list [expr {$p * $r - $q * $s}] [expr {$p * $s + $q * $r}]
-}
-proc gorvik::size::divide {a b} {
-    lassign $b r s
-    set d [expr {$r * $r + $s * $s}]
-    multiply $a [list [expr {$r / $d}] [expr {-$s / $d}]]
-}
-
 # Every 0 dB crossing of a loop gain, a command taking the frequency, on a
 # log grid from 10 kHz to 10 GHz with each crossing then bisected: the least
 # phase margin over the crossings and the crossing it sits at, the count of
@@ -1142,12 +1130,12 @@ proc gorvik::size::mainloop {design corner} {
 proc gorvik::size::mainresponse {parts f} {
     set s [list 0.0 [expr {2.0 * acos(-1) * $f}]]
     dict with parts {
-        set numerator [add {1.0 0.0} [scaled $s [expr {$cc2 / $gmc}]]]
-        set denominator [add [add {1.0 0.0} [scaled $s [expr {$cy * ($cl + $cc2) / ($gmn * $cc2)}]]] \
-            [scaled [multiply $s $s] [expr {$cy * $cl / ($gmn * $gmc)}]]]
-        set integrator [divide [list $gm1 0.0] [scaled $s $cc2]]
+        set numerator [gorvik::model::csum {1.0 0.0} [scaled $s [expr {$cc2 / $gmc}]]]
+        set denominator [gorvik::model::csum [gorvik::model::csum {1.0 0.0} [scaled $s [expr {$cy * ($cl + $cc2) / ($gmn * $cc2)}]]] \
+            [scaled [gorvik::model::cproduct $s $s] [expr {$cy * $cl / ($gmn * $gmc)}]]]
+        set integrator [gorvik::model::cquotient [list $gm1 0.0] [scaled $s $cc2]]
     }
-    multiply $integrator [divide $numerator $denominator]
+    gorvik::model::cproduct $integrator [gorvik::model::cquotient $numerator $denominator]
 }
 
 proc gorvik::size::scaled {a k} {

@@ -4,13 +4,14 @@ gorvik sizes every device from the ACM model, so its specific current, slope fac
 
 ## Sweeps
 
-One ngspice process runs a whole corner. Its circuit holds all 24 devices (nf = 1) on a shared gate and drain, each with its own 0 V source in the drain for its current and its own gate offset source. The pfet copies see the gate and drain voltages negated through unit-gain sources, with the bulk at 0 V. `.options abstol=1e-15` keeps the weak-inversion currents resolved.
+One ngspice process runs a whole corner. Its circuit holds all 24 devices (nf = 1) on a shared gate and drain, each with its own 0 V source in the drain for its current and its own gate offset source. Each device has a twin for the capacitance step (below), so the circuit holds 48. The pfet copies see the gate and drain voltages negated through unit-gain sources, with the bulk at 0 V. `.options abstol=1e-15` keeps the weak-inversion currents resolved.
 
 | Sweep | Bias | Used for |
 |---|---|---|
 | saturation | VG from 0 to 1.8 V in 5 mV steps, VDS = 1 V | n, IS, VT0, nb |
 | linear | the same, VDS = phi_t/2 | the thesis's set, reported beside |
-| drain | VD from 0 to 1.8 V in 5 mV steps, gate at the level of if = 0.3, 1, 3, 10 and 30 | gds/ID and gms/ID against VDS |
+| drain | VD from 0 to 1.8 V in 5 mV steps, gate at the level of if = 0.3, 1, 3, 5, 10 and 30 | gds/ID and gms/ID against VDS |
+| capacitance | one AC point at 1 MHz, the twins' gates at the level of if = 3, VD = 0.9 V | cgd and cdb a finger |
 
 The models are taken from the corner's section of `libs.tech/combined/sky130.lib.spice` in the section's order, keeping its `.param` switches and the FET files only (`parameters_fet_<process>`, the resistor and capacitor parameter files, `models_global`, `models_fet`). For the ss and ff corners the limits pair res and cap high or low, and those parameter files replace the nominal ones. A one-off deck at ss 85 C gave the same gm and gds to seven digits for one nfet and one pfet with this subset as with the whole section.
 
@@ -68,6 +69,21 @@ Over all 264 entries the worst fit errors are 7.13 % and 8.65 mV for the nfet (L
 
 The long-channel ACM model has no output conductance in saturation, so the table adds it. From each drain sweep, at the gate voltage where the saturation sweep carried the current of the level, the table holds gds/ID and gms/ID (gms = gm + gmbs + gds) at 14 drain voltages from 50 mV to 1.2 V. `gds_id` and `gms_id` have a row for each level of `levels` and a column for each VDS of `vds`.
 
+## Capacitances
+
+The open-loop model (doc/model.md) takes each device's gate capacitances from the ACM charge model and adds the overlap and junction capacitances that ACM leaves out. The table holds them a finger. The twin of each device carries the drain and source areas and perimeters that busdrv's netlists draw (`gorvik::cells::geometry`) and sits on 0 V sources of its own in the gate and the drain, so the sweeps' devices keep the bare geometry that the fit was made with. After the drain sweeps, one AC point at 1 MHz runs with 1 V of AC on the shared drain at 0.9 V and every twin's gate at its level-3 voltage. The gate source then carries Cgd's current and the drain source Cgd + Cdb's, in opposite senses. `cgd` is the gate current over omega and `cdb` the drain current over omega less `cgd`. A missing or non-numeric print, currents in the same sense, or a value that is not positive stops the extraction.
+
+In saturation the intrinsic Cgd is nearly zero, so `cgd` is the overlap and fringe. `cdb` is the drain junction at VDB = 0.9 V. The model uses it for the source junction too.
+
+| Entry at tt_27 | cgd (fF) | cdb (fF) |
+|---|---|---|
+| nfet_01v8 L = 2 W = 3 | 0.7456 | 1.377 |
+| pfet_01v8 L = 2 W = 3 | 0.2268 | 1.217 |
+
+Test extract-8.6 runs both devices at that bias again, once as the step's own AC point and once as a transient with the drain ramped at 2 mV/us through 0.9 V and back, where C = i/(dV/dt). The three figures (table, AC and transient) agree to four digits.
+
+The gds table's levels include 5 because the pfet mirror units of busdrv sit at level 5.1. Between levels 3 and 10 gds/ID at 0.25 to 0.3 V falls 1.6 to 2.1 times. With that gap and an integer division in the interpolation, the prediction check read the gds of M3 and M4 22 % off (review case E-7).
+
 ## Second simulation at tt
 
 `bin/gorvik acmcheck` checks the table against ngspice at tt_27 for every device, length and width at if = 1, 3, 10 and 30. Each device is biased at the current of the level, Isq (W/L) if, by a current source into its drain, and a voltage-controlled source of gain 1000 drives its gate so that its drain sits at 1 V. A second copy runs with its source 0.35 V above the bulk and its drain at 1.35 V. A third copy, in a circuit of its own, has its gate held at the first copy's gate voltage and its drain swept. VDSsat is read where gms/gds rises through 10, and gds/ID and gms/ID at VDS = 0.5 V are set against the table's row of the level. The drain sweep runs apart because with the servos in the same circuit every sweep point needed source stepping, and that run was stopped unfinished after ten minutes.
@@ -81,7 +97,7 @@ The long-channel ACM model has no output conductance in saturation, so the table
 | VDSsat | VDS where gms/gds = 10 | (3.5) at if_s, A = 10 | 15 % |
 | gds/ID, gms/ID | at VDS = 0.5 V in the drain sweep | the table's row of the level | 5 % |
 
-`bin/gorvik acmcheck -table devices/sky130_acm.tcl` on the committed table (672 figures, about 16 s in one process) passed 660 of them. Errors are the table's value relative to ngspice's.
+`bin/gorvik acmcheck -table devices/sky130_acm.tcl` on the committed table (672 figures, about 22 s in one process) passed 660 of them. Errors are the table's value relative to ngspice's.
 
 | Figure | nfet_01v8 | pfet_01v8 |
 |---|---|---|
@@ -111,7 +127,7 @@ C-4 is shown by the table at tt_27 and by test acmcheck-5.1. At L = 1 um, VT0 of
 
 ## Run time
 
-The whole table (2 devices, 11 corners, 4 lengths, 3 finger widths, 264 entries) took 14.6 s with `GORVIK_JOBS=2` and 13.2 s with 8 processes on the project machine (20 s of processor time each), and both tables were byte for byte the committed one. The machine reports 8 processors, but the 8-process run kept only 1.5 of them busy on average. One corner alone takes 2.1 s, of which the fits, run in the Tcl process between ngspice steps, take about 0.3 s. CI prints the time of its extraction as `stage extract`.
+`bin/gorvik extract -out build/devices/sky130_acm.tcl` wrote the whole table (2 devices, 11 corners, 4 lengths, 3 finger widths, 264 entries) in 26.7 s with `GORVIK_JOBS=2` and in 20.0 s with 8 processes on the project machine, with about 44 s of processor time each, and both tables were byte for byte the committed one. The machine reports 8 processors, but the 8-process run kept only 2.2 of them busy on average. One corner alone takes 3.9 s, of which the fits, run in the Tcl process between ngspice steps, take about 0.7 s. CI prints the time of its extraction as `stage extract`.
 
 ## Commands
 
@@ -130,5 +146,5 @@ An unknown device, length, width or corner, or a kit other than sky130A, is refu
 | File | Covers |
 |---|---|
 | `tests/acm.test` | the equations at points worked by hand, f and its inverse, the linear-region constants, the table reader and `gorvik acm` |
-| `tests/extract.test` | the fit and the linear method on sweeps computed from the model, a recorded sweep and its bent copies at 9.5 and 10.5 % and mV (`tests/cases/fit/`, written by `generate.tcl` there), the limits just past and inside, ngspice data and runs that fail, the refused options, the limits file reader |
+| `tests/extract.test` | the fit and the linear method on sweeps computed from the model, a recorded sweep and its bent copies at 9.5 and 10.5 % and mV (`tests/cases/fit/`, written by `generate.tcl` there), the limits just past and inside, ngspice data and runs that fail, the refused options, the limits file reader, the capacitance step's printed currents and its second simulation by a transient ramp |
 | `tests/acmcheck.test` | the check's limits, the second simulation at tt for each device, length and width, the three planted bugs of `tests/patches/`, and 1 um fingers against the 5 um entry |

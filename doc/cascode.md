@@ -45,12 +45,12 @@ A first version of the generator drew the series devices as one finger at L = 4 
 | Cell | Corner | VDS ngspice (mV) | VDS predicted (mV) | error | gms/gds ngspice | gms/gds from the table |
 |---|---|---|---|---|---|---|
 | cascode_nfet | tt_27 | 241.4 | 233.6 | +3.4 % | 124.6 | 125.1 |
-| cascode_nfet | ss_m20 | 216.1 | 211.2 | +2.3 % | 119.3 | 116.2 |
+| cascode_nfet | ss_m20 | 216.1 | 211.2 | +2.3 % | 119.3 | 118.7 |
 | cascode_nfet | ff_85 | 272.5 | 262.4 | +3.8 % | 127.7 | 125.6 |
 | cascode_pfet | tt_27 | 243.7 | 247.1 | -1.4 % | 159.1 | 158.8 |
-| cascode_pfet | ss_m20 | 222.4 | 222.2 | +0.1 % | 153.2 | 140.8 |
+| cascode_pfet | ss_m20 | 222.4 | 222.2 | +0.1 % | 153.2 | 147.7 |
 | cascode_pfet | ff_85 | 267.7 | 271.8 | -1.5 % | 162.5 | 158.3 |
 
-These figures are from `bin/gorvik cellcheck` on the committed cells. Tests cells-7.1 to cells-7.8 compare the table's VDS at gms/gds = 10, which `gorvik cascode` prints as vdssat_table, with the crossing of a 2 mV drain sweep for both devices at L = 1 um, W = 5 um, tt_27 and levels 1 to 30. The table lies 0 to 3.3 % under the sweep. The table's gms/gds was first interpolated linearly, which left the pfet at ss_m20 13 % under ngspice with the earlier 1/1 um unit. Interpolating the logarithm brought every point within 6.3 % for that unit, and within 8.8 % for the 3/2 um unit (pfet at ss_m20).
+These figures are from `bin/gorvik cellcheck` on the committed cells. Tests cells-7.1 to cells-7.8 compare the table's VDS at gms/gds = 10, which `gorvik cascode` prints as vdssat_table, with the crossing of a 2 mV drain sweep for both devices at L = 1 um, W = 5 um, tt_27 and levels 1 to 30. The table lies 0 to 3.3 % under the sweep. The table's gms/gds was first interpolated linearly, which left the pfet at ss_m20 13 % under ngspice with the earlier 1/1 um unit. Interpolating the logarithm brought every point within 6.3 % for that unit, and within 3.7 % for the 3/2 um unit (pfet at ss_m20).
 
 The planted bug tests/patches/cascode_gate_level.patch sizes and predicts the generator at the gate-side level. Test cells-4.1 applies it to a copy, and all six VDS rows must fail.

@@ -8,7 +8,7 @@
 | spec/leaf_sizes.tcl | the leaf units (pair_unit, mim_unit, mirror_unit, out_finger) | the leaf scripts in layout/leaf |
 | cells/busdrv.spice | the flat schematic of busdrv, written from spec/busdrv_sizes.tcl | signoff (ROW/schematic, later LVS) |
 
-`make test` builds all three into build/size/, and signoff's rebuilt check holds the committed copies equal to them. `make commit-size` copies a new build over the committed files. The command prints one line a step, a line a corner, the bias feeds, IQ with its mismatch spread, the current budget and its own wall time (0.69 s here), and writes nothing when an input is refused.
+`make test` builds all three into build/size/, and signoff's rebuilt check holds the committed copies equal to them. `make commit-size` copies a new build over the committed files. The command prints one line a step, a line a corner, the bias feeds, IQ with its mismatch spread, the current budget and its own wall time (1.5 s here), and writes nothing when an input is refused.
 
 The figures below are from `bin/gorvik size` on the committed files unless a line says otherwise.
 
@@ -30,7 +30,7 @@ The steps run in this order. A step that cannot meet its goal says so in its lin
 1. **Units.** IBIAS is split into whole mirror units within 30 % of the target level, and the diode at S into whole units, choosing the pair whose first-order IQ = sense x diode x unit current comes nearest the target. Here that is 5 units and 4 units, IQ = 32 uA to first order against the target of 35 uA. The corner checks then predict IQ with its second-order terms (step 7), 36.3 uA at tt_27.
 2. **Pair, tail and CC2.** Above a few kHz only the Y side carries the signal (review case F-1), so GBW = (gm1/2)/(2 pi CC2). CC2 is the largest whole number of mim_unit that meets the GBW goal with gm1 at its slowest corner, and at least 0.4 pF so that it, not the wiring, sets the poles. The tail grows in pairs of units until that CC2 exists and the settling estimate (slewing at (I0/2)/CC2, then linear settling at beta = 1/2 to 0.1 % of 1 V) meets its goal. The result is a tail of 8 uA, CC2 = 2 units (0.415 pF), GBW 15.2 MHz at tt_27 and 13.4 MHz at ss_85, and 194 ns of settling.
 3. **Folding branches.** M7 and M8 must carry at least 3 gm1 (review case R1-3), which takes 14 units (14 uA) a branch. The count then grows until the first-estimate phase margin at tt_27 meets its goal, which it already does (77.6 degrees).
-4. **Generators and gain.** Both generators run at the unit current with the design A of spec/busdrv.tcl (1000). The least gain over the corners must meet its goal, and the design A rises tenfold while it does not and still grows (case F-2). Here A = 1000 already gives 85.8 dB at sf_85, the least corner, against the goal of 83 dB. The generators put 0.220 V (nfet) and 0.260 V (pfet) across the mirrors at tt_27.
+4. **Generators and gain.** Both generators run at the unit current with the design A of spec/busdrv.tcl (1000). The least gain over the corners must meet its goal, and the design A rises tenfold while it does not and still grows (case F-2). Here A = 1000 already gives 86.0 dB at sf_85, the least corner, against the goal of 83 dB. The generators put 0.220 V (nfet) and 0.260 V (pfet) across the mirrors at tt_27.
 5. **Headroom.** At each of the eleven corners, with that corner's table, every device of the signal path must have VDS at least the table's VDSsat at the check gain A = 20 plus 30 mV, each at the output state where its VDS is least. At ff_85 and fs_85, X must hold VDS9 plus M7's need at full sink (MI at its floor) and Y must hold VDS10 plus M8's need at full source (case C-2). A stack that is short narrows the fingers of MI and MSI (for X) or MN and MSN (for Y). No row is short, and X keeps 150 mV to spare at ff_85. Full sink and full source are the swing rows' 75 uA into the load plus the 7.5 uA that the inverting benches' 100 kOhm feedback resistor carries at 0.15 V and 1.65 V, so 82.5 uA.
 6. **Class AB loop.** The loop through S is estimated from the ACM figures with the capacitances of each node: M9 and M10 move X and Y together, X sees CC1's return from G through M5 below G's pole, the senses and the selector's diodes pass the change to the stacks, and the stacks return it into MS and the network. Without a network the loop crosses at 43.8 MHz with 23.1 degrees at tt_27 at rest (case K-1). The resistor sets the loop gain above the network's zero, so it places the crossover at a share of the selector diodes' pole, and the capacitor puts the zero at a share of the crossover. Candidates run from the smallest capacitor up, each over the eleven corners at rest, full sink and full source, and the first that holds 55 degrees everywhere is drawn. The result is RS = 1.68 kOhm (xhigh_po 1.41 um wide, 1.105 um long) and CS = 104 units (21.6 pF), with a least margin of 55.3 degrees at ff_m20 at full source, a crossing at 30.7 MHz and 19.4 dB of gain margin. The loop keeps 63.0 dB of gain at 100 kHz at tt_27.
 7. **Feeds, IQ and budget.** Each bias feed's output resistance is printed with its share of the supply rejection at 100 kHz, alone and divided by the class AB loop (below). IQ at each corner comes from gorvik::size::quiescent (lib/gorvik/quiescent.tcl), which carries three second-order terms from the table: MS against M9 along their shared gate from VDS9 to VGS, the selector's diodes and stacks at their own VDS (the diodes' channel-length modulation, the lower stack device in the linear region, the upper one's body effect), and MN against MSN at their VDS. studies/iq/README.md derives each term and measures it apart. IQ is printed with its one-sigma mismatch spread from the kit's VT matching constants, and the supply current at its highest corner with IQ three sigma high must stay under the goal of 110 uA.
@@ -50,8 +50,8 @@ Lengths and finger widths come only from the ACM table. A corner, length or fing
 | M7, M8 | nfet 3/2 | 14 | 14 | 2.47 | 253.9 |
 | M9, M10 | nfet 3/2 | 14 | 14 | 2.47 | 253.9 |
 | MS (diode at S) | nfet 3/2 | 4 | 4 | 2.47 | 72.6 |
-| MN | nfet 5/0.5 | 8 | 36.3 | 1.61 | 696.8 |
-| MP | pfet 5/0.5 | 8 | 36.3 | 3.46 | 458.4 |
+| MN | nfet 5/0.5 | 8 | 36.3 | 1.61 | 697.0 |
+| MP | pfet 5/0.5 | 8 | 36.3 | 3.46 | 458.5 |
 | MI | nfet 5/0.5 | 1 | 4.54 | 1.61 | 87.1 |
 | MD | pfet 5/0.5 | 1 | 4.54 | 3.46 | 57.3 |
 | MSN, MSI | nfet 5/0.5 | 1 | 4.54 | 1.61 | 87.1 |
@@ -72,17 +72,17 @@ The nfet generator draws its series devices at r = 1/5 for r = 0.206, and the pf
 
 | Corner | Least headroom | Gain (dB) | GBW (MHz) | Settling (ns) | First-estimate PM (deg) | IQ (uA) | Supply (uA) |
 |---|---|---|---|---|---|---|---|
-| tt_27 | M3 at rest, +64.9 mV | 88.6 | 15.2 | 194 | 77.6 | 36.33 | 100.5 |
-| tt_m20 | M3 at rest, +48.7 mV | 90.0 | 17.0 | 183 | 78.2 | 38.02 | 103.0 |
-| tt_85 | M3 at rest, +75.5 mV | 86.3 | 13.5 | 209 | 77.1 | 34.88 | 98.3 |
-| ss_m20 | M3 at rest, +49.6 mV | 90.3 | 16.9 | 183 | 78.2 | 38.09 | 103.1 |
-| ss_85 | M3 at rest, +75.6 mV | 86.6 | 13.4 | 209 | 77.1 | 35.04 | 98.6 |
-| ff_m20 | M3 at rest, +47.8 mV | 89.7 | 17.0 | 182 | 78.2 | 37.95 | 102.9 |
-| ff_85 | M3 at rest, +75.5 mV | 85.8 | 13.5 | 208 | 77.0 | 34.70 | 98.1 |
-| sf_m20 | M3 at rest, +49.0 mV | 89.9 | 17.0 | 183 | 78.2 | 38.09 | 103.1 |
-| sf_85 | M3 at rest, +75.7 mV | 85.8 | 13.5 | 209 | 77.1 | 34.93 | 98.4 |
-| fs_m20 | M3 at rest, +48.4 mV | 90.2 | 17.0 | 183 | 78.2 | 37.95 | 102.9 |
-| fs_85 | M3 at rest, +75.4 mV | 86.7 | 13.4 | 209 | 77.0 | 34.82 | 98.2 |
+| tt_27 | M3 at rest, +70.0 mV | 88.7 | 15.2 | 194 | 77.6 | 36.34 | 100.5 |
+| tt_m20 | M3 at rest, +52.6 mV | 90.2 | 17.0 | 183 | 78.2 | 38.06 | 103.1 |
+| tt_85 | M3 at rest, +83.1 mV | 86.4 | 13.5 | 209 | 77.1 | 34.88 | 98.3 |
+| ss_m20 | M3 at rest, +53.7 mV | 90.5 | 16.9 | 183 | 78.2 | 38.15 | 103.2 |
+| ss_85 | M3 at rest, +84.0 mV | 86.8 | 13.4 | 209 | 77.1 | 35.05 | 98.6 |
+| ff_m20 | M3 at rest, +51.7 mV | 89.9 | 17.0 | 182 | 78.2 | 37.98 | 103.0 |
+| ff_85 | M3 at rest, +82.2 mV | 86.0 | 13.5 | 208 | 77.0 | 34.70 | 98.1 |
+| sf_m20 | M3 at rest, +53.0 mV | 90.1 | 17.0 | 183 | 78.2 | 38.14 | 103.2 |
+| sf_85 | M3 at rest, +83.7 mV | 86.0 | 13.5 | 209 | 77.1 | 34.93 | 98.4 |
+| fs_m20 | M3 at rest, +52.3 mV | 90.3 | 17.0 | 183 | 78.2 | 37.99 | 103.0 |
+| fs_85 | M3 at rest, +82.5 mV | 86.9 | 13.4 | 209 | 77.0 | 34.83 | 98.2 |
 
 The gain is (gm1/2) R_X (gm_N + 8 gm_MI) R_L, with R_X the cascoded resistances up and down in parallel, each gds read from the table at its own VDS and level. GBW and settling use the Y-side form of step 2.
 
@@ -99,7 +99,7 @@ The gain is (gm1/2) R_X (gm_N + 8 gm_MI) R_L, with R_X the cascoded resistances 
 | selector stacks into MS | 4.5 |
 | total | 100.5 |
 
-The budget is at tt_27, and the highest corner is sf_m20 with 103.1 uA. IQ's one-sigma mismatch spread is 11.9 % (4.3 uA) by the kit's VT matching constants, most of it from the selector's stacks. With IQ three sigma high the supply comes to 117.7 uA, under the limit of 120 uA but over the goal of 110 uA, and `gorvik size` marks the budget line MISS. On 40 mismatch samples at ss_m20 the op bench found 91.9 to 114.2 uA (row iq_mismatch/schematic of `signoff run signoff/busdrv.toml`, SIGNOFF OPEN) with IQ's sigma at 9.0 %, so the estimate is pessimistic, but the largest sample is still over the goal.
+The budget is at tt_27, and the highest corner is ss_m20 with 103.2 uA. IQ's one-sigma mismatch spread is 11.9 % (4.3 uA) by the kit's VT matching constants, most of it from the selector's stacks. With IQ three sigma high the supply comes to 117.8 uA, under the limit of 120 uA but over the goal of 110 uA, and `gorvik size` marks the budget line MISS. On 40 mismatch samples at ss_m20 the op bench found 91.9 to 114.2 uA (row iq_mismatch/schematic of `signoff run signoff/busdrv.toml`, SIGNOFF OPEN) with IQ's sigma at 9.0 %, so the estimate is pessimistic, but the largest sample is still over the goal.
 
 ## Bias feeds
 
@@ -107,8 +107,8 @@ The budget is at tt_27, and the highest corner is sf_m20 with 103.1 uA. IQ's one
 |---|---|---|---|
 | MF1, M3 and M4's gate line (self-cascode) | 56.2 MOhm | 41.9 dB | 105 dB |
 | MF2, MF3 (pfet generator) | 56.2 MOhm | 41.9 dB | 105 dB |
-| MS1, MS2 (nfet generator, cascoded) | 3450 MOhm | 84.7 dB | 148 dB |
-| tail M0 (plain) | 0.67 MOhm | 28.5 dB | 91.3 dB |
+| MS1, MS2 (nfet generator, cascoded) | 4140 MOhm | 86.3 dB | 149 dB |
+| tail M0 (plain) | 0.67 MOhm | 28.5 dB | 91.5 dB |
 
 A self-cascoded feed is a mirror unit over r units in the linear region. Its output resistance is r_u + (1 + gms r_u)/gmd, with gmd the lower devices' drain conductance at the joint, where their reverse level is the unit's source-side level and their specific current the source-side one scaled by r. A feed of current I and output resistance R moves the device it biases, of current ID, by ID/(I R) per volt of its rail, and that error reaches the input as if divided by gm1/2. The class AB loop divides a common-mode error of X and Y by 1 + T at 100 kHz. Every share stays far over the psrr goal of 60 dB with the loop closed, so no feed is cascoded further. The tail is referred to VSS and to the input's common mode, not to VDD. The psrr bench decides.
 
@@ -116,8 +116,8 @@ A self-cascoded feed is a mirror unit over r units in the linear region. Its out
 
 The sizing's figures are first estimates. These runs compared them with the kit's models.
 
-- tests/size.test runs an operating point of cells/busdrv.spice at tt_27 in a unity-gain follower and holds five of the sizing's own figures to it. In its run on the committed files the supply current was 100.1 uA against 100.5 uA (-0.4 %, limit 15 %), MN's current 36.30 uA against IQ = 36.33 uA (-0.1 %, limit 20 %), VDS9 0.2232 V against 0.2204 V (+1.3 %), VSD3 0.2675 V against 0.2601 V (+2.9 %) and X 0.6432 V against 0.6399 V (+0.5 %, limit 10 %).
-- The same file opens the follower's loop above DC (1 MH and 1 F) at tt_27. The gain at 1 Hz was 89.6 dB against the sizing's 88.6 dB (limit 3 dB), the unity-gain frequency 18.7 MHz against the Y-side GBW of 15.2 MHz (+23 %, limit 30 %), and the phase margin 72.0 degrees against the first estimate's 77.6 (limit 10 degrees).
+- tests/size.test runs an operating point of cells/busdrv.spice at tt_27 in a unity-gain follower and holds five of the sizing's own figures to it. In its run on the committed files the supply current was 100.1 uA against 100.5 uA (-0.4 %, limit 15 %), MN's current 36.30 uA against IQ = 36.34 uA (-0.1 %, limit 20 %), VDS9 0.2232 V against 0.2204 V (+1.3 %), VSD3 0.2675 V against 0.2601 V (+2.9 %) and X 0.6432 V against 0.6399 V (+0.5 %, limit 10 %).
+- The same file opens the follower's loop above DC (1 MH and 1 F) at tt_27. The gain at 1 Hz was 89.6 dB against the sizing's 88.7 dB (limit 3 dB), the unity-gain frequency 18.7 MHz against the Y-side GBW of 15.2 MHz (+23 %, limit 30 %), and the phase margin 72.0 degrees against the first estimate's 77.6 (limit 10 degrees).
 - It sweeps the drain of the feed MF1, fed from the root MB0, from 0.65 to 0.75 V at tt_27: 59.9 MOhm against the sizing's 56.2 MOhm (limit 30 %). A first version took the lower devices' gate-side specific current and left out the unit's own resistance, which put the feed at 23.1 MOhm; a scratch sweep of 67 MOhm found it.
 - The same file measures RS alone in ngspice and holds it within 2 % of the formula the sizing draws it by, the nominal xhigh_po of the kit's combined models (two heads of 188.2/(weff + 1.41) Ohm and a body of 2000 (l - 0.0592)/weff Ohm). A first version took the libs.ref wrapper's base model, whose one end of rcon and body of 2000 l/w put RS 7.5 % above ngspice, and that test found it.
 - `gorvik opcheck` runs the operating point at all eleven corners and three states (below). A first version of the sizing predicted IQ as sense x diode x unit current, 32 uA, and the check found 34.7 to 38.0 uA, 8 to 19 % high (review case S-4, doc/attempts.md). studies/iq/README.md splits that into MS against M9 (+4 to +7 %), the selector's stacks at rest (4 to 10 % under the senses' mean, from the diodes' channel-length modulation and the upper stack devices' body effect) and MN against MSN (+0.5 to +3.9 %), and the sizing now carries all three.
@@ -131,23 +131,23 @@ The sizing's figures are first estimates. These runs compared them with the kit'
 
 A held device is in saturation when its VDS is at least ngspice's vdsat and its gms/gds at least the check gain. The held devices are the signal path: M0 to M10, MS, MN, MP, MD, MI, MSN, MSI and the selector's diodes SM3 and SM4. The selector's stacks run one device in the linear region by design, the bias generators' series chains run there too, and the pair's dummies are off, so those rows are printed and not held. MN at full sink and MP at full source sit with their drains at the swing rows' levels (gms/gds of 13 and 3.3 at ff_85), which the swing rows judge, so they are not held there either. IQ (MN's current at rest) must lie within 5 % of the sizing's prediction at every corner.
 
-The figures below are from `bin/gorvik opcheck -table build/devices/sky130_acm.tcl` on the committed files, which passes. Margins are VDS over ngspice's vdsat.
+The figures below are from `bin/gorvik opcheck -out build/size` on the committed files, which passes. Margins are VDS over ngspice's vdsat.
 
 | Corner | IQ ngspice (uA) | IQ predicted (uA) | Supply ngspice (uA) | Supply predicted (uA) | Tightest at rest | Tightest at full sink | Tightest at full source | Least gms/gds held | Largest VDS difference at rest (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_27 | 36.30 | 36.33 | 100.1 | 100.5 | M3 +129 mV | M4 +129 mV | M3 +129 mV | 117 (M9, sink) | -10.9 (M5) |
-| tt_m20 | 37.95 | 38.02 | 102.4 | 103.0 | M3 +118 mV | M4 +118 mV | M3 +118 mV | 111 (M9, sink) | -13.6 (M5) |
-| tt_85 | 34.85 | 34.88 | 98.08 | 98.31 | M3 +142 mV | M4 +142 mV | M3 +142 mV | 121 (M9, sink) | -10.4 (M5) |
-| ss_m20 | 38.05 | 38.09 | 102.5 | 103.1 | M3 +119 mV | M4 +119 mV | M3 +119 mV | 112 (M9, sink) | -13.8 (M5) |
-| ss_85 | 35.02 | 35.04 | 98.32 | 98.56 | M3 +143 mV | M4 +143 mV | M3 +143 mV | 122 (M9, sink) | -11.0 (M5) |
-| ff_m20 | 37.87 | 37.95 | 102.2 | 102.9 | M3 +117 mV | M3 +117 mV | M3 +117 mV | 110 (M9, sink) | -13.2 (M5) |
+| tt_27 | 36.30 | 36.34 | 100.1 | 100.5 | M3 +129 mV | M4 +129 mV | M3 +129 mV | 117 (M9, sink) | -10.9 (M5) |
+| tt_m20 | 37.95 | 38.06 | 102.4 | 103.1 | M3 +118 mV | M4 +118 mV | M3 +118 mV | 111 (M9, sink) | -13.5 (M5) |
+| tt_85 | 34.85 | 34.88 | 98.08 | 98.32 | M3 +142 mV | M4 +142 mV | M3 +142 mV | 121 (M9, sink) | -10.4 (M5) |
+| ss_m20 | 38.05 | 38.15 | 102.5 | 103.2 | M3 +119 mV | M4 +119 mV | M3 +119 mV | 112 (M9, sink) | -13.8 (M5) |
+| ss_85 | 35.02 | 35.05 | 98.32 | 98.57 | M3 +143 mV | M4 +143 mV | M3 +143 mV | 122 (M9, sink) | -11.0 (M5) |
+| ff_m20 | 37.87 | 37.98 | 102.2 | 103.0 | M3 +117 mV | M4 +117 mV | M3 +117 mV | 110 (M9, sink) | -13.2 (M5) |
 | ff_85 | 34.67 | 34.70 | 97.84 | 98.05 | M3 +140 mV | M4 +140 mV | M3 +140 mV | 120 (M9, sink) | -9.8 (M5) |
-| sf_m20 | 37.96 | 38.09 | 102.3 | 103.1 | M3 +118 mV | M4 +118 mV | M3 +118 mV | 110 (M9, sink) | -14.2 (M5) |
-| sf_85 | 34.85 | 34.93 | 98.08 | 98.39 | M3 +142 mV | M4 +142 mV | M3 +142 mV | 121 (M9, sink) | -11.2 (M5) |
-| fs_m20 | 37.96 | 37.95 | 102.4 | 102.9 | M3 +117 mV | M4 +117 mV | M3 +117 mV | 108 (M0, rest) | -12.9 (M5) |
-| fs_85 | 34.85 | 34.82 | 98.10 | 98.24 | M3 +141 mV | M4 +141 mV | M3 +141 mV | 117 (M0, rest) | -9.8 (M1) |
+| sf_m20 | 37.96 | 38.14 | 102.3 | 103.2 | M3 +118 mV | M4 +118 mV | M3 +118 mV | 110 (M9, sink) | -14.1 (M5) |
+| sf_85 | 34.85 | 34.93 | 98.08 | 98.40 | M3 +142 mV | M4 +142 mV | M3 +142 mV | 121 (M9, sink) | -11.1 (M5) |
+| fs_m20 | 37.96 | 37.99 | 102.4 | 103.0 | M3 +117 mV | M4 +117 mV | M3 +117 mV | 108 (M0, rest) | -12.8 (M5) |
+| fs_85 | 34.85 | 34.83 | 98.10 | 98.24 | M3 +141 mV | M4 +141 mV | M3 +141 mV | 117 (M0, rest) | -9.8 (M2) |
 
-Every held device is in saturation at every corner and state, and IQ lies within 0.35 % of its prediction. The tightest device everywhere is M3 or M4, the folding sources, at 117 to 143 mV over vdsat (0.24 to 0.30 V against 0.12 to 0.16 V). M7 at full sink and M8 at full source, the stacks of review case C-2, keep 0.289 V or more at 85 C (0.302 V at ff_85, against a vdsat of 0.096 V and gms/gds of 145). The sizing puts VDS and VGS of the signal path within 15 mV of ngspice at rest. The largest differences are M5's and M6's VSD, which the sizing reads 10 to 14 mV high, mostly because it puts VSD3 7.4 mV low and X 3.3 mV low at tt_27 (0.2601 V against 0.2675 V, and 0.6399 V against 0.6432 V).
+Every held device is in saturation at every corner and state, and IQ lies within 0.5 % of its prediction. The tightest device everywhere is M3 or M4, the folding sources, at 117 to 143 mV over vdsat (0.24 to 0.30 V against 0.12 to 0.16 V). M7 at full sink and M8 at full source, the stacks of review case C-2, keep 0.289 V or more at 85 C (0.302 V at ff_85, against a vdsat of 0.096 V and gms/gds of 145). The sizing puts VDS and VGS of the signal path within 15 mV of ngspice at rest. The largest differences are M5's and M6's VSD, which the sizing reads 10 to 14 mV high, mostly because it puts VSD3 7.4 mV low and X 3.3 mV low at tt_27 (0.2601 V against 0.2675 V, and 0.6399 V against 0.6432 V).
 
 tests/opcheck.test holds the check's own figures to second measurements at tt_27 at rest: MN's current from its first finger times 8 against the VSSO port current (36.295 uA both), M5's and M7's VDS against node voltages (within 0.2 mV) and M9's gms/gds against a drain and source step of a lone device at its measured bias (117.05 against 117.07).
 
@@ -167,9 +167,9 @@ On the committed schematic every start ends in the biased state at both corners,
 
 ## Not yet done
 
-- The class AB loop's margins are first estimates with rough capacitances, compared with ngspice only at tt_27 at rest. The classab bench (`gorvik:bench:classab`) and the prediction check (`gorvik:size:predict`) must confirm them at every corner and state, and the network's zero must be run at the resistor and capacitor corners.
+- The class AB loop's margins are first estimates with rough capacitances. `gorvik predict` (doc/model.md) measures the loop at tt_27 at rest, full sink and full source, and at full source it reads 17.6 degrees where this estimate holds at least 55.3 (review case E-5). The classab bench (`gorvik:bench:classab`) must measure every corner and output level, and the network's zero must be run at the resistor and capacitor corners.
 - The main loop's phase margin estimate leaves out the X path and G's pole, which the AC run above shows to matter at ff_85.
 - MD stays at one finger, the output mirror's ratio of 8. G's pole at full sink is 10.8 MHz at tt_27, and the class AB estimate carries G through CC1's return at X. Whether MD needs more current at full sink (review case R2-3, D-3) is left to the classab bench.
 - The unit choice of step 1 compares first-order IQ. With the second-order terms the chosen pair gives 36.3 uA at tt_27 (+3.8 % on the target), and 4 units over a diode of 3 would give about 33.8 uA (-3.4 %), so the two lie about equally far from it. The choice was left as it is, since the class AB redesign of review case S-1 may move the output stage.
-- The three-sigma supply estimate of 117.7 uA misses the goal of 110 uA, and the largest of 40 mismatch samples at ss_m20 (114.2 uA) does too. Both are under the 120 uA limit.
+- The three-sigma supply estimate of 117.8 uA misses the goal of 110 uA, and the largest of 40 mismatch samples at ss_m20 (114.2 uA) does too. Both are under the 120 uA limit.
 - IQ's second-order terms are predicted at rest only. At full sink and full source the senses leave their rest levels, and the idle currents there are the swing bench's (`gorvik:bench:imin_ratio`).

@@ -2,7 +2,7 @@
 
 At rest the split selector's stacks must pass the current of the diode MS at S, because MS and the gates of M9 and M10 are all that line S feeds. MS is 4 mirror units at VDS = VGS on the gate of M9, whose 14 units carry the folding current at VDS9. The stacks' current fixes the senses MSN and MSI, and MN's 8 fingers copy MSN. The sizing's first-order IQ is sense x diode x unit current, 8 x 4 x 1 uA = 32 uA (design review case S-4). ngspice puts IQ at 34.7 to 38.0 uA.
 
-We split the difference into three parts and measured each one apart, at the follower's own operating point with ideal sources. `gorvik::size::quiescent` (lib/gorvik/quiescent.tcl) carries all three from the ACM table and predicts IQ within 0.35 % of ngspice at every corner.
+We split the difference into three parts and measured each one apart, at the follower's own operating point with ideal sources. `gorvik::size::quiescent` (lib/gorvik/quiescent.tcl) carries all three from the ACM table and predicts IQ within 0.46 % of ngspice at every corner.
 
 ## Runs
 
@@ -24,17 +24,17 @@ The prediction is `gorvik::size::quiescent` at the sizing's own VDS9 (`dict get 
 
 | Corner | IQ ngspice (uA) | IQ predicted (uA) | error (%) | I(MS) (uA) | MSN (uA) | MSI (uA) | VDS9 ngspice (V) | VDS9 sizing (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt_27 | 36.30 | 36.33 | +0.09 | 4.195 | 4.435 | 4.609 | 0.2232 | 0.2204 |
-| tt_m20 | 37.95 | 38.02 | +0.17 | 4.244 | 4.565 | 4.864 | 0.1978 | 0.1976 |
-| tt_85 | 34.85 | 34.88 | +0.08 | 4.151 | 4.326 | 4.379 | 0.2545 | 0.2499 |
-| ss_m20 | 38.05 | 38.09 | +0.11 | 4.250 | 4.579 | 4.878 | 0.1993 | 0.1991 |
-| ss_85 | 35.02 | 35.04 | +0.06 | 4.157 | 4.341 | 4.407 | 0.2565 | 0.2519 |
-| ff_m20 | 37.87 | 37.95 | +0.22 | 4.238 | 4.550 | 4.851 | 0.1963 | 0.1960 |
+| tt_27 | 36.30 | 36.34 | +0.12 | 4.195 | 4.435 | 4.609 | 0.2232 | 0.2204 |
+| tt_m20 | 37.95 | 38.06 | +0.28 | 4.244 | 4.565 | 4.864 | 0.1978 | 0.1976 |
+| tt_85 | 34.85 | 34.88 | +0.09 | 4.151 | 4.326 | 4.379 | 0.2545 | 0.2499 |
+| ss_m20 | 38.05 | 38.15 | +0.26 | 4.250 | 4.579 | 4.878 | 0.1993 | 0.1991 |
+| ss_85 | 35.02 | 35.05 | +0.07 | 4.157 | 4.341 | 4.407 | 0.2565 | 0.2519 |
+| ff_m20 | 37.87 | 37.98 | +0.29 | 4.238 | 4.550 | 4.851 | 0.1963 | 0.1960 |
 | ff_85 | 34.67 | 34.70 | +0.10 | 4.146 | 4.312 | 4.349 | 0.2526 | 0.2481 |
-| sf_m20 | 37.96 | 38.09 | +0.35 | 4.223 | 4.526 | 4.890 | 0.1973 | 0.1974 |
-| sf_85 | 34.85 | 34.93 | +0.21 | 4.135 | 4.298 | 4.401 | 0.2540 | 0.2499 |
-| fs_m20 | 37.96 | 37.95 | -0.04 | 4.265 | 4.605 | 4.840 | 0.1982 | 0.1977 |
-| fs_85 | 34.85 | 34.82 | -0.07 | 4.168 | 4.355 | 4.357 | 0.2550 | 0.2501 |
+| sf_m20 | 37.96 | 38.14 | +0.46 | 4.223 | 4.526 | 4.890 | 0.1973 | 0.1974 |
+| sf_85 | 34.85 | 34.93 | +0.22 | 4.135 | 4.298 | 4.401 | 0.2540 | 0.2499 |
+| fs_m20 | 37.96 | 37.99 | +0.07 | 4.265 | 4.605 | 4.840 | 0.1982 | 0.1977 |
+| fs_85 | 34.85 | 34.83 | -0.07 | 4.168 | 4.355 | 4.357 | 0.2550 | 0.2501 |
 
 IQ over 32 uA is the product of four ratios of the follower's own currents. The folding current is within 0.4 % of its units, so the three parts below carry the whole error.
 
@@ -60,31 +60,31 @@ The split relation of doc/selector.md puts the stacks' current at the senses' me
 
 | Corner | MSN (uA) | MSI (uA) | follower I(MS) (uA) | deck (uA) | table model (uA) | error (%) | deck at the mean (uA) | deck over the mean |
 |---|---|---|---|---|---|---|---|---|
-| tt_27 | 4.435 | 4.609 | 4.195 | 4.195 | 4.206 | +0.26 | 4.197 | 0.9280 |
-| ss_m20 | 4.579 | 4.878 | 4.250 | 4.250 | 4.265 | +0.36 | 4.253 | 0.8995 |
+| tt_27 | 4.435 | 4.609 | 4.195 | 4.195 | 4.205 | +0.23 | 4.197 | 0.9280 |
+| ss_m20 | 4.579 | 4.878 | 4.250 | 4.250 | 4.258 | +0.21 | 4.253 | 0.8995 |
 | ff_85 | 4.312 | 4.349 | 4.146 | 4.146 | 4.151 | +0.11 | 4.146 | 0.9575 |
 
 Deck devices_CORNER holds stack A's devices at the follower's drop across SM1A and shows where the error sits. The column "ACM" reads each device as the split relation does, at its diode's source-side level without output conductance.
 
 | Corner | Device | ngspice (uA) | ACM (uA) | table model (uA) |
 |---|---|---|---|---|
-| tt_27 | SM4's copy at VSD 0.2 V | 3.9249 | 4.4352 (+13.00 %) | 3.9149 (-0.25 %) |
-| tt_27 | SM1A, drain 43.4 mV under VDD | 2.1046 | 2.4271 (+15.32 %) | 2.0994 (-0.25 %) |
-| tt_27 | SM2A, source 43.4 mV under VDD | 2.1046 | 2.1044 (-0.01 %) | 2.1212 (+0.79 %) |
-| tt_27 | SM2A, as above, level from the fit's VGS | 2.1046 | | 2.1987 (+4.47 %) |
-| tt_27 | SM2A, source at VDD | 4.6633 | 4.6086 (-1.17 %) | 4.6631 (-0.00 %) |
+| tt_27 | SM4's copy at VSD 0.2 V | 3.9249 | 4.4352 (+13.00 %) | 3.9184 (-0.17 %) |
+| tt_27 | SM1A, drain 43.4 mV under VDD | 2.1046 | 2.4271 (+15.32 %) | 2.0996 (-0.24 %) |
+| tt_27 | SM2A, source 43.4 mV under VDD | 2.1046 | 2.1044 (-0.01 %) | 2.1189 (+0.68 %) |
+| tt_27 | SM2A, as above, level from the fit's VGS | 2.1046 | | 2.1986 (+4.47 %) |
+| tt_27 | SM2A, source at VDD | 4.6633 | 4.6086 (-1.17 %) | 4.6633 (-0.00 %) |
 | tt_27 | SM2A, source 43.4 mV under VDD, bulk at its source | 2.5017 | | |
-| ss_m20 | SM4's copy at VSD 0.2 V | 4.0165 | 4.5791 (+14.01 %) | 4.0043 (-0.30 %) |
-| ss_m20 | SM1A, drain 40.4 mV under VDD | 2.1369 | 2.5580 (+19.71 %) | 2.1331 (-0.18 %) |
-| ss_m20 | SM2A, source 40.4 mV under VDD | 2.1369 | 2.1869 (+2.34 %) | 2.1585 (+1.01 %) |
-| ss_m20 | SM2A, as above, level from the fit's VGS | 2.1369 | | 2.2482 (+5.21 %) |
-| ss_m20 | SM2A, source at VDD | 4.8667 | 4.8778 (+0.23 %) | 4.8661 (-0.01 %) |
+| ss_m20 | SM4's copy at VSD 0.2 V | 4.0165 | 4.5791 (+14.01 %) | 4.0098 (-0.17 %) |
+| ss_m20 | SM1A, drain 40.4 mV under VDD | 2.1369 | 2.5580 (+19.71 %) | 2.1365 (-0.02 %) |
+| ss_m20 | SM2A, source 40.4 mV under VDD | 2.1369 | 2.1869 (+2.34 %) | 2.1449 (+0.37 %) |
+| ss_m20 | SM2A, as above, level from the fit's VGS | 2.1369 | | 2.2478 (+5.19 %) |
+| ss_m20 | SM2A, source at VDD | 4.8667 | 4.8778 (+0.23 %) | 4.8660 (-0.01 %) |
 | ss_m20 | SM2A, source 40.4 mV under VDD, bulk at its source | 2.5497 | | |
-| ff_85 | SM4's copy at VSD 0.2 V | 3.8536 | 4.3123 (+11.90 %) | 3.8477 (-0.15 %) |
+| ff_85 | SM4's copy at VSD 0.2 V | 3.8536 | 4.3123 (+11.90 %) | 3.8479 (-0.15 %) |
 | ff_85 | SM1A, drain 46.5 mV under VDD | 2.0745 | 2.3259 (+12.12 %) | 2.0642 (-0.50 %) |
 | ff_85 | SM2A, source 46.5 mV under VDD | 2.0745 | 2.0065 (-3.28 %) | 2.0900 (+0.75 %) |
 | ff_85 | SM2A, as above, level from the fit's VGS | 2.0745 | | 2.1318 (+2.76 %) |
-| ff_85 | SM2A, source at VDD | 4.4762 | 4.3486 (-2.85 %) | 4.4767 (+0.01 %) |
+| ff_85 | SM2A, source at VDD | 4.4762 | 4.3486 (-2.85 %) | 4.4768 (+0.01 %) |
 | ff_85 | SM2A, source 46.5 mV under VDD, bulk at its source | 2.4592 | | |
 
 - The diodes' own channel-length modulation is the main part. A diode of the 0.5 um selector unit sits at VSD = VSG (1.05 V at tt_27, 1.15 V at ss_m20) and carries 12 to 14 % more than the same device at VSD = 0.2 V. SM1A shares the diode's gate but works in the linear region at about 43 mV, where it gets none of that, so the split relation puts it 12 to 20 % high. The stacks then settle at a drop where SM2A carries less too.
@@ -100,7 +100,7 @@ MN and MSN share Y, MI and MSI share X, and MP and MD share G, so each pair diff
 | tt_27 | MN/MSN | 0.9, 0.7466 | 1.0229 | 1.0229 | 1.0229 |
 | tt_27 | MP/MD | 0.9, 1.0562 | 0.9844 | 0.9844 | 0.9844 |
 | ss_m20 | MN/MSN | 0.9, 0.6479 | 1.0386 | 1.0386 | 1.0386 |
-| ss_m20 | MP/MD | 0.9, 1.1563 | 0.9751 | 0.9751 | 0.9752 |
+| ss_m20 | MP/MD | 0.9, 1.1563 | 0.9751 | 0.9751 | 0.9749 |
 | ff_85 | MN/MSN | 0.9, 0.8668 | 1.0049 | 1.0049 | 1.0049 |
 | ff_85 | MP/MD | 0.9, 0.9339 | 0.9965 | 0.9965 | 0.9965 |
 
@@ -108,12 +108,12 @@ MP over MD matters for the selector. At rest IP = IN, so MSI carries MSN's curre
 
 ## The prediction
 
-`gorvik::size::quiescent table design corner vds9 vdd` takes the unit on M9's gate at vds9 and reads VGS of MS from its row, so I(MS) = diode x unit current x MS/M9. It then solves for the senses at rest. MSN and its diode SM4 give MN's fingers at the return level, MD and MP carry IQ back to MSI through MI, and the stacks of both diodes must pass I(MS). Every figure is the table's: the fit for levels and VGS, gds/ID along rows for drain ratios, gms/ID for the upper devices' source drop, and ACM's linear region under the grid. It returns iq with its parts (ms, stack, in, ip, mn, mp, si) and took 0.24 s for the eleven corners in each of two runs of the study (0.14 and 0.15 s before the upper devices' gms/ID was read through gorvik::cascode::tabulated).
+`gorvik::size::quiescent table design corner vds9 vdd` takes the unit on M9's gate at vds9 and reads VGS of MS from its row, so I(MS) = diode x unit current x MS/M9. It then solves for the senses at rest. MSN and its diode SM4 give MN's fingers at the return level, MD and MP carry IQ back to MSI through MI, and the stacks of both diodes must pass I(MS). Every figure is the table's: the fit for levels and VGS, gds/ID along rows for drain ratios, gms/ID for the upper devices' source drop, and ACM's linear region under the grid. It returns iq with its parts (ms, stack, in, ip, mn, mp, si) and took 0.67 and 0.68 s for the eleven corners in two runs of the study (0.36 s on the same machine for the version before the upper devices' gms/ID was read through gorvik::cascode::tabulated).
 
 | Corner | MS/M9 | I(MS) (uA) | MSN (uA) | MSI (uA) | stacks over the senses' mean | MN/MSN | MP/MD | IQ (uA) |
 |---|---|---|---|---|---|---|---|---|
-| tt_27 | 1.0525 | 4.210 | 4.439 | 4.613 | 0.9301 | 1.0230 | 0.9844 | 36.33 |
-| ss_m20 | 1.0672 | 4.269 | 4.583 | 4.883 | 0.9019 | 1.0389 | 0.9750 | 38.09 |
+| tt_27 | 1.0525 | 4.210 | 4.440 | 4.615 | 0.9298 | 1.0230 | 0.9843 | 36.34 |
+| ss_m20 | 1.0672 | 4.269 | 4.590 | 4.892 | 0.9004 | 1.0389 | 0.9748 | 38.15 |
 | ff_85 | 1.0387 | 4.155 | 4.317 | 4.353 | 0.9584 | 1.0049 | 0.9965 | 34.70 |
 
 tests/quiescent.test holds the prediction within 5 % of the follower's operating point at every corner and checks the drain ratio and MS/M9 by hand.

@@ -1,0 +1,117 @@
+# Open-loop model of busdrv
+
+We predict busdrv's small-signal behaviour from the ACM figures of its sized devices, without ngspice, and hold the prediction to ngspice at tt_27. The model lives in lib/gorvik/model.tcl and the check in lib/gorvik/predict.tcl (`bin/gorvik predict`).
+
+## Two models
+
+The **four-node matrix** is (A3.5) of Class AB CMOS Operational Amplifier for Low Supply Voltage (thesis), annex 3, over X, Y, G and OUT. The pair drives X and Y with gmI = gm1/2, X and Y see the cascoded resistance R_X, MI drives G into the diode MD, and MN (from Y) and MP (from G) drive OUT into the load. The class AB control adds gMF1 v(X) + gMF2 v(Y) to both X and Y through the senses, the selector and M9 and M10. gMF1 and gMF2 are (A2.11) and (A2.12), which we wrote again from (A2.8) and (A2.9) because the copy of the thesis garbles them. Each stack passes g_mg2 g_md1/(g_md1 + g_ms2) of its far gate and g_mg1 g_ms2/(g_md1 + g_ms2) of its rail gate. CC1 and CC2 enter as the thesis has them, from G and OUT into X and Y. `gorvik::model::four` builds it in the thesis's own form (restored 0) or with the node and load capacitances restored (restored 1).
+
+The **full model** (`gorvik::model::full`) holds every device of busdrv that carries signal or bias, each as a transistor between its own four terminals:
+
+| Part | Nodes |
+|---|---|
+| folded cascode | TAIL, F1, F2, X, Y, SX, SY |
+| output stage | G, OUT |
+| selector | DN, DP (its pfet diodes SM4 and SM3, the diode nodes of review case D-2), XA, XB (the joints of the stacks) |
+| line S | SO, NS (inside the lag-lead network), SI |
+| bias network | VBP, NP1, VCP, XP5, XP7, VG7P, XP6, VCN, XN5, XN7, VBN, NN1, NS1, NS2 |
+
+Inputs are INP, INN and VDD. The VDD column carries every pfet source and bulk, so the supply reaches OUT through the output stage, the folding sources M3 and M4, the selector and the bias network. The pfet feeds MS1A to MS2B of VCN and VBN are devices of the model. The nfet feeds MF1 to MF3 of VBP, VCP and VG7P enter as their output resistances from `gorvik::size::feeds`, because their gates sit on IBIAS, which the reference holds at AC ground. A configuration puts INN at AC ground (open), joins it to OUT (follower) or feeds it through the 100 kOhm resistors (inverting), and a probe cuts line S between SO and SI for the class AB loop, with SO loaded by what SI presents (MS and the gates of M9 and M10).
+
+## Device figures
+
+Every entry comes from the operating point that the sizing predicts (`gorvik::model::point`), never from ngspice.
+
+- gm comes from the gate-side set of the ACM table, gms = nb gm, and the body effect enters through nb.
+- gds is read from the table's gds/ID at the device's own VDS and level (review case R1-5).
+- The selector's rail devices run in the linear region. Their gm, gms and gds (= gmd) come from (3.4) at the diode's level forward and the stack's level subtracted in reverse. The far devices are saturated at the VDS from their joint to line S.
+- The bias generators' series devices run at alpha ifs forward and ifs in reverse, as (3.7) sets them.
+- Gate capacitances follow the ACM charge model from the forward and reverse levels, with qs and qd = sqrt(1 + i) - 1:
+  Cgs = Cox qs (2 qs + 4 qd + 3)/(3 (1 + qs + qd)^2), Cgd the same with qs and qd swapped, and Cgb = (n - 1)/n (Cox - Cgs - Cgd).
+- The gate-drain overlap and the drain junction come from the table's capacitance step (doc/acm.md), a finger on each side of every finger. A table without that step is refused.
+- CC1, CC2 and CS come from their mim_unit counts and RS from its drawn value.
+
+## Poles
+
+The poles are the eigenvalues of -C^-1 G, found by balancing, Hessenberg reduction and the shifted QR method. Each pole is named by the node that takes the largest share of it (the product of its right and left eigenvectors). Its residue in the transfer from INP to OUT gives its weight, the share of the response at the pole's own frequency that its term carries. A pole with a zero close by carries little of the response. Only poles of weight 0.5 or more count as visible, and the first, second and nearest-GBW rows take the visible poles in rising frequency. A complex pair is one pole at its modulus.
+
+## Measured side
+
+`gorvik predict` runs one ngspice process at tt_27 on cells/busdrv.spice with five copies of busdrv.
+
+| Copy | Configuration | Read |
+|---|---|---|
+| open | follower opened above DC by 1 MH and 1 F, AC on INP | operating point of every device, open loop from 1 Hz to 1 GHz |
+| psrr | follower, AC on VDD | supply rejection at 100 kHz |
+| rest | follower, Middlebrook's probe between SO and SI | class AB loop at rest |
+| sink, source | inverting amplifier at 0.15 V and 1.65 V, the same probe | class AB loop at full sink and full source |
+
+A second deck of the same process sweeps each held device alone, one finger at the copy's own VG, VS and VB, with its drain from VS to 1.2 V, and VDSsat is where gms/gds reaches 10. The opening's pole pair sits at 0.16 mHz. It is taken out by its known value, A = H/(1 - H b) with b = 1/(1 - w^2 L C), which moves the gain at 1 Hz by about 0.01 dB.
+
+ngspice's pole-zero analysis returns no usable pole on busdrv (studies/pz/README.md), so the measured poles come from the .ac. The first pole is the -3 dB point of the open loop. The poles above it come from a fit of 1 + a1 s + a2 s^2 to the open loop divided by its first pole, over a quarter to four times the GBW. Applied to the model's own response this fit finds 69.6 MHz, where the model's eigenvalue lies at 52.4 MHz. The fit therefore reads the Y side's pole pair about 30 % high, and the second-pole row compares two methods that differ by that much.
+
+## Results at tt_27
+
+From `bin/gorvik predict` on the files of this commit (80 judged rows and GBW for information, all held, 33 s wall time). The report is build/size/predict.tsv.
+
+| Figure | Predicted | ngspice | Error | Limit |
+|---|---|---|---|---|
+| gm, 24 devices | | | -2.5 to +8.0 % | 20 % |
+| gds, 24 devices | | | -18.4 to +2.6 % | 20 % |
+| VDSsat at A = 10, 20 devices | | | -8.8 to -3.3 % | 25 % |
+| DC gain | 88.61 dB | 89.63 dB | +1.02 dB | 3 dB |
+| first pole (OUT) | 944 Hz | 859 Hz | -9.0 % | 40 % |
+| second pole (SY pair, damping 0.43) | 52.4 MHz | 55.9 MHz | +6.5 % | 30 % |
+| pole nearest GBW (SY pair) | 52.4 MHz | 55.9 MHz | +6.5 % | 30 % |
+| GBW | 17.08 MHz | 18.63 MHz | +9.1 % | none |
+| phase margin | 69.2 deg | 72.0 deg | +2.8 deg | 10 deg |
+| PSRR from VDD at 100 kHz | 81.4 dB | 80.4 dB | -1.0 dB | 3 dB |
+| class AB crossover at rest | 10.7 MHz | 10.6 MHz | -1.4 % | 30 % |
+| class AB margin at rest | 72.2 deg | 67.4 deg | -4.7 deg | 10 deg |
+| class AB crossover at full sink | 14.8 MHz | 13.8 MHz | -6.7 % | 30 % |
+| class AB margin at full sink | 88.7 deg | 80.7 deg | -8.1 deg | 10 deg |
+| class AB crossover at full source | 39.0 MHz | 33.5 MHz | -14.1 % | 30 % |
+| class AB margin at full source | 16.4 deg | 17.6 deg | +1.2 deg | 10 deg |
+
+The widest gds error is SM1A's (-18.4 %), a rail device of the selector in the linear region, whose gds comes from (3.4) and not from the table. M3 and M4 read -10.0 %. Their VSD is 0.260 V in the sizing and 0.267 V in ngspice, on the steep part of the table at level 5.1. The check first read them at -22.3 %, which showed two faults (review case E-7). The table's interpolation between levels 3 and 10 divided the two levels as integers, and the gap from level 3 to 10 was too wide at the pfet mirrors' level, so the table now holds a row at level 5 as well.
+
+The model's visible poles are OUT (944 Hz, weight 1.0) and the SY pair (52.4 MHz, weight 0.83). An NS pair at 4.8 MHz (the class AB network) has weight 0.32, and an F1 pair at 95 MHz has 0.43. The poles of the generators and their gate lines lie between 0.6 and 53 MHz with weights under 0.007. The four-node matrix with its capacitances restored gives 88.64 dB, a GBW of 18.45 MHz, 57.5 degrees and poles at 945 Hz (OUT), 14.1 MHz (G), 69.3 MHz (Y) and 530 MHz (X).
+
+The class AB margin at full source, 17.6 degrees in ngspice, is far under the 55 degrees that the sizing's own estimate claims at every corner and state (doc/sizing.md, step 6). The model agrees with ngspice here (16.4 degrees), so the sizing's estimate, not the model, misses this state (review case E-5).
+
+## Hand checks
+
+Tests model-6.1 and model-6.2 (tests/model.test) hold the model to two hand calculations at tt_27.
+
+- **DC gain.** (gm1/2) R_X (gmMN + gmMP gmMI/gMD)/gOUT, with R_X from the sizing's cascode output resistances and gOUT from the 10 kOhm load and both output devices' gds, gives 88.64 dB against the full model's 88.61 dB (limit 1 dB).
+- **GBW.** (A3.13) of the thesis prints GBW = 2 gmI/CC2. In busdrv CC1 returns to F1, so above G's pole only Y reaches OUT (review case E-3) and GBW = gmI/(2 pi CC2) = 15.23 MHz, 10.9 % under the full model's 17.08 MHz (limit 20 %). The printed form, twice that, falls outside the limit.
+
+## Review cases
+
+| Case | Test | Result |
+|---|---|---|
+| R1-3 | model-6.4 | with CC1 and CC2 at a quarter, (A3.5) in the thesis's form keeps 85 degrees, the restored four-node matrix gives 18 and the full model none |
+| R1-4 | model-6.5 | CC1 moved from F1 to SX drops the model's PSRR at 100 kHz from 81.4 to 49.5 dB |
+| R1-5 | predict-1.3 | gds = ID/10 V fails the gds rows of M5, M6, M9 and M10 against ngspice, while the DC gain alone would pass it (87.5 against 89.6 dB) |
+| D-2 | predict-2.classab_* | the full model carries DN and DP, and the class AB rows hold at three states |
+| F-1 | predict-2.psrr_vdd_100k.out | the VDD column carries the pfet feeds as devices; 81.4 dB against 80.4 dB |
+
+Modelling every feed as its output resistance alone put VCN's supply sensitivity at 5.5e-5 V/V against 6.5e-3 in ngspice, because the gates of the pfet feeds follow VDD only to 1.4e-3, and it gave 84.4 dB of PSRR. With the generators and pfet feeds as devices the model puts VCN at 6.7e-3 V/V. These figures come from one-off runs during the model's design and are not repeated by a test.
+
+## Planted bugs
+
+tests/predict.test applies each patch to a copy of bin and lib and runs the check on the committed inputs.
+
+| Patch | Bug | Row that fails |
+|---|---|---|
+| halved_gm.patch | half the gm of every saturated device | gm of every held device |
+| swapped_poles.patch | poles sorted in falling frequency | first_pole and second_pole |
+| farthest_pole.patch | the pole farthest from the crossover taken as nearest | nearest_pole (944 Hz against 55.9 MHz) |
+| no_open_loop_data.patch | ngspice writes no open-loop data | the run stops with an error and writes no report |
+
+## Not covered
+
+- The architecture's row for the idle device's current at full sink and full source needs the swing bench, which is not built.
+- The class AB rows run at rest, full sink and full source, not at every output level of the classab bench.
+- The table's cgd and cdb are taken at one bias (level 3, VDS = 0.9 V) for every device.
+- The model's bias generators run at the levels that (3.7) sets, not at their own solved operating point.
