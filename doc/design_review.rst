@@ -207,8 +207,9 @@ Findings
        One process runs a whole corner, and all prediction sweeps run in one
        process.
      - The extraction loads the models section by section and runs one
-       process a corner. CI prints its wall time as ``stage extract`` (16.5 s
-       for all eleven corners in a .ci/run on a clean clone). ``gorvik
+       process a corner. CI prints its wall time as ``stage extract`` (20.0 s
+       for all eleven corners with the capacitance step and six gds levels,
+       in a .ci/run on a clean clone). ``gorvik
        predict`` runs its operating point, AC runs and the 20 drain sweeps in
        one ngspice process (33 s wall time for the whole check at tt_27).
    * - R1-9
