@@ -72,6 +72,18 @@ proc gorvik::bench::copy {name conditions targets ports vdd {setting {}}} {
 
 # A whole deck at one corner: the title, the corner's models and
 # temperature, the copies' lines, any further lines and the netlist
+# The three states of the operating-point checks: rest as the follower, and
+# full sink and full source as the inverting amplifier at the levels given,
+# each copy with the setting added
+proc gorvik::bench::states {conditions targets ports vdd levels {setting {}}} {
+    set lines [copy rest $conditions $targets $ports $vdd $setting]
+    foreach state {sink source} {
+        lappend lines {*}[copy $state $conditions $targets $ports $vdd \
+            [dict merge $setting [dict create configuration inverting level [dict get $levels $state]]]]
+    }
+    return $lines
+}
+
 proc gorvik::bench::deck {title corner lines netlist} {
     set description [dict merge [dict create res typ cap typ] $corner]
     join [list "* $title" {*}[gorvik::spice::models $description all] ".temp [dict get $corner temp]" \

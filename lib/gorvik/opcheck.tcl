@@ -71,11 +71,7 @@ proc gorvik::opcheck::vector {state name device parameter} {
 # levels
 proc gorvik::opcheck::deck {table corner conditions targets ports netlist levels} {
     set vdd [dict get $table corners $corner vdd]
-    set lines [gorvik::bench::copy rest $conditions $targets $ports $vdd]
-    foreach state {sink source} {
-        lappend lines {*}[gorvik::bench::copy $state $conditions $targets $ports $vdd \
-            [dict create configuration inverting level [dict get $levels $state]]]
-    }
+    set lines [gorvik::bench::states $conditions $targets $ports $vdd $levels]
     gorvik::bench::deck "gorvik opcheck at $corner" [dict merge [dict get $table corners $corner] [dict create name $corner]] \
         $lines $netlist
 }

@@ -2,13 +2,13 @@ namespace eval gorvik::predict {
     variable corner tt_27
     # Limits of the prediction check: percent, dB or degrees
     variable limits {gm 20 gds 20 vdssat 25 gain 3 first 40 second 30 nearest 30 pm 10 classab_crossover 30 classab_pm 10 psrr 3}
-    variable held {M0 M1 M2 M3 M4 M5 M6 M7 M8 M9 M10 MS MN MP MD MI MSN MSI SM3 SM4}
-    variable stacks {SM1A SM2A SM1B SM2B}
+    variable held $::gorvik::opcheck::signal
+    variable stacks $::gorvik::opcheck::stacks
     variable check 10.0                  ;# gms/gds of the VDSsat rows
     variable sweep {start 0.01 stop 1.2 step 0.005}
     variable ac {points 20 start 1 stop 1e9}
     variable psrr 1e5                    ;# Hz
-    variable states {rest sink source}
+    variable states $::gorvik::opcheck::states
     variable results
 }
 
@@ -22,11 +22,7 @@ proc gorvik::predict::deck {table corner conditions targets ports netlist} {
     set common [dict get $conditions common]
     set lines [gorvik::bench::copy open $conditions $targets $ports $vdd [dict create open 1 inp "dc $common ac 1"]]
     lappend lines {*}[gorvik::bench::copy psrr $conditions $targets $ports $vdd [dict create supply "dc $vdd ac 1"]]
-    lappend lines {*}[gorvik::bench::copy rest $conditions $targets $ports $vdd {probe 1}]
-    foreach state {sink source} {
-        lappend lines {*}[gorvik::bench::copy $state $conditions $targets $ports $vdd \
-            [dict create configuration inverting level [dict get $conditions swing $state] probe 1]]
-    }
+    lappend lines {*}[gorvik::bench::states $conditions $targets $ports $vdd [dict get $conditions swing] {probe 1}]
     gorvik::bench::deck "gorvik predict at $corner" [dict merge [dict get $table corners $corner] [dict create name $corner]] \
         $lines $netlist
 }
@@ -80,7 +76,7 @@ proc gorvik::predict::sweepdeck {corner sizes measured} {
         set device [dict get $sizes $name]
         set tag [string tolower $name]
         dict with measured $name {}
-        set sign [expr {[string match nfet* [dict get $device device]] ? 1 : -1}]
+        set sign [gorvik::extract::sign [dict get $device device]]
         lappend lines "vb_$tag b_$tag 0 [format %.6f $vb]" "vg_$tag g_$tag 0 [format %.6f $vg]" "vs_$tag s_$tag 0 [format %.6f $vs]" \
             "ed_$tag d_$tag s_$tag sweep 0 $sign" \
             "x$tag d_$tag g_$tag s_$tag b_$tag [gorvik::extract::model [dict get $device device]] w=[dict get $device width] l=[dict get $device length] nf=1 [gorvik::cells::geometry [dict get $device width]]"
@@ -89,12 +85,18 @@ proc gorvik::predict::sweepdeck {corner sizes measured} {
     join $lines \n
 }
 
+# A figure of a device in the drain sweeps
+proc gorvik::predict::sweepvector {name device parameter} {
+    return "@m.x[string tolower $name].m[gorvik::extract::model [dict get $device device]]\[$parameter\]"
+}
+
 proc gorvik::predict::sweepvectors {sizes} {
     variable held
     set result {}
     foreach name $held {
-        set inner "@m.x[string tolower $name].m[gorvik::extract::model [dict get [dict get $sizes $name] device]]"
-        lappend result "$inner\[gm\]" "$inner\[gmbs\]" "$inner\[gds\]"
+        foreach parameter {gm gmbs gds} {
+            lappend result [sweepvector $name [dict get $sizes $name] $parameter]
+        }
     }
     return $result
 }
@@ -420,8 +422,9 @@ proc gorvik::predict::compare {predicted measured sizes} {
     }
     set vd [dict get $data v-sweep]
     foreach name $held {
-        set inner "@m.x[string tolower $name].m[gorvik::extract::model [dict get $sizes $name device]]"
-        set columns [lmap parameter {gm gmbs gds} {gorvik::spice::column $data sweep.txt "$inner\[$parameter\]"}]
+        set columns [lmap parameter {gm gmbs gds} {
+            gorvik::spice::column $data sweep.txt [sweepvector $name [dict get $sizes $name] $parameter]
+        }]
         if {[catch {saturation $vd {*}$columns $check} vdssat]} {
             error "$name: $vdssat"
         }
