@@ -518,7 +518,6 @@ proc gorvik::model::transistor {network d g s b figures} {
     set network [source $network g $d $s $g $b $gm]
     set network [source $network g $d $s $b $s $gms]
     set network [source $network g $d $s $d $b $gds]
-    set network [source $network g $d $s $b $b 0.0]
     foreach {x y name} [list $g $s cgs $g $d cgd $g $b cgb $d $b cdb $s $b csb] {
         set network [branch $network c $x $y [dict get $figures $name]]
     }
