@@ -29,11 +29,10 @@ How the table is kept
 A later review of the changed plan found cases C-1 to C-5, a feasibility run
 of the topology found F-1 to F-3, a run with a transistor-level selector found
 K-1 to K-4, and a review of the class AB change found D-1 to D-4. Rows E-1 to
-E-7 are cases that the project's own ngspice runs found. A review of the first
-runs of the sized schematic found S-1 to S-4. S-4 (IQ off its prediction) is
-entered below; S-1 to S-3 (the class AB loop at high output levels, the
-settle bench's ringing and overshoot) belong to the classab and settle
-benches and are not entered yet.
+E-10 are cases that the project's own ngspice runs found. A review of the
+first runs of the sized schematic found S-1 to S-4. S-1 to S-3 (the class AB
+loop at high output levels, the settle bench's ringing and overshoot) are
+shown by the classab and settle benches and are not mended yet.
 
 So far the project holds the repository, the ``pair_unit`` and ``mim_unit``
 leaf layouts with their DRC, LVS and PEX through ``signoff run``, a hand check
@@ -45,8 +44,11 @@ op bench, which signoff runs on the schematic at all eleven corners and on 40
 mismatch samples at two of them, with ``gorvik opcheck`` and ``gorvik
 startup`` beside it (doc/sizing.md, "Operating point" and "Start-up"), and
 the open-loop model of the block with ``gorvik predict``, which holds it to
-ngspice at tt_27 (doc/model.md). No other bench of the block is built yet,
-and the block has no layout.
+ngspice at tt_27 (doc/model.md). The loop, psrr, settle and classab benches
+run on the schematic at all eleven corners and the binding rows on 40
+mismatch samples each (doc/schematic.md), and a study splits the supply
+rejection into its paths (doc/psrr.md). The swing, noise, offset, cmrr and
+couple benches are not built yet, and the block has no layout.
 
 Findings
 --------
@@ -98,10 +100,16 @@ Findings
      - ``gorvik size`` sizes the loop from a first estimate with the selector's
        diodes, S, X, Y and G in it and draws a lag-lead network at SO that
        holds 55.3 degrees at every corner and state by that estimate
-       (doc/sizing.md). The classab bench and its rows
-       (``gorvik:bench:classab``), the settle bench's least MP and MN current
-       and small-step overshoot, and a .pz run of the full schematic must
-       still confirm it. None of these is built yet.
+       (doc/sizing.md). The classab bench (benches/classab.sp) probes the
+       loop with Middlebrook's two injections between SO and SI at rest and
+       at 16 output levels at every corner. It holds 56.6 to 74.6 degrees at
+       rest, but at 1.55 V every corner falls to between -36.7 degrees
+       (ss_m20) and 15.8 degrees (ff_85), so the estimate does not hold
+       (S-1, doc/schematic.md). The settle bench prints the least MP and MN
+       current on each edge and the 10 mV step's overshoot (S-3). Rows
+       classab_pm and classab_gm are stretch rows under
+       ``gorvik:bench:classab`` until they hold. .pz gives no usable pole
+       on this block (E-4).
    * - R1-3
      - (A3.5) in Class AB CMOS Operational Amplifier for Low Supply Voltage
        (thesis), annex 3, drops the node capacitances and is then second order.
@@ -123,9 +131,13 @@ Findings
        predict`` holds the full model's pole nearest GBW (the SY pair, 52.4
        MHz against 55.9 MHz) and PM (69.2 against 72.0 degrees) to ngspice
        at tt_27, and its crossing rule takes the least margin over every
-       crossing (tests model-3.7, model-3.8). The loop bench at ff_85, ss_85
-       and tt_m20 (``busdrv:spec:pm*``) and the quarter-CC fault on the
-       block (``gorvik:fault:cc_quarter``) are not built yet.
+       crossing (tests model-3.7, model-3.8). The loop bench finds every
+       crossing of Middlebrook's loop gain (``gorvik::figures::crossing``,
+       tests figures-2.*, benches-2.1). It sees one crossing at every corner,
+       62.4 to 71.8 degrees with the least at ff_85, and 58.0 degrees least
+       on 40 samples there (row pm_mismatch, doc/schematic.md). The
+       quarter-CC fault (``gorvik:fault:cc_quarter``) needs the extracted
+       block, which is not built yet.
    * - R1-4
      - With CC1 returned to SX, which is referred to VSS, G is held against VSS
        above the dominant pole. PSRR then falls to about (CC2/CC1) GBW/f, which
@@ -138,8 +150,11 @@ Findings
      - cells/busdrv.spice returns CC1 to F1. Test model-6.5 moves CC1 to SX
        in the full model at tt_27, and PSRR from VDD at 100 kHz falls from
        81.4 to 49.5 dB. ``gorvik predict`` holds the model's PSRR to ngspice
-       within 3 dB (81.4 against 80.4 dB). The psrr bench at each corner
-       (``busdrv:spec:psrr_vdd_100k*``) is not built yet.
+       within 3 dB (81.4 against 80.4 dB). The psrr bench gives 78.4 to
+       82.2 dB at the eleven corners and 77.0 dB least on 40 samples at
+       ss_85. On an edited copy of the schematic at tt_27, CC1 returned to
+       SX gives 49.7 dB at 100 kHz and 29.6 dB at 1 MHz, against 80.4 and
+       57.9 dB on F1 (doc/psrr.md).
    * - R1-5
      - The cascode generator of Class AB CMOS Operational Amplifier for Low
        Supply Voltage (thesis), section 3.4, places M3, M4, M9 and M10 near
@@ -235,10 +250,10 @@ Findings
      - busdrv splits line S into two ports, SO from the selectors and SI to the
        gates of M9 and M10, joined at the level above. Benches join them
        through a 0 V source, and the classab bench places its probe there.
-     - Covered by the classab bench on the extracted netlist
-       (``gorvik:bench:classab``) and by the port list of busdrv's LVS
-       (``busdrv:lvs:busdrv``). The ports SO and SI are already named in
-       ``signoff/busdrv.toml``. The bench and the block are not built yet.
+     - benches/classab.sp puts vinj in series from SO to SI and iinj into
+       SI and names no inner node, so it runs on the extracted netlist as it
+       is. It runs on the schematic now. The extracted block and the port
+       list of busdrv's LVS (``busdrv:lvs:busdrv``) wait for the layout.
    * - R2-2
      - No binding figure is simulated with mismatch. Only the offset bench runs
        mismatch samples, and it is a stretch row. At ff 85 C the gain moves by
@@ -253,13 +268,14 @@ Findings
        every sample to the locked limit. The rows are gain_mismatch,
        gbw_mismatch, pm_mismatch, iq_mismatch, psrr_vdd_100k_mismatch and
        settle_mismatch.
-     - The six rows are written in ``signoff/busdrv.toml``, 40 samples each at
-       one corner with the reason for that corner. They fail until their
-       benches exist and stand pending under the locked rows
-       ``busdrv:spec:gain*``, ``gbw*``, ``pm*``, ``iq*``, ``psrr_vdd_100k*``
-       and ``settle*``. Of their benches only op is built: iq_mismatch passes
-       on the schematic (see K-2) and stays pending as
-       ``busdrv:spec:iq_mismatch`` until it runs after extraction.
+     - The six rows run 40 samples each at the corner where the eleven
+       corners meet the row least, with the reason in ``signoff/busdrv.toml``
+       (doc/schematic.md). On the schematic gain (85.05 dB least, sf_85),
+       GBW (12.55 MHz, ss_85), phase margin (58.03 degrees, ff_85), supply
+       current (114.2 uA, ss_m20) and PSRR from VDD (76.95 dB, ss_85) hold
+       every sample. Settling fails at sf_m20, where the rising edge does not
+       settle (S-2). Every row stays pending under the locked rows until it
+       runs after extraction.
    * - R2-3
      - Nothing in the plan checks the class AB loop's margin where MD idles.
        With MD at 2 uA, gm of 36 uS and C_G + CC1 of 0.5 pF, the pole at G is
@@ -280,8 +296,10 @@ Findings
        ``gorvik size`` runs its
        class AB estimate at rest, full sink and full source at every corner,
        with G in it through CC1's return at X, and prints G's pole at full
-       sink (10.8 MHz at tt_27). The classab bench (``gorvik:bench:classab``)
-       must confirm it and is not built yet.
+       sink (10.8 MHz at tt_27). The classab bench steps the inverting
+       amplifier's output from 0.15 V (full sink) to 1.65 V (full source).
+       At tt_27 it reads 80.7 degrees at full sink, where MP idles, and the
+       loop fails at the source end of the range instead (S-1).
    * - C-1
      - The gate-side fit gets gm right, but its n (about 1.5 nfet, 1.95 pfet)
        is far above 1 + gmb/gm (about 1.23 and 1.25). Used on the source side
@@ -410,8 +428,11 @@ Findings
        selector: 80.4 dB at 100 kHz and 57.9 dB at 1 MHz. The model's VDD
        column carries every feed, the pfet ones as devices (see E-6), and
        ``gorvik predict`` gives 81.4 dB against ngspice's 80.4 dB. The psrr
-       bench at every corner (``busdrv:spec:psrr_vdd_100k*``) is not built
-       yet.
+       bench gives 78.4 to 82.2 dB at the eleven corners with the feeds as
+       built, and the model lies within 3 dB of it at every corner. With
+       line S held, PSRR at tt_27 falls to 50.2 dB, nearly all of it from
+       the VBP feed, so the feeds rely on the class AB loop as planned
+       (doc/psrr.md).
    * - F-2
      - At sf 85 C, M9 and M10 at 0.25 V left the gain at 77.8 dB, and longer
        channels barely helped.
@@ -424,7 +445,8 @@ Findings
        procedure reached only 76.4 dB there, and a larger A lowered it again
        by squeezing M7. Tests review-6.1 and review-6.2 open the follower's
        loop above DC and read 87.0 dB at 1 Hz at both sf_85 and ff_85. The
-       loop bench (``busdrv:spec:gain*``) is not built yet.
+       loop bench reads 86.99 dB at sf_85 and 87.03 dB at ff_85, and 85.05
+       dB least on 40 samples at sf_85.
    * - F-3
      - The feasibility run replaced the selector by a DC-only hold, so the
        selector's response to a common-mode disturbance of X and Y was
@@ -433,9 +455,11 @@ Findings
      - The psrr bench runs on the block with its real selector, and the
        classab bench measures that loop.
      - cells/busdrv.spice carries the transistor-level split selector, and
-       test review-4.1 runs PSRR at tt_27 with it (see F-1). The psrr and
-       classab benches at every corner (``busdrv:spec:psrr_vdd_100k*``,
-       ``gorvik:bench:classab``) are not built yet.
+       test review-4.1 runs PSRR at tt_27 with it (see F-1). The psrr bench
+       runs with it at every corner. With 1 A into X and into Y together at
+       tt_27, the selector lowers what reaches OUT by 54.5 dB at 100 kHz
+       against line S held, and the selector's own supply carries 43 % of
+       the PSRR that remains (doc/psrr.md).
    * - K-1
      - A selector that steers all of M9 and M10's bias closes a 67 to 131 MHz
        loop over X and Y, which oscillated at 28 to 37 MHz at every corner
@@ -449,8 +473,9 @@ Findings
        ``tests/patches/classab_no_network.patch``, and in 3 us at tt_27 MN's
        current swings from -2.5 to 701 uA. With the network, test review-1.2
        finds MN settled to 0.05 nA about 36.3 uA one microsecond after a 10 mV
-       input step. The classab bench (``gorvik:bench:classab``) must still
-       measure the margins at every corner and state.
+       input step. The classab bench measures the loop with the network at
+       every corner. It holds at rest and up to 1.15 V, but not from 1.35 V
+       up (S-1).
    * - K-2
      - With a 13 % share beside a standing current, the standing current's
        error reached IQ about 8 times magnified (IQ 21 to 49 uA over corners).
@@ -490,7 +515,8 @@ Findings
        a crossover of 10.6 MHz against 17.5 MHz (within a factor of 1.8), a
        margin of 67.4 degrees against 73.2 (within 10 degrees) and 58.8 dB of
        loop gain at 100 kHz against 63.0 dB (within 5 dB). The classab bench
-       at every corner and state (``gorvik:bench:classab``) is not built yet.
+       forms the loop gain from both injections at every corner and level
+       (``gorvik::figures::middlebrook``, tests figures-1.*, benches-5.*).
    * - D-1
      - With a 13 % share, IQ is the difference of the diode's current and the
        standing current, and the tail's mismatch moved it from 29 to 70 uA at
@@ -525,8 +551,9 @@ Findings
      - MD is sized from the loop's predicted margin with G in it.
      - The estimate carries G through CC1's return at X at each state. MD
        stays at one finger (4.5 uA at rest by the sizing, 2.8 uA at full sink
-       in the selector cell), and the estimate holds its margin with it. The classab bench
-       (``gorvik:bench:classab``) must confirm it.
+       in the selector cell), and the estimate holds its margin with it. At
+       tt_27 the classab bench reads 80.7 degrees at full sink (0.15 V),
+       where MD carries least.
    * - D-4
      - MP and MD do not mirror at a fixed ratio, so the VDDO current read
        0.305 of IQ where MP alone had 0.298, a pass for a failing device.
@@ -536,9 +563,9 @@ Findings
      - cells/busdrv.spice and the port list in ``signoff/busdrv.toml`` carry
        VSSI. Test review-3.1 reads the follower at rest at tt_27, where the
        load carries no current: I(VDDO) - I(VSSI) is 36.30 uA against MN's
-       36.30 uA, while I(VDDO) alone reads 40.90 uA. The swing bench that
-       reads it at full sink and source (``gorvik:bench:imin_ratio``) is not
-       built yet.
+       36.30 uA, while I(VDDO) alone reads 40.90 uA. The settle bench reads
+       MP the same way on each edge. The swing bench that reads it at full
+       sink and source (``gorvik:bench:imin_ratio``) is not built yet.
    * - E-3
      - GBW taken as gm1/(2 pi CC2) puts CC2 twice too large. An open-loop AC
        run of a sizing with CC2 = 1.04 pF gave a unity-gain frequency of
@@ -553,8 +580,8 @@ Findings
        14.3 and 20.7 MHz. (A3.13) of the thesis, GBW = 2 gmI/CC2, makes the
        same mistake. Test model-6.2 holds gmI/(2 pi CC2) = 15.2 MHz within
        20 % of the full model's 17.1 MHz and the printed form outside it.
-       The loop bench at every corner (``busdrv:spec:gbw*``) is not built
-       yet.
+       The loop bench gives 13.88 to 23.54 MHz over the corners and 12.55
+       MHz least on 40 samples at ss_85.
    * - S-4
      - The sizing predicted IQ as sense x diode x unit current, 32 uA, and the
        schematic gave 34.7 to 38.1 uA over the corners (8 to 19 % high).
@@ -590,9 +617,10 @@ Findings
      - high
      - Not fixed yet. The class AB network must be sized from the full model
        or from the classab bench, not from the sizing's estimate.
-     - ``gorvik predict``'s rows classab_pm at source (doc/model.md). The
-       classab bench over the output range (``gorvik:bench:classab``) is not
-       built yet.
+     - ``gorvik predict``'s rows classab_pm at source (doc/model.md). Over
+       the output range the classab bench finds the least margin at 1.55 V
+       at every corner, not at full source: at tt_27 it reads 17.2 degrees
+       at 1.65 V and -16.2 degrees at 1.55 V (S-1).
    * - E-6
      - A model that takes every bias feed as its output resistance alone puts
        VCN's supply sensitivity 100 times low (5.5e-5 against 6.5e-3 V/V in
@@ -617,3 +645,75 @@ Findings
        at level 5 as well. The sizes and netlists did not move.
      - Tests cascode-8.6 and cascode-8.7 interpolate between integer levels
        3 and 10. ``gorvik predict`` now reads M3 and M4 at -10.0 %.
+   * - S-1
+     - With Middlebrook's probe between SO and SI in the inverting amplifier,
+       the class AB loop at tt_27 has 7, -8 and -15 degrees at outputs of
+       1.35, 1.45 and 1.55 V, crossing at 36 to 41 MHz, while rest and both
+       ends of the range hold. The sizing's estimate, which checked rest,
+       full sink and full source, printed 56.2 degrees least.
+     - high
+     - Not mended yet. The loop must hold 55 degrees and 6 dB at rest and
+       at every level from 0.15 to 1.65 V at every corner.
+     - The classab bench at every corner: 5.8, -9.0 and -16.2 degrees at
+       1.35, 1.45 and 1.55 V at tt_27, and the least margin at 1.55 V at
+       every corner, -36.7 degrees and -3.12 dB at ss_m20
+       (doc/schematic.md). Rows classab_pm and classab_gm, stretch rows
+       under ``gorvik:bench:classab`` in signoff/pending.
+   * - S-2
+     - The settle bench's rising 1 V step (0.4 to 1.4 V) never settles at
+       -20 C and 27 C and rings at about 38 MHz. At 85 C it takes 452 to
+       520 ns, and falling steps take 210 to 257 ns.
+     - high
+     - Not mended yet. It follows S-1, since the rising edge ends where the
+       class AB loop has no margin.
+     - The settle bench at every corner: the rising edge never settles at
+       tt_27 and every -20 C corner and takes 360 to 1942 ns at 85 C, and
+       the falling edge takes 174 to 287 ns (doc/schematic.md). With line
+       S held at its operating point the rising edge settles in 157 ns
+       (studies/slew). Rows settle and settle_mismatch stand pending
+       (``busdrv:spec:settle*``).
+   * - S-3
+     - A 10 mV follower step overshoots 17 to 24 % while the main loop has
+       67 to 69 degrees of phase margin. The class AB loop crosses at 9 to
+       11 MHz at rest, under the main loop's 16 to 20 MHz.
+     - medium
+     - Not mended yet. The settle bench prints the overshoot at every
+       corner.
+     - The settle bench reads 17.3 to 26.2 % at the eleven corners (stretch
+       row overshoot), while the loop bench reads 62.4 to 71.8 degrees and
+       the classab bench crosses at 8.3 to 12.9 MHz at rest, under the main
+       loop's 13.9 to 23.5 MHz (doc/schematic.md).
+   * - E-8
+     - The main loop's gain margin is only 4.4 to 5.5 dB at every corner.
+       Its loop gain flattens at about -2 dB from 25 to 40 MHz while the
+       phase falls through -180 degrees near 50 MHz (tt_27). The full model
+       gives 9.55 dB at tt_27.
+     - medium
+     - Not mended yet. No row of the specification holds it, and the loop
+       bench prints it (gm_db).
+     - The loop bench at every corner (doc/schematic.md). The cause of the
+       difference from the model was not studied.
+   * - E-9
+     - The plan's slewing budget, (I0/2)/CC2, gives 9.63 V/us, and the
+       settle bench reads 15.37 V/us rising and 14.86 V/us falling at
+       tt_27. The class AB control takes part in slewing. It lifts line S
+       by up to 24 mV while MN turns off, and M10 adds 3.05 uA to CC2's
+       current.
+     - low
+     - The hand figure stays a lower bound of the slew rate, and the settle
+       bench prints the slew rate of each edge.
+     - Test schematic-2.1 holds the settle bench to (I0/2)/CC2 within 30 %
+       and is a listed miss. Test schematic-2.2 holds it to CC2's own
+       current in the same run within 10 %. With line S held the edge
+       slews at 10.63 V/us (studies/slew).
+   * - E-10
+     - The design's supply rejection rests on a cancellation. A ripple on
+       VDDO alone reaches OUT at 49.8 dB at 100 kHz and the folding sources'
+       rail alone at 49.9 dB in opposite phase, and together they give
+       93.1 dB. Every bench joins VDDO to VDD, so none sees a ripple between
+       them.
+     - medium
+     - None in the block. VDDO must be joined to VDD where the ripple is
+       the same on both, and the hand-over views must say so.
+     - The path split of doc/psrr.md at tt_27 on the schematic. No bench
+       drives VDDO alone.

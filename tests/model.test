@@ -162,7 +162,7 @@ refused model-3.5 {the fit with too few points} {
 # Two poles at 1 kHz and 10 MHz and a gain of 1e4: the crossover solves
 # |T| = 1 and the margin is 180 less both poles' phase there
 test model-3.6 {margin of a two-pole loop against its closed form} -body {
-    set loop [gorvik::predict::crossing [response 1e4 {1e3 1e7}]]
+    set loop [gorvik::figures::crossing [response 1e4 {1e3 1e7}]]
     set low 1e5
     set high 1e8
     for {set k 0} {$k < 100} {incr k} {
@@ -180,13 +180,13 @@ foreach {number phases least} {1 {-90 -90 -150 -150} 30.0 2 {-150 -150 -90 -90} 
         set points [lmap f {1e6 2e6 4e6 8e6} m {2.0 0.5 2.0 0.5} p $phases {
             list $f [expr {$m * cos($p * acos(-1) / 180.0)}] [expr {$m * sin($p * acos(-1) / 180.0)}]
         }]
-        set loop [gorvik::predict::crossing $points]
+        set loop [gorvik::figures::crossing $points]
         list [format %.1f [dict get $loop pm]] [dict get $loop crossings]
     } -result [list $least 3]
 }
 
 refused model-3.9 {a loop gain that never crosses 0 dB} {
-    gorvik::predict::crossing [response 0.5 {1e3}]
+    gorvik::figures::crossing [response 0.5 {1e3}]
 } {the loop gain never crosses 0 dB between 1.0 and 1000000000.0 Hz}
 
 test model-3.10 {the open copy's DC loop taken out: A = H/(1 - H b) at 1 Hz} -body {
@@ -257,7 +257,7 @@ proc gain {network} {
     expr {20.0 * log10([gorvik::model::cabs [gorvik::model::transfer $network {inp 1} out 1.0]])}
 }
 proc loop {network} {
-    gorvik::predict::crossing [gorvik::predict::modelled $network {inp 1} out $::frequencies]
+    gorvik::figures::crossing [gorvik::predict::modelled $network {inp 1} out $::frequencies]
 }
 proc psrr {network} {
     expr {-20.0 * log10([gorvik::model::cabs [gorvik::model::transfer $network {vdd 1} out 1e5]])}

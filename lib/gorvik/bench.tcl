@@ -89,3 +89,31 @@ proc gorvik::bench::deck {title corner lines netlist} {
     join [list "* $title" {*}[gorvik::spice::models $description all] ".temp [dict get $corner temp]" \
         {*}$lines ".include \"[file normalize $netlist]\"" .end] \n
 }
+
+# SIGNOFF'S BENCHES
+# A deck of benches/NAME.sp at one corner, made as signoff's run decks are:
+# the corner's vdd as a parameter, the [spice] options of the signoff
+# configuration and seed 1, the kit's models section by section and the
+# netlist. Lines may be added at the control block's start and just before
+# its end.
+proc gorvik::bench::signoff {name corner configuration netlist {start {}} {end {}}} {
+    set settings [gorvik::limits::read $configuration]
+    set options [expr {[dict exists $settings spice options] ? [dict get $settings spice options] : ""}]
+    set path [file join $::gorvik::root benches $name.sp]
+    set lines [split [string trim [gorvik::readfile $path "bench"]] \n]
+    if {[lsearch -exact $lines .control] < 0 || [lsearch -exact $lines .endc] < 0} {
+        error "bench $path has no control block"
+    }
+    set body [list ".param vdd=[dict get $corner vdd]" ".option seed=1 $options"]
+    foreach line [lrange $lines 1 end] {
+        if {$line eq ".end"} continue
+        if {$line eq ".endc"} {
+            lappend body {*}$end
+        }
+        lappend body $line
+        if {$line eq ".control"} {
+            lappend body {*}$start
+        }
+    }
+    deck "busdrv bench $name at [dict get $corner name]" $corner $body $netlist
+}

@@ -211,44 +211,6 @@ proc gorvik::predict::modelled {network drive node frequencies} {
     }
 }
 
-# Every 0 dB crossing of a tabulated loop gain, the phase unwrapped from the
-# lowest frequency: the least phase margin and its crossover, the count of
-# crossings and the gain margin where the phase first reaches -180
-proc gorvik::predict::crossing {points} {
-    if {[llength $points] < 2} {
-        error "a loop gain needs two points at least"
-    }
-    set previous {}
-    set crossings {}
-    set margin Inf
-    foreach point $points {
-        lassign $point f re im
-        set magnitude [expr {hypot($re, $im)}]
-        set phase [expr {atan2($im, $re) * 180.0 / acos(-1)}]
-        if {[llength $previous]} {
-            lassign $previous f0 m0 p0
-            set phase [gorvik::size::unwrap $phase $p0]
-            if {($m0 - 1.0) * ($magnitude - 1.0) <= 0 && $m0 != $magnitude} {
-                set t [expr {log($m0) / (log($m0) - log($magnitude))}]
-                set at [expr {exp(log($f0) + $t * (log($f) - log($f0)))}]
-                lappend crossings [list $at [expr {180.0 + $p0 + $t * ($phase - $p0)}]]
-            }
-            if {$margin == Inf && $p0 > -180.0 && $phase <= -180.0} {
-                set t [expr {(-180.0 - $p0) / ($phase - $p0)}]
-                set margin [expr {-20.0 * (log10($m0) + $t * (log10($magnitude) - log10($m0)))}]
-            }
-        } else {
-            set phase [gorvik::size::unwrap $phase 0.0]
-        }
-        set previous [list $f $magnitude $phase]
-    }
-    if {![llength $crossings]} {
-        error "the loop gain never crosses 0 dB between [lindex $points 0 0] and [lindex $points end 0] Hz"
-    }
-    set worst [lindex [lsort -real -index 1 $crossings] 0]
-    dict create crossover [lindex $worst 0] pm [lindex $worst 1] gm $margin crossings [llength $crossings]
-}
-
 # The first pole of a tabulated open loop: where its magnitude falls 3 dB
 # under the lowest frequency's
 proc gorvik::predict::dominant {points} {
@@ -370,7 +332,7 @@ proc gorvik::predict::prediction {design corner frequencies} {
     if {[llength $visible] < 2} {
         error "the model's open loop has [llength $visible] visible poles, the check needs two"
     }
-    set loop [crossing $response]
+    set loop [gorvik::figures::crossing $response]
     dict set result gain [expr {20.0 * log10(hypot([lindex $response 0 1], [lindex $response 0 2]))}]
     dict set result poles $poles
     dict set result first [lindex $visible 0]
@@ -386,7 +348,7 @@ proc gorvik::predict::prediction {design corner frequencies} {
         set configuration [expr {$state eq "rest" ? "follower" : "inverting"}]
         set probe [gorvik::model::full $design $corner $state $configuration 1]
         set return [modelled $probe {si 1} so $frequencies]
-        dict set result classab $state [crossing [lmap point $return {
+        dict set result classab $state [gorvik::figures::crossing [lmap point $return {
             lassign $point f re im
             list $f [expr {-$re}] [expr {-$im}]
         }]]
@@ -395,7 +357,7 @@ proc gorvik::predict::prediction {design corner frequencies} {
     set four [gorvik::model::four $design $corner rest]
     dict set result four [dict create gain [expr {20.0 * log10([gorvik::model::cabs [gorvik::model::transfer $four {inp 1} out 1.0]])}] \
         poles [gorvik::model::ordered [gorvik::model::poles $four {inp 1} out]] \
-        loop [crossing [modelled $four {inp 1} out $frequencies]]]
+        loop [gorvik::figures::crossing [modelled $four {inp 1} out $frequencies]]]
     return $result
 }
 
@@ -433,7 +395,7 @@ proc gorvik::predict::compare {predicted measured sizes} {
 
     set open [opened [points [dict get $measured open] open_re open_im]]
     set first [dominant $open]
-    set loop [crossing $open]
+    set loop [gorvik::figures::crossing $open]
     lassign [upper $open $first [dict get $loop crossover]] second third
     set nearest [expr {abs(log($second / [dict get $loop crossover])) <= abs(log($third / [dict get $loop crossover])) ? $second : $third}]
     lappend rows [row gain open_loop [dict get $predicted gain] [expr {20.0 * log10(hypot([lindex $open 0 1], [lindex $open 0 2]))}] \
@@ -458,7 +420,7 @@ proc gorvik::predict::compare {predicted measured sizes} {
 
     set probes [dict get $measured loop]
     foreach state $states {
-        set measured [crossing [points $probes t_${state}_re t_${state}_im]]
+        set measured [gorvik::figures::crossing [points $probes t_${state}_re t_${state}_im]]
         lappend rows [row classab_crossover $state [dict get $predicted classab $state crossover] [dict get $measured crossover] \
             [dict get $limits classab_crossover] relative Hz]
         lappend rows [row classab_pm $state [dict get $predicted classab $state pm] [dict get $measured pm] \

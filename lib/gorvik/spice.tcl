@@ -324,3 +324,30 @@ proc gorvik::spice::table {path} {
     }
     return $result
 }
+
+# ONE DECK IN ITS OWN FOLDER
+# Runs `ngspice -b deck.cir` in a folder made afresh, with the project's
+# .spiceinit. A non-zero exit is returned as the status, not raised, so a
+# caller can read what a failed run printed.
+proc gorvik::spice::batch {folder deck} {
+    variable init
+    file delete -force $folder
+    file mkdir $folder
+    gorvik::writefile [file join $folder .spiceinit] \
+        [join [lmap line [split [string trim $init] \n] {string trim $line}] \n]
+    gorvik::writefile [file join $folder deck.cir] $deck
+    set start [clock milliseconds]
+    set saved [pwd]
+    cd $folder
+    set status 0
+    set code [catch {exec ngspice -b deck.cir >& ngspice.log} message options]
+    cd $saved
+    if {$code} {
+        if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
+            error "ngspice did not run in $folder: $message"
+        }
+        set status [lindex [dict get $options -errorcode] 2]
+    }
+    dict create folder $folder status $status seconds [expr {([clock milliseconds] - $start) * 1e-3}] \
+        log [gorvik::readfile [file join $folder ngspice.log] "ngspice log"]
+}

@@ -22,26 +22,7 @@ set shown 8                              ;# roots listed by least modulus
 # operating point by its iteration limits, the pole-zero search by at most
 # one root per circuit equation and 200 trials without a root.
 proc run {key deck} {
-    set here [file join $::folder $key]
-    file delete -force $here
-    file mkdir $here
-    gorvik::writefile [file join $here .spiceinit] \
-        [join [lmap line [split [string trim $::gorvik::spice::init] \n] {string trim $line}] \n]
-    gorvik::writefile [file join $here deck.cir] $deck
-    set start [clock milliseconds]
-    set saved [pwd]
-    cd $here
-    set status 0
-    set code [catch {exec ngspice -b deck.cir >& ngspice.log} message options]
-    cd $saved
-    if {$code} {
-        if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
-            error "ngspice did not run in $here: $message"
-        }
-        set status [lindex [dict get $options -errorcode] 2]
-    }
-    dict create folder $here status $status seconds [expr {([clock milliseconds] - $start) * 1e-3}] \
-        log [gorvik::readfile [file join $here ngspice.log] "ngspice log"]
+    gorvik::spice::batch [file join $::folder $key] $deck
 }
 
 proc control {commands {levels {}}} {
@@ -181,7 +162,7 @@ foreach {key lines} [list open_ac $open held_ac $held] {
         set points [gorvik::predict::opened $points]
     }
     set first [gorvik::predict::dominant $points]
-    set loop [gorvik::predict::crossing $points]
+    set loop [gorvik::figures::crossing $points]
     lassign [gorvik::predict::upper $points $first [dict get $loop crossover]] second third
     dict set measured $key [dict create first $first second $second]
     figure "$key gain at [format %g [lindex $points 0 0]] Hz (dB)" [format %.3f [expr {20.0 * log10(hypot([lindex $points 0 1], [lindex $points 0 2]))}]]

@@ -26,3 +26,17 @@ This is a bench fault, not a sizing one, and it is recorded here because it void
 | 3 | The nodeset removed, and `options = "gminsteps=0"` in the [spice] table of signoff/busdrv.toml, so that ngspice goes from the direct iteration straight to source stepping and never takes the path that errs | all 40 samples at ss_m20 and at ff_85 run: iq_mismatch/schematic 91.86 to 114.23 uA, iq_least_mismatch/schematic 29.54 to 39.70 uA. Sample 4 at ss_m20 with commit a74749a's schematic also runs (94.43 uA, against 94.43 uA from true gmin stepping after the error). | `make signoff` on commit b958102, SIGNOFF OPEN; the scratch run above |
 
 Every operating point of the schematic still needs a fallback after the direct iteration. Source stepping finds the same state as gmin stepping where both finish (the nominal corners' iq/schematic figures did not move, and sample 4 above agrees to 0.1 nA), but the bench depends on it. The same sample decks run without signoff's start-up file, which sets ngbehavior=hsa, draw other mismatch samples (sample 17 at ss_m20 gave 97.23 uA against signoff's 92.41 uA), so a sample deck is only rerun under that file.
+
+The fourth change came with the classab bench, which starts 34 operating points at each corner. `noopiter` joined `gminsteps=0` in the [spice] options, so ngspice goes to source stepping without first spending its direct iterations. Five operating points of the classab deck at tt_27 took 9.15 s before and 4.99 s after, and every figure of a whole `signoff run --only spec` came out the same to the last printed digit (doc/schematic.md, "Runs").
+
+## Class AB loop and settling on the schematic (design review S-1 to S-3)
+
+The classab and settle benches show the class AB loop without margin near the top of the output range at every corner, and the rising 1 V edge, which ends at 1.4 V, ringing there. doc/schematic.md gives every corner.
+
+| Row | Figure on the schematic | Best corner | Run |
+|---|---|---|---|
+| classab_pm (at least 55 degrees) | -36.7 degrees at ss_m20 at 1.55 V, -16.2 at tt_27 | 15.8 degrees at ff_85 | `signoff run signoff/busdrv.toml --only spec -j 2` on this commit |
+| classab_gm (at least 6 dB) | -3.12 dB at ss_m20 at 1.55 V, -1.37 at tt_27 | 1.29 dB at ff_85 | the same run |
+| settle (at most 500 ns) | the rising edge never settles at tt_27 and every -20 C corner, 1942 ns at ss_85 | 359.6 ns at ff_85 | the same run |
+
+No design attempt on these rows is recorded yet. The rows stand in signoff/pending with these figures (`gorvik:bench:classab`, `busdrv:spec:settle*`). studies/slew shows that with line S held at its operating point the rising edge settles in 157 ns, so the ringing belongs to the class AB loop.

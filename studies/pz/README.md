@@ -12,8 +12,8 @@ Every figure below was printed by `tclsh studies/pz/study.tcl` with ngspice 45 a
 | open | busdrv's open copy as `gorvik::predict::deck` builds it (`lopen_open` 1 MH from OUT to INN, `copen_open` 1 F from INN to ground, AC on INP) | `pz inp_open 0 out_open 0 vol pol` |
 | held | the open copy with `lopen_open` and `copen_open` replaced by `vinn_open inn_open 0 0.9` | `pz inp_open 0 out_open 0 vol pol` |
 | open_pz | the open copy | `pz inp_open 0 out_open 0 vol pz` |
-| open_ac | the open copy, read by `gorvik::predict::opened`, `dominant`, `crossing` and `upper` as `gorvik predict` reads it | `ac dec 20 1 1e9` |
-| held_ac | the held copy, read by `dominant`, `crossing` and `upper` | `ac dec 20 1 1e9` |
+| open_ac | the open copy, read by `gorvik::predict::opened`, `dominant` and `upper` and by `gorvik::figures::crossing`, as `gorvik predict` reads it | `ac dec 20 1 1e9` |
+| held_ac | the held copy, read by `dominant`, `upper` and `gorvik::figures::crossing` | `ac dec 20 1 1e9` |
 
 Every pz deck prints its roots with `print all`. The driver counts them, counts the distinct values as printed and takes their range.
 
