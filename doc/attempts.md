@@ -35,7 +35,7 @@ The classab and settle benches show the class AB loop without margin near the to
 
 | Row | Figure on the schematic | Best corner | Run |
 |---|---|---|---|
-| classab_pm (at least 55 degrees) | -36.7 degrees at ss_m20 at 1.55 V, -16.2 at tt_27 | 15.8 degrees at ff_85 | `signoff run signoff/busdrv.toml --only spec -j 2` on this commit |
+| classab_pm (at least 55 degrees) | -36.7 degrees at ss_m20 at 1.55 V, -16.2 at tt_27 | 15.8 degrees at ff_85 | `signoff run signoff/busdrv.toml --only spec -j 2` on commit fe8addb's files |
 | classab_gm (at least 6 dB) | -3.12 dB at ss_m20 at 1.55 V, -1.37 at tt_27 | 1.29 dB at ff_85 | the same run |
 | settle (at most 500 ns) | the rising edge never settles at tt_27 and every -20 C corner, 1942 ns at ss_85 | 359.6 ns at ff_85 | the same run |
 

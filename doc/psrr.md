@@ -6,10 +6,7 @@ PSRR here is the inverse of the gain from VDD to OUT of the unity-gain follower 
 
 ## Runs
 
-Every figure below was printed by `tclsh studies/psrr/study.tcl` with ngspice 45 and the kit in /opt/pdk (about 40 s wall time, printed output kept in build/study/psrr/study.out). The driver was run five times while it was written (the first stopped at a fault of its own before deck split), and every figure that two runs share was the same in each. The runs were made on commit c84341a with cells/busdrv.spice as committed, together with the following uncommitted files of the work tree:
-
-- benches/psrr.sp and the psrr entry of signoff/busdrv.toml
-- lib/gorvik/figures.tcl, which the driver uses for Middlebrook's loop gain and the loop crossings, and the edits of lib/gorvik/gorvik.tcl and lib/gorvik/predict.tcl that go with it
+Every figure below was printed by `tclsh studies/psrr/study.tcl` with ngspice 45 and the kit in /opt/pdk (about 40 s wall time), on commit fe8addb with cells/busdrv.spice as committed. The driver was run six times, five while it was written and once on that commit, and every figure that two runs share was the same in each.
 
 The inputs were devices/sky130_acm.tcl, spec/busdrv.tcl, signoff/busdrv.limits.toml and signoff/busdrv.toml. The driver runs `signoff sim signoff/busdrv.toml psrr --schematic --samples 0 -j 2` (the bench figures), the model (the model figures) and three decks of its own at tt_27 (f1, sx and split). studies/psrr/README.md describes the decks and the edited netlist copies, which are written to build/study/psrr/busdrv_study.spice and never into cells/.
 
@@ -79,8 +76,8 @@ Deck sx is deck f1 with both CC1 units moved from G to F1 onto G to SX in an edi
 | PSRR from VDD, 1 MHz, schematic | 57.90 dB | 29.58 dB |
 | PSRR from VDD, 100 kHz, model | 81.40 dB | 49.48 dB |
 | PSRR from VDD, 1 MHz, model | 61.11 dB | 29.39 dB |
-| main loop crossover | 18.63 MHz | 17.92 MHz |
-| main loop phase margin (one crossing each) | 72.03 deg | 65.96 deg |
+| main loop crossover of the opened follower | 18.63 MHz | 17.92 MHz |
+| main loop phase margin of the opened follower (one crossing each) | 72.03 deg | 65.96 deg |
 | class AB loop gain, 100 kHz | 58.79 dB | 58.77 dB |
 | class AB loop at rest, crossover and phase margin | 10.58 MHz, 67.43 deg | 9.94 MHz, 58.47 deg |
 

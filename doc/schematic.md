@@ -4,7 +4,7 @@ The benches of benches/ (benches/README.md) run on the sized schematic, cells/bu
 
 ## Runs
 
-Every figure below comes from `signoff run signoff/busdrv.toml --only spec -j 2` on this commit's schematic, benches and lib/gorvik/figures.tcl, read from the runs' logs in build/signoff. That run took 1126 s on two cores. The classab rows were still binding in it, and they are stretch rows now, which changes no figure. The first full run of the new benches, before `noopiter` joined the [spice] options, gave the same figures to the last printed digit.
+Every figure below comes from `signoff run signoff/busdrv.toml --only spec -j 2` on the schematic, benches and lib/gorvik/figures.tcl of commit fe8addb, read from the runs' logs in build/signoff. That run took 1126 s on two cores. The classab rows were still binding in it, and they are stretch rows now, which changes no figure. The first full run of the new benches, before `noopiter` joined the [spice] options, gave the same figures to the last printed digit.
 
 | Bench | Runs | Wall time a run |
 |---|---|---|

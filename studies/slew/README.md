@@ -4,7 +4,7 @@ The plan budgets slewing at (I0/2)/CC2, the current that the input pair can stee
 
 ## Runs
 
-`tclsh studies/slew/study.tcl` runs the settle bench twice at tt_27 on cells/busdrv.spice, each deck made by `gorvik::bench::signoff` as signoff makes it, one ngspice process after the other in build/study/slew/free and build/study/slew/held (about 105 s in all). Both decks save the drain current of every finger of M6, M8 and M10 in the inverting copy, and write their sums with line S and OUT.
+`tclsh studies/slew/study.tcl` runs the settle bench twice at tt_27 on cells/busdrv.spice (run last on commit fe8addb), each deck made by `gorvik::bench::signoff` as signoff makes it, one ngspice process after the other in build/study/slew/free and build/study/slew/held (about 105 s in all). Both decks save the drain current of every finger of M6, M8 and M10 in the inverting copy, and write their sums with line S and OUT.
 
 | Deck | Line S |
 |---|---|
