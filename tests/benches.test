@@ -8,13 +8,16 @@ cd $root
 set scratch [file join $root build test benches.[pid]]
 file mkdir $scratch
 
-# A bench deck as signoff runs it on the stand-in: the corner's vdd as a
-# parameter, the stand-in's sources set by params, and no kit models
-proc standin {key bench params} {
+# A bench deck as signoff runs it on a stand-in of tests/cases/benches
+# (standin.spice unless cell names another): the corner's vdd as a
+# parameter, the stand-in's sources set by params, and no kit models.
+# Returns ngspice's exit code, its output, the figures it printed and the
+# run folder.
+proc standin {key bench params {cell standin}} {
     global root scratch
     set lines [split [string trim [gorvik::readfile [file join $root benches $bench.sp] "bench"]] \n]
     set deck [list [lindex $lines 0] ".param vdd=1.8" \
-        ".include \"[file join $root tests cases benches standin.spice]\"" \
+        ".include \"[file join $root tests cases benches $cell.spice]\"" \
         {*}[lmap {name value} $params {string cat ".param $name=$value"}] {*}[lrange $lines 1 end]]
     set folder [file join $scratch $key]
     file mkdir $folder
@@ -24,11 +27,16 @@ proc standin {key bench params} {
     cd $folder
     set code [catch {exec ngspice -b deck.sp 2>@1} output]
     cd $here
-    set printed {}
+    list $code $output [printed $output] $folder
+}
+
+# The "name = value" lines of a run's output as a dict
+proc printed {output} {
+    set result {}
     foreach {-> name value} [regexp -all -line -inline {^(\w+)\s+=\s+(\S+)} $output] {
-        dict set printed $name $value
+        dict set result $name $value
     }
-    list $code $output $printed
+    return $result
 }
 
 proc near {value expected} {
@@ -67,28 +75,12 @@ test benches-1.3 {op bench with no busdrv to instantiate: ngspice fails and prin
     list [regexp -nocase {error|unknown subckt|could not find} $output] [regexp -line {^iq_ua\s+=} $output]
 } -result {1 0}
 
-# A bench deck on a stand-in of its own from tests/cases/benches, put
-# together and run as standin does, and `gorvik figures` on its folder
+# A bench deck on a stand-in of its own that must run; its folder and
+# figures
 proc standin_cell {cell key bench params} {
-    global root scratch
-    set lines [split [string trim [gorvik::readfile [file join $root benches $bench.sp] "bench"]] \n]
-    set deck [list [lindex $lines 0] ".param vdd=1.8" \
-        ".include \"[file join $root tests cases benches $cell.spice]\"" \
-        {*}[lmap {name value} $params {string cat ".param $name=$value"}] {*}[lrange $lines 1 end]]
-    set folder [file join $scratch $key]
-    file mkdir $folder
-    gorvik::writefile [file join $folder deck.sp] [join $deck \n]
-    gorvik::writefile [file join $folder .spiceinit] "set num_threads=1\nset ngbehavior=hsa"
-    set here [pwd]
-    cd $folder
-    set code [catch {exec ngspice -b deck.sp 2>@1} output]
-    cd $here
+    lassign [standin $key $bench $params $cell] code output printed folder
     if {$code} {
         error "ngspice failed on $bench with $cell.spice:\n$output"
-    }
-    set printed {}
-    foreach {-> name value} [regexp -all -line -inline {^(\w+)\s+=\s+(\S+)} $output] {
-        dict set printed $name $value
     }
     list $folder $printed
 }
@@ -98,11 +90,7 @@ proc figures {bench folder} {
     if {[catch {exec tclsh [file join $root bin gorvik] figures -bench $bench -dir $folder 2>@1} output]} {
         error "gorvik figures -bench $bench failed:\n$output"
     }
-    set printed {}
-    foreach {-> name value} [regexp -all -line -inline {^(\w+) = (\S+)$} $output] {
-        dict set printed $name $value
-    }
-    return $printed
+    printed $output
 }
 
 proc within {value expected tolerance} {

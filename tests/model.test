@@ -199,7 +199,7 @@ test model-3.10 {the open copy's DC loop taken out: A = H/(1 - H b) at 1 Hz} -bo
 } -result {30000.0000 -20.0000}
 
 refused model-3.11 {AC data without the column asked for} {
-    gorvik::predict::points [dict create frequency {1 10} open_re {1 1}] open_re open_im
+    gorvik::figures::points [dict create frequency {1 10} open_re {1 1}] open_re open_im
 } {the AC data have no column open_im}
 
 # VDSsat at gms/gds = 10: ratios 2, 6, 11 and 21 at 0.1 to 0.4 V cross 10

@@ -283,6 +283,16 @@ proc gorvik::figures::transfer {inputs outputs level} {
 # Each reads the data files of one run folder and returns its figures as
 # a list of name and value
 
+# A response as a list of {f re im} points from a data file's columns
+proc gorvik::figures::points {data re im} {
+    foreach name [list frequency $re $im] {
+        if {![dict exists $data $name]} {
+            error "the AC data have no column $name"
+        }
+    }
+    lmap f [dict get $data frequency] x [dict get $data $re] y [dict get $data $im] {list $f $x $y}
+}
+
 # A response from a data file of Middlebrook's injection: three columns,
 # the frequency and a vector's real and imaginary parts (NAME_re, NAME_im)
 proc gorvik::figures::response {folder name} {
@@ -293,7 +303,7 @@ proc gorvik::figures::response {folder name} {
             || [lindex $names 2] ne "${stem}_re"} {
         error "ngspice data file $path holds [join $names {, }], not the frequency and one vector's _re and _im"
     }
-    lmap f [dict get $data frequency] x [dict get $data ${stem}_re] y [dict get $data ${stem}_im] {list $f $x $y}
+    points $data ${stem}_re ${stem}_im
 }
 
 proc gorvik::figures::loopgain {folder stem} {
@@ -349,10 +359,10 @@ proc gorvik::figures::settle {folder} {
     foreach name {time step_in step_out imn imp isupply small_in small_out} {
         set $name [gorvik::spice::column $tran $path $name]
     }
-    foreach {file input output} {settle_dc.txt dcin dcout settle_dc_small.txt smallin smallout} {
+    foreach {file input output column} {settle_dc.txt dcin dcout step_out settle_dc_small.txt smallin smallout small_out} {
         set data [gorvik::spice::table [file join $folder $file]]
         set $input [gorvik::spice::column $data $file v-sweep]
-        set $output [gorvik::spice::column $data $file [expr {$input eq "dcin" ? "step_out" : "small_out"}]]
+        set $output [gorvik::spice::column $data $file $column]
     }
     set edges [edges $time $step_in]
     if {[llength $edges] != 2} {

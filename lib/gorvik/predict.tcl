@@ -177,16 +177,6 @@ proc gorvik::predict::saturation {vd gm gmbs gds check} {
 }
 
 # RESPONSES
-# A response as a list of {f re im} points from a data file's columns
-proc gorvik::predict::points {data re im} {
-    foreach name [list frequency $re $im] {
-        if {![dict exists $data $name]} {
-            error "the AC data have no column $name"
-        }
-    }
-    lmap f [dict get $data frequency] x [dict get $data $re] y [dict get $data $im] {list $f $x $y}
-}
-
 # The open copy's loop gain with the pole pair of its opening taken out.
 # The copy measures H = v(out)/v(inp) = A/(1 + A b), where b = 1/(1 - w^2 L C)
 # is the share of OUT that the choke and capacitor return to INN, so the
@@ -393,7 +383,7 @@ proc gorvik::predict::compare {predicted measured sizes} {
         lappend rows [row vdssat $name [dict get $predicted devices $name vdssat] $vdssat [dict get $limits vdssat] relative V]
     }
 
-    set open [opened [points [dict get $measured open] open_re open_im]]
+    set open [opened [gorvik::figures::points [dict get $measured open] open_re open_im]]
     set first [dominant $open]
     set loop [gorvik::figures::crossing $open]
     lassign [upper $open $first [dict get $loop crossover]] second third
@@ -406,7 +396,7 @@ proc gorvik::predict::compare {predicted measured sizes} {
     lappend rows [row gbw open_loop [dict get $predicted loop crossover] [dict get $loop crossover] - relative Hz]
     lappend rows [row pm open_loop [dict get $predicted loop pm] [dict get $loop pm] [dict get $limits pm] absolute deg]
 
-    set supply [points [dict get $measured open] psrr_re psrr_im]
+    set supply [gorvik::figures::points [dict get $measured open] psrr_re psrr_im]
     set index -1
     foreach point $supply {
         incr index
@@ -420,7 +410,7 @@ proc gorvik::predict::compare {predicted measured sizes} {
 
     set probes [dict get $measured loop]
     foreach state $states {
-        set measured [gorvik::figures::crossing [points $probes t_${state}_re t_${state}_im]]
+        set measured [gorvik::figures::crossing [gorvik::figures::points $probes t_${state}_re t_${state}_im]]
         lappend rows [row classab_crossover $state [dict get $predicted classab $state crossover] [dict get $measured crossover] \
             [dict get $limits classab_crossover] relative Hz]
         lappend rows [row classab_pm $state [dict get $predicted classab $state pm] [dict get $measured pm] \
@@ -480,7 +470,7 @@ proc gorvik::predict::run {table design sizes netlist ports folder} {
             error "the ngspice run at $corner gave no $key figures"
         }
     }
-    set frequencies [lmap point [points [dict get $results open] open_re open_im] {lindex $point 0}]
+    set frequencies [lmap point [gorvik::figures::points [dict get $results open] open_re open_im] {lindex $point 0}]
     set predicted [prediction $design $corner $frequencies]
     set lines [notes $predicted]
     foreach name $held {

@@ -46,7 +46,7 @@ proc control {commands} {
 
 # A response written by wrdata as NAME_re and NAME_im, as {f re im} points
 proc response {here name} {
-    gorvik::predict::points [gorvik::spice::table [file join $here $name.txt]] ${name}_re ${name}_im
+    gorvik::figures::points [gorvik::spice::table [file join $here $name.txt]] ${name}_re ${name}_im
 }
 
 proc write {name expression} {

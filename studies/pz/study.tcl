@@ -157,7 +157,7 @@ foreach {key lines} [list open_ac $open held_ac $held] {
             "let loop_re = real(v(out_open))" "let loop_im = imag(v(out_open))" "wrdata loop.txt loop_re loop_im"] $levels]] $netlist]
     set result [run $key $deck]
     summary $key $result $levels
-    set points [gorvik::predict::points [gorvik::spice::table [file join [dict get $result folder] loop.txt]] loop_re loop_im]
+    set points [gorvik::figures::points [gorvik::spice::table [file join [dict get $result folder] loop.txt]] loop_re loop_im]
     if {$key eq "open_ac"} {
         set points [gorvik::predict::opened $points]
     }
