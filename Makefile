@@ -84,6 +84,8 @@ signoff: leaves devices cells size
 check-mim: leaves
 	$(STAGE) mim-check sh -c 'signoff extract signoff/busdrv.toml mim_unit && bin/gorvik mimcheck'
 
+# tests/pending.test reads the report of the last signoff run, so make test
+# runs the suite after signoff
 tcltest:
 	$(STAGE) tcltest tclsh tests/all.tcl
 
@@ -94,9 +96,9 @@ test: clean
 	$(MAKE) --no-print-directory size
 	$(MAKE) --no-print-directory opcheck
 	$(MAKE) --no-print-directory startup
-	$(MAKE) --no-print-directory tcltest
 	$(MAKE) --no-print-directory check-mim
 	$(MAKE) --no-print-directory signoff
+	$(MAKE) --no-print-directory tcltest
 
 clean:
 	rm -rf build

@@ -32,7 +32,9 @@ K-1 to K-4, and a review of the class AB change found D-1 to D-4. Rows E-1 to
 E-10 are cases that the project's own ngspice runs found. A review of the
 first runs of the sized schematic found S-1 to S-4. S-1 to S-3 (the class AB
 loop at high output levels, the settle bench's ringing and overshoot) are
-shown by the classab and settle benches and are not mended yet.
+shown by the classab and settle benches and are not mended yet. A review of
+the benches on the schematic and of the layout plan found L-1 to L-5, of
+which L-4, the pending list's wildcards, is mended and entered here.
 
 So far the project holds the repository, the ``pair_unit`` and ``mim_unit``
 leaf layouts with their DRC, LVS and PEX through ``signoff run``, a hand check
@@ -717,3 +719,23 @@ Findings
        the same on both, and the hand-over views must say so.
      - The path split of doc/psrr.md at tt_27 on the schematic. No bench
        drives VDDO alone.
+   * - L-4
+     - signoff matches a pending row's item as a pattern over whole item
+       names, and ``*`` matches a slash too. The rows busdrv:spec:gain*,
+       gbw*, pm* and psrr_vdd_100k* covered gain/schematic and the other
+       schematic items, which passed. A change that dropped the schematic's
+       gain under 80 dB would have been reported open, with exit 0, and CI
+       would have passed.
+     - high
+     - signoff/pending names the exact items that fail, each with its reason
+       and best figure. A wildcard stays only where every item it covers
+       fails, such as a row for a cell or fault not built yet. The locked
+       list keeps its wildcards.
+     - ``gorvik pending`` reads build/signoff/busdrv/report.json and
+       signoff/pending and names every row that covers a passing item. Test
+       pending-5.1 runs it on the report of the signoff run in ``make
+       test``, which runs the suite after signoff. Against the report of
+       ``make test`` on 9194eea the old rows covered eight passing items
+       (gain/schematic, gain_mismatch/schematic and their gbw, pm and
+       psrr_vdd_100k twins). Tests pending-1.1 to pending-4.9 hold the
+       check to its cases in tests/cases/pending.

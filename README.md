@@ -35,7 +35,7 @@ The two circuits that busdrv takes from the thesis are built and checked in ngsp
 | cells/cascode_nfet.spice, cells/cascode_pfet.spice | low-voltage cascode mirror with the series-device generator of thesis section 3.4, at the current density of busdrv's mirrors | doc/cascode.md |
 | cells/selector.spice | the split minimum-current selector with its two senses and an output pair standing in for MN and MP | doc/selector.md |
 
-`bin/gorvik size` sizes the whole block from spec/busdrv.tcl, the limits and the ACM table, checks its headroom, gain, GBW, settling and class AB margin at the eleven corners from the table, and writes spec/busdrv_sizes.tcl, spec/leaf_sizes.tcl and the flat schematic cells/busdrv.spice. doc/sizing.md gives the procedure, the sizes and the budget. `bin/gorvik opcheck` runs that schematic's operating point at every corner, at rest as a follower and at full sink and full source as the inverting amplifier, holds every signal-path device to saturation (VDS at least ngspice's vdsat and gms/gds at least the check gain) and IQ to its prediction, and writes the table to build/size/opcheck.tsv. `bin/gorvik startup` starts the schematic from VCN = 0 V and VCP = VDD, from line S at 0 V (each as an operating point and as a transient) and from a power-up, at ss_m20 and ff_85, and holds MN's and MP's currents to the plain operating point's. Both exit non-zero on a miss, and `make test` runs them. `bin/gorvik predict` builds busdrv's open-loop model from the ACM figures of the sizing (the four-node matrix of the thesis and a full model with the bias network and the class AB loop), runs ngspice at tt_27 on cells/busdrv.spice, compares gm, gds and VDSsat of every device, the DC gain, the poles, the phase margin, PSRR from VDD and the class AB loop at three states against the project's limits, writes build/size/predict.tsv and exits non-zero when a row fails. doc/model.md gives the model and its results. tests/predict.test runs it on the committed files, and on copies with the planted bugs of tests/patches/, so `make test` does not run it again as a stage.
+`bin/gorvik size` sizes the whole block from spec/busdrv.tcl, the limits and the ACM table, checks its headroom, gain, GBW, settling and class AB margin at the eleven corners from the table, and writes spec/busdrv_sizes.tcl, spec/leaf_sizes.tcl and the flat schematic cells/busdrv.spice. doc/sizing.md gives the procedure, the sizes and the budget. `bin/gorvik opcheck` runs that schematic's operating point at every corner, at rest as a follower and at full sink and full source as the inverting amplifier, holds every signal-path device to saturation (VDS at least ngspice's vdsat and gms/gds at least the check gain) and IQ to its prediction, and writes the table to build/size/opcheck.tsv. `bin/gorvik startup` starts the schematic from VCN = 0 V and VCP = VDD, from line S at 0 V (each as an operating point and as a transient) and from a power-up, at ss_m20 and ff_85, and holds MN's and MP's currents to the plain operating point's. Both exit non-zero on a miss, and `make test` runs them. `bin/gorvik predict` builds busdrv's open-loop model from the ACM figures of the sizing (the four-node matrix of the thesis and a full model with the bias network and the class AB loop), runs ngspice at tt_27 on cells/busdrv.spice, compares gm and gds of the signal path, the selector's stacks and the bias network's units and feeds, VDSsat of the signal path, the DC gain, the poles, the phase margin, PSRR from VDD and the class AB loop at three states against the project's limits, writes build/size/predict.tsv and exits non-zero when a row fails. doc/model.md gives the model and its results. tests/predict.test runs it on the committed files, and on copies with the planted bugs of tests/patches/, so `make test` does not run it again as a stage.
 
 devices/sky130_acm.tcl holds the ACM parameters of nfet_01v8 and pfet_01v8 at the eleven corners of the limits, for lengths of 0.5, 1, 2 and 4 um and finger widths of 1, 3 and 5 um, with a table of gds against VDS and each finger's gate-drain and drain-bulk capacitance. `bin/gorvik extract` writes it from ngspice DC sweeps and one AC point, and `bin/gorvik acmcheck` compares it with a second simulation at tt_27. doc/acm.md gives the method and the results.
 
@@ -52,7 +52,7 @@ A missing, non-numeric, negative or below-minimum size, or another kit, stops th
 ## Use
 
     make            # builds the leaf cells and the ACM table, and runs signoff on them
-    make test       # from a clean build: leaf cells, ACM table, the tcltest suite, the MIM check, signoff run
+    make test       # from a clean build: leaf cells, ACM table, cells, sizes, opcheck, startup, the MIM check, signoff run, then the tcltest suite
     make acmcheck   # the second simulation of the built ACM table at tt_27
     make cellcheck  # the generator and selector cells in ngspice
     make size       # busdrv's sizes, leaf sizes and schematic into build/size
@@ -62,14 +62,15 @@ A missing, non-numeric, negative or below-minimum size, or another kit, stops th
     bin/gorvik acm -device pfet_01v8 -length 1 -width 5 -corner ss_85
     bin/gorvik cascode -device nfet_01v8 -length 1 -width 5 -if 6 -gain 1000 -check 20
     bin/gorvik selector -ib 1 -iq 35e-6 -iout 75e-6
+    bin/gorvik pending    # after signoff: does a row of signoff/pending cover an item that passes?
 
-`make test` fails when any of its stages fails. It builds every layout from source into build/, extracts the ACM table into build/devices/, writes the generated cells into build/cells/, sizes busdrv into build/size/, runs tests/all.tcl (which ends with the line `N passed, N failed`), checks the MIM unit's extracted capacitance against a hand calculation (doc/mim_check.md), and runs `signoff run signoff/busdrv.toml` whole. signoff's rebuilt check holds the committed devices/sky130_acm.tcl, cells/*.spice, spec/busdrv_sizes.tcl and spec/leaf_sizes.tcl equal to the ones just built, so a change that moves them is committed with `make commit-devices`, `make commit-cells` and `make commit-size`. Each stage prints its wall time. A test that fails and is named in tests/misses is printed as a listed miss and does not fail the suite. .ci/run installs the Debian packages it needs, then calls `make test` with an empty HOME and prints signoff/pending.
+`make test` fails when any of its stages fails. It builds every layout from source into build/, extracts the ACM table into build/devices/, writes the generated cells into build/cells/, sizes busdrv into build/size/, checks the MIM unit's extracted capacitance against a hand calculation (doc/mim_check.md), runs `signoff run signoff/busdrv.toml` whole, and then runs tests/all.tcl (which ends with the line `N passed, N failed`). The suite comes last because tests/pending.test reads the report of that signoff run. signoff's rebuilt check holds the committed devices/sky130_acm.tcl, cells/*.spice, spec/busdrv_sizes.tcl and spec/leaf_sizes.tcl equal to the ones just built, so a change that moves them is committed with `make commit-devices`, `make commit-cells` and `make commit-size`. Each stage prints its wall time. A test that fails and is named in tests/misses is printed as a listed miss and does not fail the suite. .ci/run installs the Debian packages it needs, then calls `make test` with an empty HOME and prints signoff/pending.
 
 ngspice runs use as many processes as the machine has cores, one folder and one thread each. `GORVIK_JOBS=N` sets another count.
 
 ## Sign-off
 
-The project needs the `signoff` command of this machine. It judges DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and Netgen), extraction and the specification's rows. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row, cell and fault not built yet. A row leaves that list as soon as nothing fails under it.
+The project needs the `signoff` command of this machine. It judges DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and Netgen), extraction and the specification's rows. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row, cell and fault not built yet. A row leaves that list as soon as nothing fails under it. A row of busdrv names the exact items that fail, each with its reason and best figure, because signoff's `*` matches any part of an item's name, a slash included, and would also hide a passing item's regression. A wildcard stays only where every item it covers fails. `bin/gorvik pending` reads build/signoff/busdrv/report.json and signoff/pending, names each row that covers a passing item and exits 1 if there is one, and tests/pending.test runs it in `make test`.
 
 ## Tools and packages
 
@@ -83,6 +84,7 @@ The project needs the `signoff` command of this machine. It judges DRC (the kit'
 | sky130A | sky130_fd_pr under PDK_ROOT | every device |
 | GNU Make | 4.4.1 (Debian make) | the build |
 | GNU patch | 2.8 (Debian patch) | applies the planted bugs of tests/patches/ to a copy |
+| tcllib | 2.0 (Debian tcllib), json 1.3.6 | reads signoff's report.json in `gorvik pending` |
 
 Every tool the specification names is served on this machine, so no substitute is used. Magic, Netgen, ngspice, KLayout, signoff and the kit come with the machine image and have no Debian package.
 
