@@ -128,6 +128,12 @@ refused figures-2.14 {a loop gain of one point} {
     gorvik::figures::crossing [list [polar 1e6 10.0 -90.0]]
 } {a loop gain needs two points at least}
 
+# Tcl reads Inf and -Inf as doubles, so each sign is tried
+foreach {number value} {15 Inf 16 -Inf} {
+    refused figures-2.$number "a loop gain point of $value" [list gorvik::figures::crossing [list {1e6 10.0 0.0} [list 1e7 $value 0.0]]] \
+        "a loop gain's point holds '$value', not a number"
+}
+
 # LEAST
 test figures-3.1 {least of two states, the lesser first} -body {
     gorvik::figures::least {rest {pm 30.0} 0.15 {pm 60.0}} pm
@@ -242,6 +248,11 @@ refused figures-4.14 {a step at the waveform's end} {
 refused figures-4.15 {a step of no size} {
     gorvik::figures::settling {0 1 2} {1.0 1.0 1.0} 0.0 1.0 1.0
 } {a step from 1.0 to 1.0 has no settling band}
+
+foreach {number value} {16 Inf 17 -Inf} {
+    refused figures-4.$number "a waveform value of $value" [list gorvik::figures::settling {0 1 2} [list 0.0 $value 1.0] 0.0 0.0 1.0] \
+        "the waveform holds '$value', not a number"
+}
 
 # SLEW
 # 0 until 10 ns, then 20 mV/ns to 1 V at 60 ns: 20 and 80 % at 20 and

@@ -111,6 +111,18 @@ refused model-1.13 {a branch to a node the network lacks} {
     gorvik::model::branch [ladder] g n1 n9 1e-3
 } {the network has no node, input or alias n9}
 
+# One RC section of 1 kOhm and 1 nF, its output at the network's first
+# node: the pole is -1/(R C) = -1e6 rad/s, and the node takes the whole
+# share and the term the whole response
+test model-1.14 {one RC section read at the first node: its pole, node, share and weight} -body {
+    set network [gorvik::model::network {n1} {in}]
+    set network [gorvik::model::branch $network g in n1 1e-3]
+    set network [gorvik::model::branch $network c n1 0 1e-9]
+    set pole [lindex [gorvik::model::poles $network {in 1} n1] 0]
+    list [format %.0f [lindex [dict get $pole pole] 0]] [dict get $pole node] \
+        [format %.6f [dict get $pole share]] [format %.6f [dict get $pole weight]]
+} -result {-1000000 n1 1.000000 1.000000}
+
 # PICKING, IN BOTH ORDERS
 foreach {number order} {1 {1e6 5e6} 2 {5e6 1e6}} {
     test model-2.$number "unequal poles given as $order are ordered 1 MHz first" -body {
@@ -285,6 +297,34 @@ refused model-5.3 {a table without the capacitance step} {
     gorvik::model::capacitances $bare $m1 tt_27 1.3 10.0 0.0
 } {the ACM table has no cgd for nfet_01v8 L=* at tt_27; rebuild it with gorvik extract}
 
+# The body effect: with the source 1 V over the bulk, n falls, and with it
+# an nfet's gms = gm + gmbs + gds at a fixed current. One finger of MS,
+# diode-connected at its own current in ngspice, against the model's MS;
+# the table's n and nb are fitted at VSB = 0 alone.
+test model-5.4 {body effect: MS's gms at VSB = 1 V over that at 0, the model's within 2 % of ngspice's} -body {
+    set ms [dict get $devices MS]
+    set op [dict get $design checks operating tt_27 rest MS]
+    set model [lmap vsb {0.0 1.0} {
+        dict get [gorvik::model::device $table $ms tt_27 [dict get $op id] [dict get $op vds] $vsb] gms
+    }]
+    set instance "@m.xm.m[gorvik::extract::model nfet_01v8]"
+    set lines [list "ibias 0 g [expr {[dict get $op id] / [dict get $ms fingers]}]" "vs s 0 {vsb}" ".param vsb=0" \
+        "xm g g s 0 [gorvik::extract::model nfet_01v8] w=[dict get $ms width] l=[dict get $ms length] nf=1" \
+        .control op "print $instance\[gm\] $instance\[gmbs\] $instance\[gds\]" "alterparam vsb=1" reset op \
+        "print $instance\[gm\] $instance\[gmbs\] $instance\[gds\]" .endc]
+    set corner [dict merge [dict get $table corners tt_27] {name tt_27}]
+    set run [gorvik::spice::batch [file join $root build test model.[pid] body] \
+        [gorvik::bench::deck "MS alone at VSB = 0 and 1 V" $corner $lines /dev/null]]
+    set values [lmap {-> value} [regexp -all -inline -line {^@\S+ = (\S+)$} [dict get $run log]] {set value}]
+    if {[llength $values] != 6} {
+        error "ngspice printed [llength $values] of MS's 6 figures, status [dict get $run status]"
+    }
+    lassign $values gm0 gmbs0 gds0 gm1 gmbs1 gds1
+    set measured [expr {($gm1 + $gmbs1 + $gds1) / ($gm0 + $gmbs0 + $gds0)}]
+    set predicted [expr {[lindex $model 1] / [lindex $model 0]}]
+    list [format %.4f $predicted] [format %.4f $measured] [expr {abs($predicted / $measured - 1.0) <= 0.02}]
+} -match glob -result {* * 1}
+
 set open [gorvik::model::full $design tt_27 rest open]
 
 # The DC gain by hand: the pair's half gm1 into R_X, the cascoded
@@ -336,4 +376,5 @@ test model-6.5 {R1-4: CC1 returned to SX loses more than 25 dB of PSRR at 100 kH
     list [expr {[psrr $follower] - [psrr $moved] > 25.0}] [expr {[psrr $moved] < 55.0}]
 } -result {1 1}
 
+file delete -force [file join $root build test model.[pid]]
 cleanupTests

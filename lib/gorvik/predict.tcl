@@ -4,6 +4,12 @@ namespace eval gorvik::predict {
     variable limits {gm 20 gds 20 vdssat 25 gain 3 first 40 second 30 nearest 30 pm 10 classab_crossover 30 classab_pm 10 psrr 3}
     variable held $::gorvik::opcheck::signal
     variable stacks $::gorvik::opcheck::stacks
+    # The bias network's units and feeds, saturated at the VDS that the
+    # generators' levels leave them. The series devices are left out,
+    # because the model takes each chain as one device and ngspice reports
+    # one device of it.
+    variable bias {M1N M3N MA5N M1P M3P MA5P M6P MS1A MS1B MS2A MS2B}
+    variable compared [concat $held $stacks $bias]  ;# devices of the gm and gds rows
     variable check 10.0                  ;# gms/gds of the VDSsat rows
     variable sweep {start 0.01 stop 1.2 step 0.005}
     variable ac {points 20 start 1 stop 1e9}
@@ -29,10 +35,9 @@ proc gorvik::predict::deck {table corner conditions targets ports netlist} {
 
 # Every operating-point vector of the devices of the model, on the open copy
 proc gorvik::predict::vectors {sizes} {
-    variable held
-    variable stacks
+    variable compared
     set result {}
-    foreach name [concat $held $stacks] {
+    foreach name $compared {
         foreach parameter {id gm gds gmbs vgs vds vbs} {
             lappend result [gorvik::opcheck::vector open $name [dict get $sizes $name] $parameter]
         }
@@ -137,10 +142,9 @@ proc gorvik::predict::driver {table corner sizes netlist step output} {
 # Per device: the whole device's gm, gds and gms (gm + gmbs + gds in
 # magnitude, a finger's times the fingers) and its terminal voltages
 proc gorvik::predict::measure {values sizes vdd} {
-    variable held
-    variable stacks
+    variable compared
     set result {}
-    foreach name [concat $held $stacks] {
+    foreach name $compared {
         set device [dict get $sizes $name]
         set count [expr {[dict get $device fingers] * [dict get $device parallel]}]
         foreach parameter {id gm gds gmbs vgs vds vbs} {
@@ -298,7 +302,7 @@ proc gorvik::predict::row {figure where predicted measured limit kind unit} {
 # frequencies given, PSRR from VDD, and the class AB loop at each state
 proc gorvik::predict::prediction {design corner frequencies} {
     variable held
-    variable stacks
+    variable compared
     variable check
     variable states
     variable psrr
@@ -307,7 +311,7 @@ proc gorvik::predict::prediction {design corner frequencies} {
     set operating [dict get $design checks operating $corner rest]
     set point [gorvik::model::point $design $corner rest]
     set result {}
-    foreach name [concat $held $stacks] {
+    foreach name $compared {
         dict set result devices $name [dict create gm [dict get $point $name gm] gds [dict get $point $name gds]]
     }
     foreach name $held {
@@ -354,7 +358,7 @@ proc gorvik::predict::prediction {design corner frequencies} {
 # The rows of the check from the prediction and the measured results
 proc gorvik::predict::compare {predicted measured sizes} {
     variable held
-    variable stacks
+    variable compared
     variable limits
     variable check
     variable sweep
@@ -362,7 +366,7 @@ proc gorvik::predict::compare {predicted measured sizes} {
     variable psrr
     set rows {}
     set op [dict get $measured op]
-    foreach name [concat $held $stacks] {
+    foreach name $compared {
         foreach figure {gm gds} {
             lappend rows [row $figure $name [dict get $predicted devices $name $figure] [dict get $op $name $figure] \
                 [dict get $limits $figure] relative S]

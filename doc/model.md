@@ -52,12 +52,14 @@ ngspice's pole-zero analysis returns no usable pole on busdrv (studies/pz/README
 
 ## Results at tt_27
 
-From `bin/gorvik predict` on the files of this commit (80 judged rows and GBW for information, all held, 33 s wall time). The report is build/size/predict.tsv.
+From `bin/gorvik predict` on the files of this commit (102 judged rows and GBW for information, all held, 25 s wall time). The report is build/size/predict.tsv.
 
 | Figure | Predicted | ngspice | Error | Limit |
 |---|---|---|---|---|
-| gm, 24 devices | | | -2.5 to +8.0 % | 20 % |
-| gds, 24 devices | | | -18.4 to +2.6 % | 20 % |
+| gm, signal path and selector stacks, 24 devices | | | -2.5 to +8.0 % | 20 % |
+| gds, signal path and selector stacks, 24 devices | | | -18.4 to +2.6 % | 20 % |
+| gm, bias network's units and feeds, 11 devices | | | +3.7 to +6.8 % | 20 % |
+| gds, bias network's units and feeds, 11 devices | | | -9.9 to +2.6 % | 20 % |
 | VDSsat at A = 10, 20 devices | | | -8.8 to -3.3 % | 25 % |
 | DC gain | 88.61 dB | 89.63 dB | +1.02 dB | 3 dB |
 | first pole (OUT) | 944 Hz | 859 Hz | -9.0 % | 40 % |
@@ -74,6 +76,8 @@ From `bin/gorvik predict` on the files of this commit (80 judged rows and GBW fo
 | class AB margin at full source | 16.4 deg | 17.6 deg | +1.2 deg | 10 deg |
 
 The widest gds error is SM1A's (-18.4 %), a rail device of the selector in the linear region, whose gds comes from (3.4) and not from the table. M3 and M4 read -10.0 %. Their VSD is 0.260 V in the sizing and 0.267 V in ngspice, on the steep part of the table at level 5.1. The check first read them at -22.3 %, which showed two faults (review case E-7). The table's interpolation between levels 3 and 10 divided the two levels as integers, and the gap from level 3 to 10 was too wide at the pfet mirrors' level, so the table now holds a row at level 5 as well.
+
+The bias network's rows cover the units and feeds that run saturated: M1N, M3N and MA5N of the nfet generator, M1P, M3P, MA5P and M6P of the pfet generator, and the pfet feeds MS1A to MS2B of VCN and VBN. Their VDS comes from the generators' levels, so a wrong level or sign there shows in the gds rows. A copy of lib/gorvik/model.tcl that takes MS1B's VDS as VDD - VSD(MS1A) + VCN in place of VDD - VSD(MS1A) - VCN reads its gds at the table's last VDS. In one run of `gorvik predict` on that copy, ngspice's gds came out 91.6 % over the prediction and the row failed (test predict-2.gds.MS1B), while every other row held. The generators' series devices (MB5N, MB7N, MB5P, MB7P and MA7P) have no row, because the model takes each chain as one device and ngspice reports one device of it.
 
 The model's visible poles are OUT (944 Hz, weight 1.0) and the SY pair (52.4 MHz, weight 0.83). An NS pair at 4.8 MHz (the class AB network) has weight 0.32, and an F1 pair at 95 MHz has 0.43. The poles of the generators and their gate lines lie between 0.6 and 53 MHz with weights under 0.007. The four-node matrix with its capacitances restored gives 88.64 dB, a GBW of 18.45 MHz, 57.5 degrees and poles at 945 Hz (OUT), 14.1 MHz (G), 69.3 MHz (Y) and 530 MHz (X).
 
@@ -115,3 +119,4 @@ tests/predict.test applies each patch to a copy of bin and lib and runs the chec
 - The class AB rows run at rest, full sink and full source, not at every output level of the classab bench.
 - The table's cgd and cdb are taken at one bias (level 3, VDS = 0.9 V) for every device.
 - The model's bias generators run at the levels that (3.7) sets, not at their own solved operating point.
+- Every device's n and nb come from the table, which fits them at VSB = 0. A device's VSB moves only its VGS, which the model does not use, so the body effect is missing from the cascodes and the input pair. For MS alone at its own current, ngspice's gm + gmbs + gds falls to 0.9691 of its value when VSB goes from 0 to 1 V, and the model's gms does not move (test model-5.4, a listed miss).
