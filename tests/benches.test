@@ -10,24 +10,18 @@ file mkdir $scratch
 
 # A bench deck as signoff runs it on a stand-in of tests/cases/benches
 # (standin.spice unless cell names another): the corner's vdd as a
-# parameter, the stand-in's sources set by params, and no kit models.
-# Returns ngspice's exit code, its output, the figures it printed and the
-# run folder.
+# parameter, the stand-in's sources set by params, and no kit models, run
+# by gorvik::spice::batch. Returns 1 when ngspice exited non-zero (else 0),
+# its output, the figures it printed and the run folder.
 proc standin {key bench params {cell standin}} {
     global root scratch
     set lines [split [string trim [gorvik::readfile [file join $root benches $bench.sp] "bench"]] \n]
     set deck [list [lindex $lines 0] ".param vdd=1.8" \
         ".include \"[file join $root tests cases benches $cell.spice]\"" \
         {*}[lmap {name value} $params {string cat ".param $name=$value"}] {*}[lrange $lines 1 end]]
-    set folder [file join $scratch $key]
-    file mkdir $folder
-    gorvik::writefile [file join $folder deck.sp] [join $deck \n]
-    gorvik::writefile [file join $folder .spiceinit] "set num_threads=1\nset ngbehavior=hsa"
-    set here [pwd]
-    cd $folder
-    set code [catch {exec ngspice -b deck.sp 2>@1} output]
-    cd $here
-    list $code $output [printed $output] $folder
+    set run [gorvik::spice::batch [file join $scratch $key] [join $deck \n]]
+    set output [dict get $run log]
+    list [expr {[dict get $run status] != 0}] $output [printed $output] [dict get $run folder]
 }
 
 # The "name = value" lines of a run's output as a dict
@@ -64,14 +58,9 @@ foreach {number b e least} {1 3u 0 mn 2 0 3u mp} {
 test benches-1.3 {op bench with no busdrv to instantiate: ngspice fails and prints no figure} -body {
     global root scratch
     set lines [split [string trim [gorvik::readfile [file join $root benches op.sp] "bench"]] \n]
-    set folder [file join $scratch bare]
-    file mkdir $folder
-    gorvik::writefile [file join $folder deck.sp] [join [list [lindex $lines 0] ".param vdd=1.8" {*}[lrange $lines 1 end]] \n]
-    gorvik::writefile [file join $folder .spiceinit] "set num_threads=1"
-    set here [pwd]
-    cd $folder
-    catch {exec ngspice -b deck.sp 2>@1} output
-    cd $here
+    set run [gorvik::spice::batch [file join $scratch bare] \
+        [join [list [lindex $lines 0] ".param vdd=1.8" {*}[lrange $lines 1 end]] \n]]
+    set output [dict get $run log]
     list [regexp -nocase {error|unknown subckt|could not find} $output] [regexp -line {^iq_ua\s+=} $output]
 } -result {1 0}
 

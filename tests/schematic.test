@@ -17,14 +17,11 @@ set corner [dict merge [dict get $table corners tt_27] {name tt_27}]
 # with lines added at its control block's start and end
 proc bench {name {start {}} {end {}}} {
     global root scratch corner
-    set folder [file join $scratch $name]
-    file mkdir $folder
-    gorvik::writefile [file join $folder deck.sp] [gorvik::bench::signoff $name $corner \
-        [file join $root signoff busdrv.toml] [file join $root cells busdrv.spice] $start $end]
-    gorvik::writefile [file join $folder .spiceinit] "set num_threads=1\nset ngbehavior=hsa"
+    set folder [gorvik::spice::folder [file join $scratch $name] [gorvik::bench::signoff $name $corner \
+        [file join $root signoff busdrv.toml] [file join $root cells busdrv.spice] $start $end]]
     set here [pwd]
     cd $folder
-    set pipe [open "| ngspice -b deck.sp 2>@1" r]
+    set pipe [open "| ngspice -b deck.cir 2>@1" r]
     cd $here
     list $name $folder $pipe
 }

@@ -97,6 +97,19 @@ proc gorvik::spice::cores {} {
 }
 
 # RUN
+# A run folder made afresh: emptied, with the project's .spiceinit and the
+# deck as deck.cir; returns the folder's normalized path
+proc gorvik::spice::folder {folder deck} {
+    variable init
+    set folder [file normalize $folder]
+    file delete -force $folder
+    file mkdir $folder
+    gorvik::writefile [file join $folder .spiceinit] \
+        [join [lmap line [split [string trim $init] \n] {string trim $line}] \n]
+    gorvik::writefile [file join $folder deck.cir] $deck
+    return $folder
+}
+
 # Runs ngspice jobs in parallel, at most one a core. A job is a dict:
 #   folder  its run folder, emptied first
 #   deck    the deck's text
@@ -139,18 +152,12 @@ proc gorvik::spice::run {jobs {progress {}}} {
 
 proc gorvik::spice::start {job} {
     variable state
-    variable init
     foreach key {folder deck driver} {
         if {![dict exists $job $key]} {
             error "ngspice job has no $key"
         }
     }
-    set folder [file normalize [dict get $job folder]]
-    file delete -force $folder
-    file mkdir $folder
-    gorvik::writefile [file join $folder .spiceinit] \
-        [join [lmap line [split [string trim $init] \n] {string trim $line}] \n]
-    gorvik::writefile [file join $folder deck.cir] [dict get $job deck]
+    set folder [folder [dict get $job folder] [dict get $job deck]]
 
     set here [pwd]
     cd $folder
@@ -330,12 +337,7 @@ proc gorvik::spice::table {path} {
 # .spiceinit. A non-zero exit is returned as the status, not raised, so a
 # caller can read what a failed run printed.
 proc gorvik::spice::batch {folder deck} {
-    variable init
-    file delete -force $folder
-    file mkdir $folder
-    gorvik::writefile [file join $folder .spiceinit] \
-        [join [lmap line [split [string trim $init] \n] {string trim $line}] \n]
-    gorvik::writefile [file join $folder deck.cir] $deck
+    set folder [folder $folder $deck]
     set start [clock milliseconds]
     set saved [pwd]
     cd $folder
