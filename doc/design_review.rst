@@ -109,8 +109,9 @@ Findings
        (ss_m20) and 15.8 degrees (ff_85), so the estimate does not hold
        (S-1, doc/schematic.md). The settle bench prints the least MP and MN
        current on each edge and the 10 mV step's overshoot (S-3). Rows
-       classab_pm and classab_gm are stretch rows under
-       ``gorvik:bench:classab`` until they hold. .pz gives no usable pole
+       classab_pm and classab_gm are binding project rows, pending by their
+       exact items (``busdrv:spec:classab_pm``, ``classab_pm/schematic`` and
+       the gm twins) until they hold. .pz gives no usable pole
        on this block (E-4).
    * - R1-3
      - (A3.5) in Class AB CMOS Operational Amplifier for Low Supply Voltage
@@ -384,7 +385,7 @@ Findings
        0.289 V or more at 85 C (0.302 V at ff_85 against a vdsat of
        0.096 V, gms/gds 145), and no held device leaves saturation
        (doc/sizing.md, "Operating point"). The swing and classab benches
-       (``gorvik:bench:swing_low``, ``gorvik:bench:classab``) must still
+       (``gorvik:bench:swing_low``, rows classab_pm and classab_gm) must still
        confirm it on the extracted block.
    * - C-3
      - Cascoded bias feeds have a zero-current state. With VCN at 0 V every
@@ -659,8 +660,8 @@ Findings
      - The classab bench at every corner: 5.8, -9.0 and -16.2 degrees at
        1.35, 1.45 and 1.55 V at tt_27, and the least margin at 1.55 V at
        every corner, -36.7 degrees and -3.12 dB at ss_m20
-       (doc/schematic.md). Rows classab_pm and classab_gm, stretch rows
-       under ``gorvik:bench:classab`` in signoff/pending.
+       (doc/schematic.md). Rows classab_pm and classab_gm, binding project
+       rows pending by their exact items in signoff/pending.
    * - S-2
      - The settle bench's rising 1 V step (0.4 to 1.4 V) never settles at
        -20 C and 27 C and rings at about 38 MHz. At 85 C it takes 452 to
@@ -672,8 +673,9 @@ Findings
        tt_27 and every -20 C corner and takes 360 to 1942 ns at 85 C, and
        the falling edge takes 174 to 287 ns (doc/schematic.md). With line
        S held at its operating point the rising edge settles in 157 ns
-       (studies/slew). Rows settle and settle_mismatch stand pending
-       (``busdrv:spec:settle*``).
+       (studies/slew). Rows settle and settle_mismatch stand pending by their
+       exact items (``busdrv:spec:settle``, ``settle/schematic`` and the
+       mismatch twins).
    * - S-3
      - A 10 mV follower step overshoots 17 to 24 % while the main loop has
        67 to 69 degrees of phase margin. The class AB loop crosses at 9 to
@@ -691,10 +693,15 @@ Findings
        phase falls through -180 degrees near 50 MHz (tt_27). The full model
        gives 9.55 dB at tt_27.
      - medium
-     - Not mended yet. No row of the specification holds it, and the loop
-       bench prints it (gm_db).
-     - The loop bench at every corner (doc/schematic.md). The cause of the
-       difference from the model was not studied.
+     - Not mended yet. The binding project rows loop_gm (loop.gm_db, at
+       least 6 dB at every corner) and loop_gm_mismatch (40 samples at
+       ff_m20, where the eleven corners give the least, 4.41 dB) hold it,
+       pending by their exact items.
+     - The loop bench at every corner (doc/schematic.md); .ci/run on a
+       clean clone of 4fd4924 read 4.41 dB at ff_m20 to 5.52 dB at sf_85,
+       and make test on the commit that adds loop_gm_mismatch read 3.18 to
+       5.59 dB on its 40 samples at ff_m20. The cause of the difference
+       from the model was not studied.
    * - E-9
      - The plan's slewing budget, (I0/2)/CC2, gives 9.63 V/us, and the
        settle bench reads 15.37 V/us rising and 14.86 V/us falling at

@@ -19,7 +19,7 @@ VDDO, VSSO and VSSI let a bench measure each output device's current on the extr
 
 ## What is built now
 
-The first two leaf cells, the ACM parameter table, the cascode generator and selector cells, busdrv's sizes and schematic, its open-loop model and the op, loop, psrr, settle and classab benches exist. The swing, noise, offset, cmrr and couple benches and the block's layout are not built yet, and each stands as a row of signoff/pending. Until the layout exists, `signoff run` holds busdrv's schematic to each row (the items ROW/schematic). On the schematic gain, GBW, phase margin, supply current and PSRR from VDD meet their limits at all eleven corners and on their mismatch samples, while the class AB loop has no margin near 1.55 V and the rising settle edge rings there (doc/schematic.md, doc/psrr.md). benches/README.md lists the benches and their figures. The loop, settle and classab decks write their waveforms, and `bin/gorvik figures -bench NAME`, their post script in signoff/busdrv.toml, reads the crossings, margins and edges from them.
+The first two leaf cells, the ACM parameter table, the cascode generator and selector cells, busdrv's sizes and schematic, its open-loop model and the op, loop, psrr, settle and classab benches exist. The swing, noise, offset, cmrr and couple benches and the block's layout are not built yet, and each stands as a row of signoff/pending. Until the layout exists, `signoff run` holds busdrv's schematic to each row (the items ROW/schematic). On the schematic gain, GBW, phase margin, supply current and PSRR from VDD meet their limits at all eleven corners and on their mismatch samples, while the class AB loop has no margin near 1.55 V, the rising settle edge rings there, and the main loop's gain margin is 4.4 to 5.5 dB against the 6 dB of the project's row loop_gm (doc/schematic.md, doc/psrr.md). benches/README.md lists the benches and their figures. The loop, settle and classab decks write their waveforms, and `bin/gorvik figures -bench NAME`, their post script in signoff/busdrv.toml, reads the crossings, margins and edges from them.
 
 | Leaf | Content | Layout | Schematic |
 |---|---|---|---|

@@ -38,5 +38,7 @@ The classab and settle benches show the class AB loop without margin near the to
 | classab_pm (at least 55 degrees) | -36.7 degrees at ss_m20 at 1.55 V, -16.2 at tt_27 | 15.8 degrees at ff_85 | `signoff run signoff/busdrv.toml --only spec -j 2` on commit fe8addb's files |
 | classab_gm (at least 6 dB) | -3.12 dB at ss_m20 at 1.55 V, -1.37 at tt_27 | 1.29 dB at ff_85 | the same run |
 | settle (at most 500 ns) | the rising edge never settles at tt_27 and every -20 C corner, 1942 ns at ss_85 | 359.6 ns at ff_85 | the same run |
+| loop_gm (at least 6 dB) | 4.41 dB at ff_m20 | 5.52 dB at sf_85 | .ci/run on a clean clone of 4fd4924 |
+| loop_gm_mismatch (at least 6 dB, 40 samples at ff_m20) | 3.18 dB (sample 6), every sample under 6 dB | 5.59 dB | make test on the commit that adds the row |
 
-No design attempt on these rows is recorded yet. The rows stand in signoff/pending with these figures (`gorvik:bench:classab`, `busdrv:spec:settle*`). studies/slew shows that with line S held at its operating point the rising edge settles in 157 ns, so the ringing belongs to the class AB loop.
+No design attempt on these rows is recorded yet. The rows stand in signoff/pending with these figures by their exact items (`busdrv:spec:classab_pm`, `classab_pm/schematic`, `classab_gm`, `classab_gm/schematic`, `settle`, `settle/schematic`, `settle_mismatch`, `settle_mismatch/schematic`, and `loop_gm`, `loop_gm/schematic`, `loop_gm_mismatch`, `loop_gm_mismatch/schematic` for the main loop's gain margin, design review E-8). studies/slew shows that with line S held at its operating point the rising edge settles in 157 ns, so the ringing belongs to the class AB loop.

@@ -4,7 +4,7 @@ The benches of benches/ (benches/README.md) run on the sized schematic, cells/bu
 
 ## Runs
 
-Every figure below comes from `signoff run signoff/busdrv.toml --only spec -j 2` on the schematic, benches and lib/gorvik/figures.tcl of commit fe8addb, read from the runs' logs in build/signoff. That run took 1126 s on two cores. The classab rows were still binding in it, and they are stretch rows now, which changes no figure. The first full run of the new benches, before `noopiter` joined the [spice] options, gave the same figures to the last printed digit.
+Every figure below comes from `signoff run signoff/busdrv.toml --only spec -j 2` on the schematic, benches and lib/gorvik/figures.tcl of commit fe8addb, read from the runs' logs in build/signoff. That run took 1126 s on two cores. The classab rows were binding in it, were stretch rows for a while after, and are binding project rows again, none of which changes a figure. The first full run of the new benches, before `noopiter` joined the [spice] options, gave the same figures to the last printed digit.
 
 | Bench | Runs | Wall time a run |
 |---|---|---|
@@ -31,7 +31,7 @@ Every figure below comes from `signoff run signoff/busdrv.toml --only spec -j 2`
 | fs_85 | 87.81 | 16.07 | 68.49 | 5.39 | 98.10 | 79.86 | 56.92 | 48.76 |
 | limit | 80 | 10 | 55 | none | 120 | 45 | none | none |
 
-The main loop crosses 0 dB once at every corner. Its gain margin is only 4.4 to 5.5 dB. At tt_27 the loop gain flattens at about -2 dB from 25 to 40 MHz, and the phase falls from -122 to -199 degrees between 30 and 60 MHz, near the 38 MHz at which the rising settle edge rings. The full model gives 9.55 dB of gain margin at tt_27. The cause of the difference was not studied. No row of the specification holds the main loop's gain margin, and design review E-8 carries it.
+The main loop crosses 0 dB once at every corner. Its gain margin is only 4.4 to 5.5 dB. At tt_27 the loop gain flattens at about -2 dB from 25 to 40 MHz, and the phase falls from -122 to -199 degrees between 30 and 60 MHz, near the 38 MHz at which the rising settle edge rings. The full model gives 9.55 dB of gain margin at tt_27. The cause of the difference was not studied. Since 4fd4924 the binding project rows loop_gm and loop_gm_mismatch hold the main loop's gain margin to 6 dB; they stand pending, and design review E-8 carries them.
 
 ## Mismatch rows
 

@@ -167,7 +167,7 @@ On the committed schematic every start ends in the biased state at both corners,
 
 ## Not yet done
 
-- The class AB loop's margins are first estimates with rough capacitances. `gorvik predict` (doc/model.md) measures the loop at tt_27 at rest, full sink and full source, and at full source it reads 17.6 degrees where this estimate holds at least 55.3 (review case E-5). The classab bench (`gorvik:bench:classab`) must measure every corner and output level, and the network's zero must be run at the resistor and capacitor corners.
+- The class AB loop's margins are first estimates with rough capacitances. `gorvik predict` (doc/model.md) measures the loop at tt_27 at rest, full sink and full source, and at full source it reads 17.6 degrees where this estimate holds at least 55.3 (review case E-5). The classab bench (rows classab_pm and classab_gm) must measure every corner and output level, and the network's zero must be run at the resistor and capacitor corners.
 - The main loop's phase margin estimate leaves out the X path and G's pole, which the AC run above shows to matter at ff_85.
 - MD stays at one finger, the output mirror's ratio of 8. G's pole at full sink is 10.8 MHz at tt_27, and the class AB estimate carries G through CC1's return at X. Whether MD needs more current at full sink (review case R2-3, D-3) is left to the classab bench.
 - The unit choice of step 1 compares first-order IQ. With the second-order terms the chosen pair gives 36.3 uA at tt_27 (+3.8 % on the target), and 4 units over a diode of 3 would give about 33.8 uA (-3.4 %), so the two lie about equally far from it. The choice was left as it is, since the class AB redesign of review case S-1 may move the output stage.
