@@ -32,7 +32,8 @@ K-1 to K-4, and a review of the class AB change found D-1 to D-4. Rows E-1 to
 E-10 are cases that the project's own ngspice runs found. A review of the
 first runs of the sized schematic found S-1 to S-4. S-1 to S-3 (the class AB
 loop at high output levels, the settle bench's ringing and overshoot) are
-shown by the classab and settle benches and are not mended yet. A review of
+mended on the schematic by the sense filter of S-5 (doc/classab.md), which
+the classab, settle and loop benches cover at every corner. A review of
 the benches on the schematic and of the layout plan found L-1 to L-5, of
 which L-4, the pending list's wildcards, is mended and entered here.
 
@@ -104,14 +105,13 @@ Findings
        holds 55.3 degrees at every corner and state by that estimate
        (doc/sizing.md). The classab bench (benches/classab.sp) probes the
        loop with Middlebrook's two injections between SO and SI at rest and
-       at 16 output levels at every corner. It holds 56.6 to 74.6 degrees at
-       rest, but at 1.55 V every corner falls to between -36.7 degrees
-       (ss_m20) and 15.8 degrees (ff_85), so the estimate does not hold
-       (S-1, doc/schematic.md). The settle bench prints the least MP and MN
-       current on each edge and the 10 mV step's overshoot (S-3). Rows
-       classab_pm and classab_gm are binding project rows, pending by their
-       exact items (``busdrv:spec:classab_pm``, ``classab_pm/schematic`` and
-       the gm twins) until they hold. .pz gives no usable pole
+       at 16 output levels at every corner. With the sense filter (S-5) it
+       holds 56.59 degrees and 6.08 dB least over the eleven corners (rows
+       classab_pm and classab_gm, doc/classab.md), and the estimate, which
+       misses the bench at every state, no longer chooses the network. On 40
+       samples the loop misses (classab_pm_mismatch, classab_gm_mismatch,
+       pending). The settle bench prints the least MP and MN current on each
+       edge and the 10 mV step's overshoot (S-3). .pz gives no usable pole
        on this block (E-4).
    * - R1-3
      - (A3.5) in Class AB CMOS Operational Amplifier for Low Supply Voltage
@@ -273,12 +273,12 @@ Findings
        settle_mismatch.
      - The six rows run 40 samples each at the corner where the eleven
        corners meet the row least, with the reason in ``signoff/busdrv.toml``
-       (doc/schematic.md). On the schematic gain (85.05 dB least, sf_85),
-       GBW (12.55 MHz, ss_85), phase margin (58.03 degrees, ff_85), supply
-       current (114.2 uA, ss_m20) and PSRR from VDD (76.95 dB, ss_85) hold
-       every sample. Settling fails at sf_m20, where the rising edge does not
-       settle (S-2). Every row stays pending under the locked rows until it
-       runs after extraction.
+       (doc/schematic.md). On the schematic of the sense filter gain (87.55
+       dB least, sf_85), GBW (11.04 MHz, ss_85), phase margin (56.18
+       degrees, ff_85), supply current (118.2 uA, ss_m20) and PSRR from VDD
+       (76.57 dB, ss_85) hold every sample. Settling misses on 18 of 40
+       samples at ss_85 on the falling edge (557.9 ns most, S-5). Every row
+       stays pending under the locked rows until it runs after extraction.
    * - R2-3
      - Nothing in the plan checks the class AB loop's margin where MD idles.
        With MD at 2 uA, gm of 36 uS and C_G + CC1 of 0.5 pF, the pole at G is
@@ -618,12 +618,15 @@ Findings
        reads 17.6 degrees at a 33.5 MHz crossover. The full model agrees
        (18.0 degrees at 38.5 MHz).
      - high
-     - Not fixed yet. The class AB network must be sized from the full model
-       or from the classab bench, not from the sizing's estimate.
-     - ``gorvik predict``'s rows classab_pm at source (doc/model.md). Over
-       the output range the classab bench finds the least margin at 1.55 V
-       at every corner, not at full source: at tt_27 it reads 17.2 degrees
-       at 1.65 V and -16.2 degrees at 1.55 V (S-1).
+     - The class AB network is chosen from the classab bench over the eleven
+       corners and given by the targets (spec/busdrv.tcl, classab network).
+       The estimate, now in lib/gorvik/classab.tcl, only prints its margins.
+     - ``gorvik predict``'s rows classab_pm at source (doc/model.md).
+       tests/classab.test holds the estimate against the classab bench at
+       tt_27 at rest and at all 16 levels (crossover within 30 %, margin
+       within 10 degrees). Every state misses and is listed in tests/misses,
+       because the estimate leaves out the path through G, MP, OUT and CC2
+       (doc/classab.md).
    * - E-6
      - A model that takes every bias feed as its output resistance alone puts
        VCN's supply sensitivity 100 times low (5.5e-5 against 6.5e-3 V/V in
@@ -655,53 +658,85 @@ Findings
        ends of the range hold. The sizing's estimate, which checked rest,
        full sink and full source, printed 56.2 degrees least.
      - high
-     - Not mended yet. The loop must hold 55 degrees and 6 dB at rest and
-       at every level from 0.15 to 1.65 V at every corner.
-     - The classab bench at every corner: 5.8, -9.0 and -16.2 degrees at
-       1.35, 1.45 and 1.55 V at tt_27, and the least margin at 1.55 V at
-       every corner, -36.7 degrees and -3.12 dB at ss_m20
-       (doc/schematic.md). Rows classab_pm and classab_gm, binding project
-       rows pending by their exact items in signoff/pending.
+     - The peak runs from line S through M9, X, MI and G, through MP to OUT,
+       back through CC2 into SY and Y, and through MSN's gate into the
+       selector (studies/classab, doc/classab.md). The sense gates are fed
+       from X and Y through a filter (S-5), CC2 goes to three units and the
+       network to 1.21 kOhm and 97.2 pF.
+     - The classab bench at every corner on the sized schematic: 56.59
+       degrees least (ss_m20) and 6.08 dB least (ff_m20) over rest and the
+       16 levels, against -36.7 degrees and -3.12 dB before (doc/classab.md, from
+       ``signoff run --only spec`` on the commit that adds the filter). Rows
+       classab_pm and classab_gm hold on the schematic. On 40 samples the
+       new rows classab_pm_mismatch (52.59 degrees least at ss_m20) and
+       classab_gm_mismatch (4.58 dB at ff_m20) miss and stand pending, with
+       the attempts in doc/attempts.md.
    * - S-2
      - The settle bench's rising 1 V step (0.4 to 1.4 V) never settles at
        -20 C and 27 C and rings at about 38 MHz. At 85 C it takes 452 to
        520 ns, and falling steps take 210 to 257 ns.
      - high
-     - Not mended yet. It follows S-1, since the rising edge ends where the
-       class AB loop has no margin.
-     - The settle bench at every corner: the rising edge never settles at
-       tt_27 and every -20 C corner and takes 360 to 1942 ns at 85 C, and
-       the falling edge takes 174 to 287 ns (doc/schematic.md). With line
-       S held at its operating point the rising edge settles in 157 ns
-       (studies/slew). Rows settle and settle_mismatch stand pending by their
-       exact items (``busdrv:spec:settle``, ``settle/schematic`` and the
-       mismatch twins).
+     - Mended with S-1, since the rising edge ended where the class AB loop
+       had no margin.
+     - The settle bench at every corner on the sized schematic: the rising
+       edge takes 251.7 to 411.9 ns and the falling edge 316.3 to 489.7 ns
+       (ss_85), so row settle holds (doc/classab.md). Row settle_mismatch,
+       now at ss_85, misses on the falling edge on 18 of 40 samples (557.9
+       ns most) and stands pending (S-5, doc/attempts.md).
    * - S-3
      - A 10 mV follower step overshoots 17 to 24 % while the main loop has
        67 to 69 degrees of phase margin. The class AB loop crosses at 9 to
        11 MHz at rest, under the main loop's 16 to 20 MHz.
      - medium
-     - Not mended yet. The settle bench prints the overshoot at every
-       corner.
-     - The settle bench reads 17.3 to 26.2 % at the eleven corners (stretch
-       row overshoot), while the loop bench reads 62.4 to 71.8 degrees and
-       the classab bench crosses at 8.3 to 12.9 MHz at rest, under the main
-       loop's 13.9 to 23.5 MHz (doc/schematic.md).
+     - The settle bench prints the overshoot at every corner. With the sense
+       filter the class AB loop crosses at 3.8 to 6.1 MHz and no longer
+       passes the main loop's swing, and the overshoot follows the main
+       loop's own phase margin (doc/classab.md).
+     - The settle bench reads 4.60 to 6.34 % at the nine corners where the
+       main loop has 68 to 74 degrees, and 12.96 and 14.57 % at ff_m20 and
+       ff_85 (64.1 and 60.3 degrees), against 17.3 to 26.2 % before (stretch
+       row overshoot).
+   * - S-5
+     - The change of S-1 adds a filter at the sense gates: MSN's gate fed
+       from Y and MSI's from X through 20 kOhm of xhigh_po, with one mim unit
+       from each gate to VSS. The case it could break is the large-signal
+       edge at the slowest corner: the selector sees MP and MN through the
+       filter, and line S and CS wind up while MP is cut off on a falling
+       edge. It could also break the power-up, the IQ at rest and the
+       main loop, which leaned on the class AB loop in the mid band.
+     - high
+     - Worked through at ss_85 first, where RS and CS sit at their high
+       corner: the falling edge settles in 489.7 ns nominally, with a tail
+       that follows IQ back at a time constant near RS CS after MP and MN
+       overshoot together. CC2 at three units restores the main loop's
+       margin. The filter carries no DC current, so IQ and the operating
+       points do not move.
+     - The settle bench at ss_85 (489.7 ns) and on 40 samples there (18
+       over 500 ns, 557.9 ns most, row settle_mismatch pending, attempts in
+       doc/attempts.md). IQ: the op bench 99.9 to 104.5 uA over the corners
+       and ``gorvik opcheck`` at every corner. The power-up at ss_m20 and
+       ff_85 is ``make startup``'s. The main loop: the loop bench, 60.29 degrees
+       and 9.10 dB least.
    * - E-8
      - The main loop's gain margin is only 4.4 to 5.5 dB at every corner.
        Its loop gain flattens at about -2 dB from 25 to 40 MHz while the
        phase falls through -180 degrees near 50 MHz (tt_27). The full model
        gives 9.55 dB at tt_27.
      - medium
-     - Not mended yet. The binding project rows loop_gm (loop.gm_db, at
-       least 6 dB at every corner) and loop_gm_mismatch (40 samples at
-       ff_m20, where the eleven corners give the least, 4.41 dB) hold it,
-       pending by their exact items.
+     - Mended by the sense filter (S-5). The binding project rows loop_gm
+       (loop.gm_db, at least 6 dB at every corner) and loop_gm_mismatch (40
+       samples at ff_m20) hold it. A voltage-injection probe had shown the
+       margin with the class AB loop opened only slightly higher, and the
+       filter, which keeps the main loop's swing out of the selector, took it
+       from 4.8 to 9.3 dB at tt_27 with the network of the review's trial
+       (studies/classab, design1.trials).
      - The loop bench at every corner (doc/schematic.md); .ci/run on a
        clean clone of 4fd4924 read 4.41 dB at ff_m20 to 5.52 dB at sf_85,
        and make test on the commit that adds loop_gm_mismatch read 3.18 to
-       5.59 dB on its 40 samples at ff_m20. The cause of the difference
-       from the model was not studied.
+       5.59 dB on its 40 samples at ff_m20. On the sized schematic of the
+       filter the loop bench reads 9.10 dB least (ff_m20) and the 40 samples
+       8.16 dB least. Both rows hold on the schematic and stay pending only
+       for the extracted block.
    * - E-9
      - The plan's slewing budget, (I0/2)/CC2, gives 9.63 V/us, and the
        settle bench reads 15.37 V/us rising and 14.86 V/us falling at

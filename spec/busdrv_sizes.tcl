@@ -26,11 +26,11 @@ devices {
     MS1B {device pfet_01v8 length 2 width 3 fingers 1 parallel 1 chain 1 drain vcn gate vcp source ns1 bulk vdd}
     MS2A {device pfet_01v8 length 2 width 3 fingers 1 parallel 1 chain 1 drain ns2 gate vbp source vdd bulk vdd}
     MS2B {device pfet_01v8 length 2 width 3 fingers 1 parallel 1 chain 1 drain vbn gate vcp source ns2 bulk vdd}
-    M0 {device nfet_01v8 length 2 width 3 fingers 8 parallel 1 chain 1 drain tail gate vbn source vss bulk vss}
+    M0 {device nfet_01v8 length 2 width 3 fingers 10 parallel 1 chain 1 drain tail gate vbn source vss bulk vss}
     M1 {device nfet_01v8 length 1 width 5 fingers 2 parallel 1 chain 1 drain f1 gate inn source tail bulk vss}
     M2 {device nfet_01v8 length 1 width 5 fingers 2 parallel 1 chain 1 drain f2 gate inp source tail bulk vss}
-    M3 {device pfet_01v8 length 2 width 3 fingers 18 parallel 1 chain 1 drain f1 gate vbp source vdd bulk vdd}
-    M4 {device pfet_01v8 length 2 width 3 fingers 18 parallel 1 chain 1 drain f2 gate vbp source vdd bulk vdd}
+    M3 {device pfet_01v8 length 2 width 3 fingers 19 parallel 1 chain 1 drain f1 gate vbp source vdd bulk vdd}
+    M4 {device pfet_01v8 length 2 width 3 fingers 19 parallel 1 chain 1 drain f2 gate vbp source vdd bulk vdd}
     M5 {device pfet_01v8 length 2 width 3 fingers 14 parallel 1 chain 1 drain x gate vcp source f1 bulk vdd}
     M6 {device pfet_01v8 length 2 width 3 fingers 14 parallel 1 chain 1 drain y gate vcp source f2 bulk vdd}
     M7 {device nfet_01v8 length 2 width 3 fingers 14 parallel 1 chain 1 drain x gate vcn source sx bulk vss}
@@ -42,8 +42,8 @@ devices {
     MP {device pfet_01v8 length 0.5 width 5 fingers 8 parallel 1 chain 1 drain out gate g source vddo bulk vddo}
     MD {device pfet_01v8 length 0.5 width 5 fingers 1 parallel 1 chain 1 drain g gate g source vddo bulk vddo}
     MI {device nfet_01v8 length 0.5 width 5 fingers 1 parallel 1 chain 1 drain g gate x source vssi bulk vss}
-    MSN {device nfet_01v8 length 0.5 width 5 fingers 1 parallel 1 chain 1 drain dn gate y source vss bulk vss}
-    MSI {device nfet_01v8 length 0.5 width 5 fingers 1 parallel 1 chain 1 drain dp gate x source vss bulk vss}
+    MSN {device nfet_01v8 length 0.5 width 5 fingers 1 parallel 1 chain 1 drain dn gate yf source vss bulk vss}
+    MSI {device nfet_01v8 length 0.5 width 5 fingers 1 parallel 1 chain 1 drain dp gate xf source vss bulk vss}
     MDP1 {device nfet_01v8 length 1 width 5 fingers 2 parallel 1 chain 1 drain vss gate vss source tail bulk vss}
     MDP2 {device nfet_01v8 length 1 width 5 fingers 2 parallel 1 chain 1 drain vss gate vss source tail bulk vss}
     SM4 {device pfet_01v8 length 0.5 width 5 fingers 1 parallel 1 chain 1 drain dn gate dn source vdd bulk vdd}
@@ -56,10 +56,14 @@ devices {
 
 capacitors {
     CC1 {units 2 top g bottom f1 width 10 length 10}
-    CC2 {units 2 top sy bottom out width 10 length 10}
-    CS {units 104 top ns bottom vss width 10 length 10}
+    CC2 {units 3 top sy bottom out width 10 length 10}
+    CS {units 468 top ns bottom vss width 10 length 10}
+    CFN {units 1 top yf bottom vss width 10 length 10}
+    CFP {units 1 top xf bottom vss width 10 length 10}
 }
 
 resistors {
-    RS {model sky130_fd_pr__res_xhigh_po_1p41 length 1.105 a so b ns bulk vss}
+    RS {model sky130_fd_pr__res_xhigh_po_2p85 length 1.625 a so b ns bulk vss}
+    RFN {model sky130_fd_pr__res_xhigh_po_0p35 length 2.740 a y b yf bulk vss}
+    RFP {model sky130_fd_pr__res_xhigh_po_0p35 length 2.740 a x b xf bulk vss}
 }

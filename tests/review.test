@@ -159,7 +159,7 @@ test review-5.2 {R1-2: the class AB loop's crossover at tt_27 at rest within a f
 
 test review-5.3 {R1-2: the class AB loop gain at 100 kHz at tt_27 within 5 dB of the estimate} -body {
     set network [dict get $design network]
-    lassign [gorvik::size::loop [dict replace [gorvik::size::parts $design tt_27 rest] \
+    lassign [gorvik::classab::loop [dict replace [gorvik::classab::parts $design tt_27 rest] \
         resistance [dict get $network resistance] capacitance [dict get $network capacitance]] 1e5] re im
     set predicted [expr {20.0 * log10(hypot($re, $im))}]
     list [expr {abs([figure probe low] - $predicted) <= 5.0}] [format "Middlebrook %.1f dB, estimate %.1f dB" [figure probe low] $predicted]

@@ -126,6 +126,8 @@ foreach {number option file message} {
     2 -targets targets_no_pm.tcl {gorvik size: the targets have no goal pm}
     3 -targets targets_unbalanced.tcl {gorvik size: targets file * is not a Tcl dict: *}
     4 -limits limits_no_gbw.toml {gorvik size: limits file * has no binding row gbw, which the sizing needs}
+    5 -targets targets_no_sense.tcl {gorvik size: targets file * has no sense resistance}
+    6 -targets targets_network_garbled.tcl {gorvik size: targets file *: classab network resistance = '1.2k' must be a positive number}
 } {
     test size-4.$number "bin/gorvik size $option $cases/$file -out a folder of earlier files" -body {
         lassign [gorvik bin/gorvik size $option [file join $cases $file] -out $relative/kept] code output

@@ -60,7 +60,7 @@ proc gorvik::figures::crossing {points} {
             if {!($f > $f0)} {
                 error "the loop gain's frequencies do not rise at $f Hz"
             }
-            set phase [gorvik::size::unwrap $phase $p0]
+            set phase [gorvik::classab::unwrap $phase $p0]
             if {($m0 - 1.0) * ($magnitude - 1.0) < 0 || ($magnitude == 1.0 && $m0 != 1.0)} {
                 set t [expr {log($m0) / (log($m0) - log($magnitude))}]
                 set at [expr {exp(log($f0) + $t * (log($f) - log($f0)))}]
@@ -74,7 +74,7 @@ proc gorvik::figures::crossing {points} {
             if {$f <= 0} {
                 error "the loop gain's lowest frequency is $f Hz"
             }
-            set phase [gorvik::size::unwrap $phase 0.0]
+            set phase [gorvik::classab::unwrap $phase 0.0]
         }
         set previous [list $f $magnitude $phase]
     }

@@ -73,7 +73,7 @@ proc gorvik::writefile {path text} {
     writefiles [list $path] [list $text]
 }
 
-foreach part {sizes leaf acm limits spice mim extract acmcheck cascode selector cells size quiescent bench opcheck model figures predict pending} {
+foreach part {sizes leaf acm limits spice mim extract acmcheck cascode selector cells size classab quiescent bench opcheck model figures predict pending} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 

@@ -859,8 +859,9 @@ proc gorvik::model::point {design corner state} {
 }
 
 # THE FULL MODEL
-# Nodes of the folded cascode (TAIL, F1, F2, X, Y, SX, SY), the output stage
-# (G, OUT), the selector (DN, DP, XA, XB), line S (SO, NS, SI) and the bias
+# Nodes of the folded cascode (TAIL, F1, F2, X, Y, SX, SY), the sense gates
+# behind their filter (XF, YF), the output stage (G, OUT), the selector (DN,
+# DP, XA, XB), line S (SO, NS, SI) and the bias
 # network: M3 and M4's gate line VBP, both cascode generators (VCP, VCN),
 # the tail's VBN and the feeds of VCN and VBN, with inputs INP, INN and VDD.
 # IBIAS, the gate of every nfet feed, is held by its reference and sits at
@@ -877,7 +878,7 @@ proc gorvik::model::full {design corner state configuration {probe 0}} {
     set conditions [dict get $design conditions]
     set devices [gorvik::size::devices $design]
     set point [point $design $corner $state]
-    set nodes {tail f1 f2 x y sx sy g out dn dp xa xb so ns si vbp np1 vcp xp5 xp7 vg7p xp6 vcn xn5 xn7 vbn nn1 ns1 ns2}
+    set nodes {tail f1 f2 x y xf yf sx sy g out dn dp xa xb so ns si vbp np1 vcp xp5 xp7 vg7p xp6 vcn xn5 xn7 vbn nn1 ns1 ns2}
     set inputs {inp vdd}
     set aliases {vss 0 vddo vdd vsso 0 vssi 0 return 0 ibias 0}
     switch -- $configuration {
@@ -912,12 +913,16 @@ proc gorvik::model::full {design corner state configuration {probe 0}} {
         set network [branch $network g $node 0 [expr {1.0 / [lindex $feeds $index 1]}]]
     }
 
-    # Compensation, line S's network and the load
+    # Compensation, line S's network, the sense filter and the load
     set unit [dict get $design unitcap]
     set network [branch $network c g f1 [expr {[dict get $design cc1] * $unit}]]
     set network [branch $network c sy out [expr {[dict get $design cc2] * $unit}]]
     set network [branch $network g so ns [expr {1.0 / [dict get $design network resistance]}]]
     set network [branch $network c ns 0 [dict get $design network capacitance]]
+    foreach {node filtered} {x xf y yf} {
+        set network [branch $network g $node $filtered [expr {1.0 / [dict get $design filter resistance]}]]
+        set network [branch $network c $filtered 0 [dict get $design filter capacitance]]
+    }
     set network [branch $network g out 0 [expr {1.0 / [dict get $conditions resistance]}]]
     set network [branch $network c out 0 [dict get $conditions capacitance]]
     if {$configuration eq "inverting"} {

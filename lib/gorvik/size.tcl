@@ -7,7 +7,6 @@ namespace eval gorvik::size {
     variable cox 8.3e-3                  ;# F/m^2, 01v8 devices (toxe 4.15 nm)
     variable overlap 0.25e-9             ;# F/m of gate edge, first estimates only
     variable junction 1.0e-3             ;# F/m^2 of drain area, first estimates only
-    variable states {rest sink source}
     variable headroom {ff_85 fs_85}      ;# corners of the stack checks
     variable steps                       ;# lines printed by the procedure
     variable entries                     ;# table entries by device, length, width and corner
@@ -122,6 +121,7 @@ proc gorvik::size::targets {path} {
         compensation {ratio least}
         classab {margin}
         mim {width length}
+        sense {resistance units}
     } {
         foreach name $names {
             if {![dict exists $targets $key $name]} {
@@ -147,6 +147,17 @@ proc gorvik::size::targets {path} {
             }
         }
     }
+    if {[dict exists $targets classab network]} {
+        foreach name {resistance capacitance} {
+            if {![dict exists $targets classab network $name]} {
+                error "targets file $path has no classab network $name"
+            }
+            set value [dict get $targets classab network $name]
+            if {![string is double -strict $value] || !($value > 0) || $value == Inf} {
+                error "targets file $path: classab network $name = '$value' must be a positive number"
+            }
+        }
+    }
     foreach device {nfet pfet} {
         foreach name {length width} {
             set value [dict get $targets output $device $name]
@@ -155,7 +166,7 @@ proc gorvik::size::targets {path} {
             }
         }
     }
-    foreach {key name} {pair fingers output sense output mirror} {
+    foreach {key name} {pair fingers output sense output mirror sense units} {
         set value [dict get $targets $key $name]
         if {![string is entier -strict $value]} {
             error "targets file $path: $key $name = '$value' must be a whole number"
@@ -411,7 +422,7 @@ proc gorvik::size::design {table targets conditions rows} {
     dict set design stage $checks
 
     # CLASS AB LOOP
-    set design [classab $design]
+    set design [gorvik::classab::network [gorvik::classab::filter $design]]
     dict set design checks $checks
     return $design
 }
@@ -557,8 +568,8 @@ proc gorvik::size::devices {design} {
         MP [dict get $output mp] 1 out g vddo vddo \
         MD [dict get $output md] 1 g g vddo vddo \
         MI [dict get $output mi] 1 g x vssi vss \
-        MSN [dict get $output msn] 1 dn y vss vss \
-        MSI [dict get $output msi] 1 dp x vss vss] {
+        MSN [dict get $output msn] 1 dn yf vss vss \
+        MSI [dict get $output msi] 1 dp xf vss vss] {
         set item [dict merge $unit [dict create parallel [parallel $unit] drain $drain gate $gate source $source bulk $bulk]]
         if {$count != 1} {
             dict set item fingers [expr {[dict get $unit fingers] * $count}]
@@ -806,256 +817,6 @@ proc gorvik::size::least {figures {sense least}} {
     lindex $pick 0
 }
 
-# CLASS AB LOOP
-# First estimate of the loop through line S, broken at SI: M9 and M10 move
-# X and Y together, the senses pass that to the selector's diodes, whose
-# stacks return it into the diode at S and the lag-lead network at SO.
-# Returns the loop gain at frequency f (Hz) as a complex {re im} pair.
-proc gorvik::size::loop {parts f} {
-    set w [expr {2.0 * acos(-1) * $f}]
-    set gm9 [dict get $parts gm9]
-    set gs [dict get $parts gs]
-    set cs [dict get $parts cs]
-    set resistance [dict get $parts resistance]
-    set capacitance [dict get $parts capacitance]
-
-    # Admittance at S: the diode, its capacitance and the network
-    set yre $gs
-    set yim [expr {$w * $cs}]
-    if {$capacitance > 0} {
-        set xc [expr {-1.0 / ($w * $capacitance)}]
-        set d [expr {$resistance * $resistance + $xc * $xc}]
-        set yre [expr {$yre + $resistance / $d}]
-        set yim [expr {$yim - $xc / $d}]
-    }
-
-    # Each side: its node impedance, with CC1's return at X below G's pole,
-    # times the selector diode's pole and the sense's share
-    set tre 0.0
-    set tim 0.0
-    foreach side {x y} {
-        set node [dict get $parts nodes $side]
-        set r [dict get $node r]
-        set are [expr {1.0 / $r}]
-        set aim [expr {$w * [dict get $node c]}]
-        set miller [dict get $node miller]
-        if {$miller > 0} {
-            set gmd [dict get $node gmd]
-            set bim [expr {$w * [dict get $node cg]}]
-            set num [expr {$w * $miller * [dict get $node gmi]}]
-            set d [expr {$gmd * $gmd + $bim * $bim}]
-            set are [expr {$are + $num * $bim / $d}]
-            set aim [expr {$aim + $num * $gmd / $d}]
-        }
-        set pim [expr {$w * [dict get $node cd] / [dict get $node gd]}]
-        # 1 / ((are + j aim) (1 + j pim))
-        set dre [expr {$are - $aim * $pim}]
-        set dim [expr {$aim + $are * $pim}]
-        set d [expr {$dre * $dre + $dim * $dim}]
-        set k [expr {[dict get $node gsense] * [dict get $node beta]}]
-        set tre [expr {$tre + $k * $dre / $d}]
-        set tim [expr {$tim - $k * $dim / $d}]
-    }
-    set d [expr {$yre * $yre + $yim * $yim}]
-    list [expr {$gm9 * ($tre * $yre + $tim * $yim) / $d}] [expr {$gm9 * ($tim * $yre - $tre * $yim) / $d}]
-}
-
-# Every 0 dB crossing of a loop gain, a command taking the frequency, on a
-# log grid from 10 kHz to 10 GHz with each crossing then bisected: the least
-# phase margin over the crossings and the crossing it sits at, the count of
-# crossings, and the gain margin where the phase, unwrapped from low
-# frequency, first reaches -180
-proc gorvik::size::crossing {command} {
-    set points 10                        ;# a decade
-    set last {}
-    set crossings {}
-    set gainmargin Inf
-    for {set k 0} {$k <= 6 * $points} {incr k} {
-        set f [expr {1e4 * pow(10.0, double($k) / $points)}]
-        lassign [response $command $f] magnitude phase
-        if {[llength $last]} {
-            lassign $last f0 m0 p0
-            set phase [unwrap $phase $p0]
-            if {($m0 - 1.0) * ($magnitude - 1.0) <= 0 && $m0 != $magnitude} {
-                set low $f0
-                set high $f
-                set above [expr {$m0 > 1.0}]
-                for {set step 0} {$step < 12} {incr step} {
-                    set middle [expr {sqrt($low * $high)}]
-                    if {([lindex [response $command $middle] 0] > 1.0) == $above} {
-                        set low $middle
-                    } else {
-                        set high $middle
-                    }
-                }
-                set middle [expr {sqrt($low * $high)}]
-                set at [unwrap [lindex [response $command $middle] 1] $p0]
-                lappend crossings [list $middle [expr {180.0 + $at}]]
-            }
-            if {$gainmargin == Inf && $p0 > -180.0 && $phase <= -180.0} {
-                set t [expr {(-180.0 - $p0) / ($phase - $p0)}]
-                set gainmargin [expr {-20.0 * (log10($m0) + (log10($magnitude) - log10($m0)) * $t)}]
-            }
-        }
-        set last [list $f $magnitude $phase]
-    }
-    if {![llength $crossings]} {
-        error "the loop gain never crosses 0 dB between 10 kHz and 10 GHz"
-    }
-    set worst [lindex [lsort -real -index 1 $crossings] 0]
-    dict create crossover [lindex $worst 0] pm [lindex $worst 1] gm $gainmargin crossings [llength $crossings]
-}
-
-# Magnitude and phase in degrees of a loop gain at f
-proc gorvik::size::response {command f} {
-    lassign [{*}$command $f] re im
-    list [expr {hypot($re, $im)}] [expr {atan2($im, $re) * 180.0 / acos(-1)}]
-}
-
-# A phase moved by whole turns to lie within 180 degrees of the one before
-proc gorvik::size::unwrap {phase previous} {
-    while {$phase - $previous > 180.0} {set phase [expr {$phase - 360.0}]}
-    while {$previous - $phase > 180.0} {set phase [expr {$phase + 360.0}]}
-    return $phase
-}
-
-# The loop's parts at a corner and output state from the ACM figures and
-# the first-estimate capacitances, without the network
-proc gorvik::size::parts {design corner state} {
-    set table [dict get $design table]
-    set targets [dict get $design targets]
-    set checks [dict get $design stage]
-    set devices [devices $design]
-    set current [dict get $design current]
-    set fold [expr {[dict get $design fold] * $current}]
-    set sense [dict get $targets output sense]
-    set figures [dict get $checks state $corner $state]
-    set in [dict get $figures in]
-    set ip [dict get $figures ip]
-    set per [dict get $checks scale $corner current]
-    set lp [expr {$ip / $sense / $per}]
-    set ln [expr {$in / $sense / $per}]
-    set step 1e-4
-    set out [gorvik::selector::output split $lp $ln]
-    set betap [expr {([gorvik::selector::output split [expr {$lp * (1 + $step)}] $ln] - $out) / ($lp * $step)}]
-    set betan [expr {([gorvik::selector::output split $lp [expr {$ln * (1 + $step)}]] - $out) / ($ln * $step)}]
-    set stack [expr {$out * $per}]
-    set m9 [figures $table [dict get $devices M9] $corner $fold]
-    set ms [figures $table [dict get $devices MS] $corner $stack]
-    foreach name [dict keys $devices] {
-        set c [capacitance [dict get $devices $name]]
-        set gate($name) [dict get $c gate]
-        set drain($name) [dict get $c drain]
-    }
-    set rx [dict get $checks rx $corner]
-    set unit [dict get $design selectorunit]
-    set nodes {}
-    foreach {side output cascode lower sensor sensed beta stackgates} [list \
-            x MI M5 M7 MSI [expr {$ip / $sense}] $betap {SM3 SM1B SM2A} \
-            y MN M6 M8 MSN [expr {$in / $sense}] $betan {SM4 SM1A SM2B}] {
-        set c [expr {$gate($output) + $gate($sensor) + $drain($cascode) + $drain($lower)}]
-        set cd $drain($sensor)
-        foreach name $stackgates {
-            set cd [expr {$cd + $gate($name)}]
-        }
-        dict set nodes $side [dict create r $rx c $c \
-            gsense [dict get [figures $table [dict get $devices $sensor] $corner $sensed] gm] \
-            gd [dict get [figures $table $unit $corner $sensed] gm] cd $cd beta $beta miller 0.0 gmi 0.0 gmd 1.0 cg 0.0]
-    }
-    set mirror [dict get $targets output mirror]
-    set cc1 [expr {[dict get $design cc1] * [dict get $design unitcap]}]
-    dict set nodes x miller $cc1
-    dict set nodes x gmi [dict get [figures $table [dict get $devices MI] $corner [expr {$ip / $mirror}]] gm]
-    dict set nodes x gmd [dict get [figures $table [dict get $devices MD] $corner [expr {$ip / $mirror}]] gm]
-    dict set nodes x cg [expr {$cc1 + $gate(MP) + $gate(MD) + $drain(MI)}]
-    set cs [expr {$gate(M9) + $gate(M10) + $gate(MS) + $drain(MS) + $drain(SM2A) + $drain(SM2B)}]
-    dict create gm9 [dict get $m9 gm] gs [dict get $ms gm] cs $cs nodes $nodes \
-        resistance 0 capacitance 0 stack $stack
-}
-
-# The lag-lead network at SO. The resistor sets the loop gain above the
-# network's zero, so it places the crossover at a share of the selector
-# diodes' pole at tt_27 at rest; the capacitor puts the zero at a share of
-# the crossover. Candidates run from the smallest capacitor up, and the
-# first that holds the margin at every corner and state is kept.
-proc gorvik::size::classab {design} {
-    variable states
-    set targets [dict get $design targets]
-    set classab [dict get $targets classab]
-    set unit [dict get $design unitcap]
-    set pi [expr {acos(-1)}]
-    set all {}
-    foreach corner [dict keys [dict get $design table corners]] {
-        foreach state $states {
-            dict set all $corner $state [parts $design $corner $state]
-        }
-    }
-    set typical [dict get $all tt_27 rest]
-    set pole [expr {[dict get $typical nodes x gd] / (2.0 * $pi * [dict get $typical nodes x cd])}]
-    set bare [crossing [list gorvik::size::loop $typical]]
-    say [format "class AB: without a network the loop crosses at %.4g MHz with %.3g degrees at tt_27 at rest; the selector's diodes sit at %.4g MHz" \
-        [expr {[dict get $bare crossover] * 1e-6}] [dict get $bare pm] [expr {$pole * 1e-6}]]
-
-    set candidates {}
-    foreach share [dict get $classab crossover] {
-        set crossover [expr {$share * $pole}]
-        set low 100.0
-        set high 1e5
-        for {set k 0} {$k < 12} {incr k} {
-            set r [expr {sqrt($low * $high)}]
-            set m [crossing [list gorvik::size::loop [dict replace $typical resistance $r capacitance 1.0]]]
-            if {[dict get $m crossover] > $crossover} {
-                set high $r
-            } else {
-                set low $r
-            }
-        }
-        if {[catch {resistor $r} drawn]} {
-            say "class AB: crossover share $share skipped: $drawn"
-            continue
-        }
-        set r [dict get $drawn resistance]
-        foreach zero [dict get $classab zero] {
-            set units [expr {int(ceil(1.0 / (2.0 * $pi * $r * $zero * $crossover * $unit)))}]
-            lappend candidates [list $units $r $drawn $share $zero]
-        }
-    }
-    set order {}
-    dict for {corner group} $all {
-        foreach state [dict keys $group] {
-            lappend order [list $corner $state]
-        }
-    }
-    foreach candidate [lsort -integer -index 0 $candidates] {
-        lassign $candidate units r drawn share zero
-        set worst {}
-        set results {}
-        foreach point $order {
-            set parts [dict get $all {*}$point]
-            set m [crossing [list gorvik::size::loop [dict replace $parts resistance $r capacitance [expr {$units * $unit}]]]]
-            dict set results {*}$point $m
-            if {![llength $worst] || [dict get $m pm] < [lindex $worst 2]} {
-                set worst [list {*}$point [dict get $m pm] [dict get $m crossover] [dict get $m gm]]
-            }
-            # A candidate that fails at one point is not run further
-            if {[dict get $m pm] < [dict get $classab margin]} break
-        }
-        set order [list [lrange $worst 0 1] {*}[lsearch -all -inline -not -exact $order [lrange $worst 0 1]]]
-        lassign $worst corner state pm fc gm
-        set verdict [expr {$pm >= [dict get $classab margin] ? "holds, least margin" : "fails, margin"}]
-        say [format "class AB: RS %.4g kOhm (%s, L %.3g um), CS %d units (%.4g pF), crossover share %g, zero share %g: %s %.3g degrees at %s %s, crossing %.4g MHz, gain margin %.3g dB" \
-            [expr {$r * 1e-3}] [dict get $drawn model] [dict get $drawn length] $units [expr {$units * $unit * 1e12}] $share $zero \
-            $verdict $pm $corner $state [expr {$fc * 1e-6}] $gm]
-        dict set design network [dict merge $drawn [dict create resistance $r capacitance [expr {$units * $unit}] units $units]]
-        dict set design classab $results
-        if {$pm >= [dict get $classab margin]} {
-            return $design
-        }
-    }
-    say "class AB: no candidate holds [dict get $classab margin] degrees; the largest capacitor tried is kept"
-    return $design
-}
-
 # RESISTOR
 # xhigh_po as the kit's combined models write it (models_resistors.spice),
 # nominal: two heads of 188.2/(weff + 1.41) Ohm and a body of
@@ -1121,7 +882,7 @@ proc gorvik::size::mainloop {design corner} {
         dict set result g_$state [expr {[dict get $md gm] / (2.0 * acos(-1) * $cg)}]
     }
     set parts [dict create gm1 [expr {$gm1 / 2.0}] cc2 $cc2 gmc $gmc cy $cy cl $cl gmn $gmn]
-    set crossing [crossing [list gorvik::size::mainresponse $parts]]
+    set crossing [gorvik::classab::crossing [list gorvik::size::mainresponse $parts]]
     dict set result pair [expr {sqrt($gmn * $gmc / ($cy * $cl)) / (2.0 * acos(-1))}]
     dict set result damping [expr {$cy * ($cl + $cc2) / ($gmn * $cc2) / 2.0 * sqrt($gmn * $gmc / ($cy * $cl))}]
     dict merge $result $crossing
@@ -1160,7 +921,7 @@ proc gorvik::size::feeds {design} {
     set gm1 [dict get [figures $table [dict get $devices M1] $corner $half] gm]
     set three [expr {([dict get $design fold] + [dict get $design tail] / 2) * $current}]
     set network [dict get $design network]
-    set loop [loop [dict replace [parts $design $corner rest] resistance [dict get $network resistance] \
+    set loop [gorvik::classab::loop [dict replace [gorvik::classab::parts $design $corner rest] resistance [dict get $network resistance] \
         capacitance [dict get $network capacitance]] 1e5]
     set rejection [expr {hypot(1.0 + [lindex $loop 0], [lindex $loop 1])}]
 
@@ -1306,11 +1067,14 @@ proc gorvik::size::sizesfile {design} {
     lappend lines "\}" "" "capacitors \{"
     set unit [dict get $design targets mim]
     foreach {name units top bottom} [list CC1 [dict get $design cc1] g f1 CC2 [dict get $design cc2] sy out \
-            CS [dict get $design network units] ns vss] {
+            CS [dict get $design network units] ns vss CFN [dict get $design filter units] yf vss \
+            CFP [dict get $design filter units] xf vss] {
         lappend lines "    $name \{units $units top $top bottom $bottom width [dict get $unit width] length [dict get $unit length]\}"
     }
     lappend lines "\}" "" "resistors \{" \
-        "    RS \{model [dict get $design network model] length [dict get $design network length] a so b ns bulk vss\}" "\}"
+        "    RS \{model [dict get $design network model] length [dict get $design network length] a so b ns bulk vss\}" \
+        "    RFN \{model [dict get $design filter model] length [dict get $design filter length] a y b yf bulk vss\}" \
+        "    RFP \{model [dict get $design filter model] length [dict get $design filter length] a x b xf bulk vss\}" "\}"
     join $lines \n
 }
 
@@ -1476,7 +1240,7 @@ proc gorvik::size::report {design rows} {
             [expr {[dict get $checks iq $corner] * 1e6}] [expr {[dict get $checks supply $corner] * 1e6}]]
     }
     set network [dict get $design network]
-    lassign [loop [dict replace [parts $design tt_27 rest] resistance [dict get $network resistance] \
+    lassign [gorvik::classab::loop [dict replace [gorvik::classab::parts $design tt_27 rest] resistance [dict get $network resistance] \
         capacitance [dict get $network capacitance]] 1e5] re im
     lappend lines [format "class AB: loop gain %.3g dB at 100 kHz at tt_27 at rest" [expr {20.0 * log10(hypot($re, $im))}]]
     set psrr [dict get $design targets goals psrr]

@@ -26,3 +26,4 @@ compensation {ratio 1.0 least 0.8e-12}
 mim {width 10 length 10}
 
 classab {crossover {0.3 0.2 0.15 0.1 0.07} zero {0.25 0.125} margin 55}
+sense {resistance 20e3 units 1}

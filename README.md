@@ -19,7 +19,7 @@ VDDO, VSSO and VSSI let a bench measure each output device's current on the extr
 
 ## What is built now
 
-The first two leaf cells, the ACM parameter table, the cascode generator and selector cells, busdrv's sizes and schematic, its open-loop model and the op, loop, psrr, settle and classab benches exist. The swing, noise, offset, cmrr and couple benches and the block's layout are not built yet, and each stands as a row of signoff/pending. Until the layout exists, `signoff run` holds busdrv's schematic to each row (the items ROW/schematic). On the schematic gain, GBW, phase margin, supply current and PSRR from VDD meet their limits at all eleven corners and on their mismatch samples, while the class AB loop has no margin near 1.55 V, the rising settle edge rings there, and the main loop's gain margin is 4.4 to 5.5 dB against the 6 dB of the project's row loop_gm (doc/schematic.md, doc/psrr.md). benches/README.md lists the benches and their figures. The loop, settle and classab decks write their waveforms, and `bin/gorvik figures -bench NAME`, their post script in signoff/busdrv.toml, reads the crossings, margins and edges from them.
+The first two leaf cells, the ACM parameter table, the cascode generator and selector cells, busdrv's sizes and schematic, its open-loop model and the op, loop, psrr, settle and classab benches exist. The swing, noise, offset, cmrr and couple benches and the block's layout are not built yet, and each stands as a row of signoff/pending. Until the layout exists, `signoff run` holds busdrv's schematic to each row (the items ROW/schematic). On the schematic every binding row, the class AB loop's margins and the main loop's gain margin included, holds at all eleven corners. On 40 mismatch samples the class AB loop's margins and the falling settle edge at ss_85 still miss, and stand pending (doc/classab.md, doc/schematic.md, doc/psrr.md). benches/README.md lists the benches and their figures. The loop, settle and classab decks write their waveforms, and `bin/gorvik figures -bench NAME`, their post script in signoff/busdrv.toml, reads the crossings, margins and edges from them.
 
 | Leaf | Content | Layout | Schematic |
 |---|---|---|---|
@@ -35,7 +35,7 @@ The two circuits that busdrv takes from the thesis are built and checked in ngsp
 | cells/cascode_nfet.spice, cells/cascode_pfet.spice | low-voltage cascode mirror with the series-device generator of thesis section 3.4, at the current density of busdrv's mirrors | doc/cascode.md |
 | cells/selector.spice | the split minimum-current selector with its two senses and an output pair standing in for MN and MP | doc/selector.md |
 
-`bin/gorvik size` sizes the whole block from spec/busdrv.tcl, the limits and the ACM table, checks its headroom, gain, GBW, settling and class AB margin at the eleven corners from the table, and writes spec/busdrv_sizes.tcl, spec/leaf_sizes.tcl and the flat schematic cells/busdrv.spice. doc/sizing.md gives the procedure, the sizes and the budget. `bin/gorvik opcheck` runs that schematic's operating point at every corner, at rest as a follower and at full sink and full source as the inverting amplifier, holds every signal-path device to saturation (VDS at least ngspice's vdsat and gms/gds at least the check gain) and IQ to its prediction, and writes the table to build/size/opcheck.tsv. `bin/gorvik startup` starts the schematic from VCN = 0 V and VCP = VDD, from line S at 0 V (each as an operating point and as a transient) and from a power-up, at ss_m20 and ff_85, and holds MN's and MP's currents to the plain operating point's. Both exit non-zero on a miss, and `make test` runs them. `bin/gorvik predict` builds busdrv's open-loop model from the ACM figures of the sizing (the four-node matrix of the thesis and a full model with the bias network and the class AB loop), runs ngspice at tt_27 on cells/busdrv.spice, compares gm and gds of the signal path, the selector's stacks and the bias network's units and feeds, VDSsat of the signal path, the DC gain, the poles, the phase margin, PSRR from VDD and the class AB loop at three states against the project's limits, writes build/size/predict.tsv and exits non-zero when a row fails. doc/model.md gives the model and its results. tests/predict.test runs it on the committed files, and on copies with the planted bugs of tests/patches/, so `make test` does not run it again as a stage.
+`bin/gorvik size` sizes the whole block from spec/busdrv.tcl, the limits and the ACM table, checks its headroom, gain, GBW and settling at the eleven corners from the table, prints its class AB estimate, and writes spec/busdrv_sizes.tcl, spec/leaf_sizes.tcl and the flat schematic cells/busdrv.spice. doc/sizing.md gives the procedure, the sizes and the budget. `bin/gorvik opcheck` runs that schematic's operating point at every corner, at rest as a follower and at full sink and full source as the inverting amplifier, holds every signal-path device to saturation (VDS at least ngspice's vdsat and gms/gds at least the check gain) and IQ to its prediction, and writes the table to build/size/opcheck.tsv. `bin/gorvik startup` starts the schematic from VCN = 0 V and VCP = VDD, from line S at 0 V (each as an operating point and as a transient) and from a power-up, at ss_m20 and ff_85, and holds MN's and MP's currents to the plain operating point's. Both exit non-zero on a miss, and `make test` runs them. `bin/gorvik predict` builds busdrv's open-loop model from the ACM figures of the sizing (the four-node matrix of the thesis and a full model with the bias network and the class AB loop), runs ngspice at tt_27 on cells/busdrv.spice, compares gm and gds of the signal path, the selector's stacks and the bias network's units and feeds, VDSsat of the signal path, the DC gain, the poles, the phase margin, PSRR from VDD and the class AB loop at three states against the project's limits, writes build/size/predict.tsv and exits non-zero when a row fails. doc/model.md gives the model and its results. tests/predict.test runs it on the committed files, and on copies with the planted bugs of tests/patches/, so `make test` does not run it again as a stage.
 
 devices/sky130_acm.tcl holds the ACM parameters of nfet_01v8 and pfet_01v8 at the eleven corners of the limits, for lengths of 0.5, 1, 2 and 4 um and finger widths of 1, 3 and 5 um, with a table of gds against VDS and each finger's gate-drain and drain-bulk capacitance. `bin/gorvik extract` writes it from ngspice DC sweeps and one AC point, and `bin/gorvik acmcheck` compares it with a second simulation at tt_27. doc/acm.md gives the method and the results.
 
@@ -62,6 +62,7 @@ A missing, non-numeric, negative or below-minimum size, or another kit, stops th
     bin/gorvik acm -device pfet_01v8 -length 1 -width 5 -corner ss_85
     bin/gorvik cascode -device nfet_01v8 -length 1 -width 5 -if 6 -gain 1000 -check 20
     bin/gorvik selector -ib 1 -iq 35e-6 -iout 75e-6
+    bin/gorvik classab -corner tt_27   # the sizing's class AB estimate at rest and at every output level of the classab bench
     bin/gorvik pending    # after signoff: does a row of signoff/pending cover an item that passes?
 
 `make test` fails when any of its stages fails. It builds every layout from source into build/, extracts the ACM table into build/devices/, writes the generated cells into build/cells/, sizes busdrv into build/size/, checks the MIM unit's extracted capacitance against a hand calculation (doc/mim_check.md), runs `signoff run signoff/busdrv.toml` whole, and then runs tests/all.tcl (which ends with the line `N passed, N failed`). The suite comes last because tests/pending.test reads the report of that signoff run. signoff's rebuilt check holds the committed devices/sky130_acm.tcl, cells/*.spice, spec/busdrv_sizes.tcl and spec/leaf_sizes.tcl equal to the ones just built, so a change that moves them is committed with `make commit-devices`, `make commit-cells` and `make commit-size`. Each stage prints its wall time. A test that fails and is named in tests/misses is printed as a listed miss and does not fail the suite. .ci/run installs the Debian packages it needs, then calls `make test` with an empty HOME and prints signoff/pending.

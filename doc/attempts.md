@@ -29,16 +29,47 @@ Every operating point of the schematic still needs a fallback after the direct i
 
 The fourth change came with the classab bench, which starts 34 operating points at each corner. `noopiter` joined `gminsteps=0` in the [spice] options, so ngspice goes to source stepping without first spending its direct iterations. Five operating points of the classab deck at tt_27 took 9.15 s before and 4.99 s after, and every figure of a whole `signoff run --only spec` came out the same to the last printed digit (doc/schematic.md, "Runs").
 
-## Class AB loop and settling on the schematic (design review S-1 to S-3)
+## Class AB loop and settling on the schematic (design review S-1 to S-3, E-8)
 
-The classab and settle benches show the class AB loop without margin near the top of the output range at every corner, and the rising 1 V edge, which ends at 1.4 V, ringing there. doc/schematic.md gives every corner.
+The classab and settle benches showed the class AB loop without margin near the top of the output range at every corner, the rising 1 V edge ringing there, and the main loop with 4.4 to 5.5 dB of gain margin. doc/classab.md gives the path of the peak and the change, and studies/classab/README.md every trial.
 
-| Row | Figure on the schematic | Best corner | Run |
+| Row | Figure before this work | Run |
+|---|---|---|
+| classab_pm (at least 55 degrees) | -36.7 degrees at ss_m20 at 1.55 V, -16.2 at tt_27, 15.8 best at ff_85 | `signoff run signoff/busdrv.toml --only spec -j 2` on commit fe8addb's files |
+| classab_gm (at least 6 dB) | -3.12 dB at ss_m20 at 1.55 V, 1.29 dB best at ff_85 | the same run |
+| settle (at most 500 ns) | the rising edge never settles at tt_27 and every -20 C corner, 1942 ns at ss_85 | the same run |
+| loop_gm (at least 6 dB) | 4.41 dB at ff_m20, 5.52 dB best at sf_85 | .ci/run on a clean clone of 4fd4924 |
+| loop_gm_mismatch (40 samples at ff_m20) | 3.18 dB (sample 6), every sample under 6 dB | make test on commit 271205d |
+
+The trials in the first table ran through studies/classab/study.tcl on the schematic of commit 271205d, each change written into a copy of cells/busdrv.spice, at the corners named (the trials files beside the study). The sized designs ran through `signoff run signoff/busdrv.toml --only spec -j 7` on the files of this change.
+
+| Attempt | Change | Figure | Run |
 |---|---|---|---|
-| classab_pm (at least 55 degrees) | -36.7 degrees at ss_m20 at 1.55 V, -16.2 at tt_27 | 15.8 degrees at ff_85 | `signoff run signoff/busdrv.toml --only spec -j 2` on commit fe8addb's files |
-| classab_gm (at least 6 dB) | -3.12 dB at ss_m20 at 1.55 V, -1.37 at tt_27 | 1.29 dB at ff_85 | the same run |
-| settle (at most 500 ns) | the rising edge never settles at tt_27 and every -20 C corner, 1942 ns at ss_85 | 359.6 ns at ff_85 | the same run |
-| loop_gm (at least 6 dB) | 4.41 dB at ff_m20 | 5.52 dB at sf_85 | .ci/run on a clean clone of 4fd4924 |
-| loop_gm_mismatch (at least 6 dB, 40 samples at ff_m20) | 3.18 dB (sample 6), every sample under 6 dB | 5.59 dB | make test on the commit that adds the row |
+| 1 | Both sense gates fed through 10 kOhm with one mim unit to VSS, RS 1210 Ohm, CS 312 units, as the review's last trial | class AB 59.8 degrees and 7.3 dB at tt_27, 60.0 and 6.4 at tt_m20, flat over the levels; main loop 42.4 to 58.1 degrees over the corners, so pm fails | design1.trials, design2.trials |
+| 2 | Attempt 1 with CC2 at 3 units | main loop 63.7 to 73.1 degrees and 8.7 to 11.4 dB, GBW 10.0 MHz at ss_85; class AB 50.0 degrees at ff_85 and 5.0 dB at the -20 C corners; falling edge 494 to 497 ns at ss_85 and ff_85 | design2.trials, design3.trials |
+| 3 | Filter 20 kOhm, CS 416 units, CC2 3 units, tail 9 units | class AB 53.7 degrees at ff_85 and 56.2 to 58.7 elsewhere, 6.2 dB least; main loop 62.2 degrees least; falling edge 519 ns at ss_85 | design5.trials |
+| 4 | Attempt 3 through `gorvik size`: tail 10 units from the GBW goal of 10.5 MHz, branches at 14 units (folding ratio 2.6) | classab_pm 54.75 degrees at ff_85, classab_gm 6.06 dB at ff_m20, settle 486.7 ns at ss_85, pm 60.32 at ff_85; pm_mismatch 55.32 degrees, settle_mismatch met at its old corner sf_m20 | signoff run on that sizing |
+| 5 | Attempt 4 with CS at 468 units (97.2 pF), the committed design | every binding row at every corner; classab 56.59 degrees at ss_m20 and 6.08 dB at ff_m20, settle 489.7 ns at ss_85; settle_mismatch at ss_85 misses (557.9 ns most, 18 of 40 samples over 500 ns), and the new rows classab_pm_mismatch (52.59 degrees at ss_m20, 6 samples under) and classab_gm_mismatch (4.58 dB at ff_m20, 16 samples under) miss | signoff run on this commit's files (doc/classab.md) |
 
-No design attempt on these rows is recorded yet. The rows stand in signoff/pending with these figures by their exact items (`busdrv:spec:classab_pm`, `classab_pm/schematic`, `classab_gm`, `classab_gm/schematic`, `settle`, `settle/schematic`, `settle_mismatch`, `settle_mismatch/schematic`, and `loop_gm`, `loop_gm/schematic`, `loop_gm_mismatch`, `loop_gm_mismatch/schematic` for the main loop's gain margin, design review E-8). studies/slew shows that with line S held at its operating point the rising edge settles in 157 ns, so the ringing belongs to the class AB loop.
+Further attempts on the rows that still miss, each on the committed design (design9.trials to design11.trials), at the corners named and on the worst samples of attempt 5, which study.tcl draws as signoff does (sample 16 at ss_85 gave 557.893 ns in both):
+
+| Attempt | Change | settle at ss_85: nominal, and the four worst samples (ns) | Class AB, nominal | Main loop, nominal |
+|---|---|---|---|---|
+| 6 | CC1 as one plate of 13.2 um (1.75 units) | 438; 477 to 504 | 54.3 degrees at ss_m20, 5.5 dB at ff_m20 | 58.9 degrees at ff_85 |
+| 7 | CC1 as one plate of 12.25 um (1.5 units), filter 25 kOhm | 401; 427 to 444 | 49.6 degrees at ss_m20, 5.4 dB at ff_m20 | 59.5 degrees at ff_85 |
+| 8 | CS at 520 units with CC1 at 1.75 units | 432; 471 to 502 | 54.7 degrees at ss_m20, 5.5 dB at ff_m20 | 58.9 degrees at ff_85 |
+| 9 | RS 1100 Ohm | 510; 551 to 569 | 54.2 degrees at ff_85 | 60.1 degrees at ff_85 |
+
+| Attempt | Change | Class AB on the worst samples of attempt 5 (ss_m20 samples 30 and 2, ff_m20 samples 2 and 26) | Class AB, nominal |
+|---|---|---|---|
+| 10 | RS 1000 Ohm, CS 600 units (125 pF) | 60.2 to 61.7 degrees, 7.2 to 8.5 dB | 56.2 degrees at ff_85 |
+| 11 | RS 1100 Ohm, CS 560 units (116 pF) | 57.8 to 61.2 degrees, 6.8 to 7.6 dB | 57.7 degrees at ff_85 |
+
+The settle bench was not run on attempts 10 and 11. With the same RS, attempt 9 took the nominal falling edge at ss_85 over 500 ns, and a larger CS lengthens it further, so neither is a design while the falling edge stands as it does.
+
+The analysis behind these rows:
+
+- The falling edge ends with the class AB loop's recovery. During the edge MP falls to about 1 uA and line S swings down. After the slew both output devices overshoot together (56 and 108 uA at ss_85) and the output follows IQ back at a time constant near RS CS. A smaller CC1 shortens the edge but takes the class AB loop's margin at -20 C, where CC1's Miller capacitance at X is part of the loop's dominant pole. A larger CS lengthens the tail.
+- The class AB loop's margin is bounded at 85 C, where its crossover lies nearest the network's zero, and its gain margin at -20 C, where the crossover lies nearest the filter's and the selector's poles. The span between them grows with CS at a fixed attenuation (RS down, CS up), which attempts 10 and 11 show on samples, at 1.2 to 1.3 times the capacitor that already takes more than twice the area goal. A compensation that reaches the same span without that capacitor is the next step, and the full model is the tool to size it from (doc/classab.md).
+
+Rows settle_mismatch, classab_pm_mismatch and classab_gm_mismatch stand in signoff/pending with these figures by their exact items.

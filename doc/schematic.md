@@ -1,37 +1,39 @@
 # busdrv on the schematic
 
-The benches of benches/ (benches/README.md) run on the sized schematic, cells/busdrv.spice, at all eleven corners of the specification, and the binding rows run again on 40 fixed-seed mismatch samples at the corner where each is least met. signoff holds the schematic to every row until the layout exists. Gain, GBW, phase margin, supply current and supply rejection from VDD meet their limits at every corner and on every sample. Settling and the class AB loop do not.
+The benches of benches/ (benches/README.md) run on the sized schematic, cells/busdrv.spice, at all eleven corners of the specification, and the binding rows run again on 40 fixed-seed mismatch samples at the corner where each is least met. signoff holds the schematic to every row until the layout exists. Every binding row holds at the eleven corners, the class AB loop and settling included. On the samples three rows miss (classab_pm_mismatch, classab_gm_mismatch and settle_mismatch), and every other row holds. The schematic carries the sense filter at the gates of MSN and MSI, CC2 at three units, the tail at 10 units, RS at 1.21 kOhm and CS at 97.2 pF. doc/classab.md gives that change and the reasons for it.
 
 ## Runs
 
-Every figure below comes from `signoff run signoff/busdrv.toml --only spec -j 2` on the schematic, benches and lib/gorvik/figures.tcl of commit fe8addb, read from the runs' logs in build/signoff. That run took 1126 s on two cores. The classab rows were binding in it, were stretch rows for a while after, and are binding project rows again, none of which changes a figure. The first full run of the new benches, before `noopiter` joined the [spice] options, gave the same figures to the last printed digit.
+Every figure below comes from `signoff run signoff/busdrv.toml --only spec -j 7` on the files of the commit that adds the sense filter. We read them from the run's folder, build/signoff/busdrv, in spec/table.md and spec/values.csv, in each bench run's post.log (classab, loop and settle) or run.log (op and psrr), and in report.json. That run's verdict is FAIL, because its pending list did not yet name the two class AB rows on samples. `make test` on the same files ends SIGNOFF OPEN, with every unmet item in signoff/pending.
 
-| Bench | Runs | Wall time a run |
-|---|---|---|
-| op | 11 corners and 80 samples | 1.1 s |
-| loop | 11 corners and 120 samples | 1.7 s |
-| psrr | 11 corners and 40 samples | 1.6 s |
-| settle | 11 corners and 40 samples | 26 s |
-| classab | 11 corners | 39 s (34 operating points and 68 AC analyses) |
+report.json gives 479 s for the whole spec check with seven jobs. The logs carry no timestamps, so we give no wall time for a single run.
+
+| Bench | Runs |
+|---|---|
+| op | 11 corners and 80 samples (ss_m20 and ff_85) |
+| loop | 11 corners and 160 samples (sf_85, ss_85, ff_85 and ff_m20) |
+| psrr | 11 corners and 40 samples (ss_85) |
+| settle | 11 corners and 40 samples (ss_85) |
+| classab | 11 corners and 80 samples (ss_m20 and ff_m20) |
 
 ## Binding rows at the eleven corners
 
 | Corner | Gain (dB) | GBW (MHz) | PM (deg) | Gain margin (dB) | IQ (uA) | PSRR VDD 100 kHz (dB) | PSRR VDD 1 MHz (dB) | PSRR VSS 100 kHz (dB) |
 |---|---|---|---|---|---|---|---|---|
-| tt_27 | 89.63 | 18.03 | 68.34 | 4.84 | 100.1 | 80.41 | 57.90 | 49.83 |
-| tt_m20 | 90.68 | 19.76 | 67.69 | 4.46 | 102.4 | 81.20 | 58.91 | 50.66 |
-| tt_85 | 87.46 | 16.20 | 68.61 | 5.42 | 98.08 | 79.43 | 56.70 | 48.82 |
-| ss_m20 | 90.90 | 17.15 | 69.83 | 4.43 | 102.5 | 80.01 | 57.61 | 49.55 |
-| ss_85 | 87.85 | 13.88 | 71.84 | 5.40 | 98.32 | 78.37 | 55.49 | 47.70 |
-| ff_m20 | 90.44 | 23.54 | 63.84 | 4.41 | 102.2 | 82.23 | 60.10 | 51.83 |
-| ff_85 | 87.03 | 19.48 | 62.43 | 5.35 | 97.84 | 80.38 | 57.85 | 50.00 |
-| sf_m20 | 90.59 | 19.83 | 68.08 | 4.43 | 102.3 | 79.81 | 57.80 | 50.75 |
-| sf_85 | 86.99 | 16.31 | 68.61 | 5.52 | 98.08 | 78.54 | 56.11 | 48.89 |
-| fs_m20 | 90.76 | 19.68 | 67.22 | 4.49 | 102.4 | 81.83 | 59.35 | 50.60 |
-| fs_85 | 87.81 | 16.07 | 68.49 | 5.39 | 98.10 | 79.86 | 56.92 | 48.76 |
-| limit | 80 | 10 | 55 | none | 120 | 45 | none | none |
+| tt_27 | 91.16 | 15.50 | 69.68 | 10.08 | 102.1 | 79.71 | 57.78 | 47.97 |
+| tt_m20 | 92.21 | 16.84 | 70.77 | 9.73 | 104.4 | 80.47 | 58.75 | 48.79 |
+| tt_85 | 89.02 | 14.03 | 68.14 | 10.45 | 100.1 | 78.73 | 56.59 | 46.99 |
+| ss_m20 | 92.42 | 14.08 | 74.33 | 9.90 | 104.5 | 79.38 | 57.73 | 47.66 |
+| ss_85 | 89.40 | 11.84 | 73.42 | 10.92 | 100.3 | 77.73 | 55.76 | 45.86 |
+| ff_m20 | 91.97 | 20.44 | 64.06 | 9.10 | 104.2 | 81.43 | 59.72 | 49.98 |
+| ff_85 | 88.59 | 16.66 | 60.29 | 9.47 | 99.86 | 79.63 | 57.46 | 48.18 |
+| sf_m20 | 92.12 | 16.94 | 71.02 | 9.81 | 104.3 | 79.36 | 57.75 | 48.86 |
+| sf_85 | 88.55 | 14.13 | 68.01 | 10.55 | 100.1 | 78.02 | 56.08 | 47.05 |
+| fs_m20 | 92.28 | 16.73 | 70.43 | 9.67 | 104.4 | 80.97 | 59.13 | 48.73 |
+| fs_85 | 89.36 | 13.92 | 68.16 | 10.38 | 100.1 | 79.07 | 56.77 | 46.93 |
+| limit | 80 | 10 | 55 | 6 | 120 | 45 | none | none |
 
-The main loop crosses 0 dB once at every corner. Its gain margin is only 4.4 to 5.5 dB. At tt_27 the loop gain flattens at about -2 dB from 25 to 40 MHz, and the phase falls from -122 to -199 degrees between 30 and 60 MHz, near the 38 MHz at which the rising settle edge rings. The full model gives 9.55 dB of gain margin at tt_27. The cause of the difference was not studied. Since 4fd4924 the binding project rows loop_gm and loop_gm_mismatch hold the main loop's gain margin to 6 dB; they stand pending, and design review E-8 carries them.
+The main loop crosses 0 dB once at every corner and on every sample. The binding rows loop_gm and loop_gm_mismatch hold its gain margin to 6 dB, and both hold on the schematic. Design review E-8 credits the lift of this margin to the sense filter, which keeps the main loop's swing at X and Y out of the selector. The least phase margin is at ff_85, as before the change.
 
 ## Mismatch rows
 
@@ -39,71 +41,69 @@ Each row's corner is the one where the eleven corners meet it least, and the rea
 
 | Row | Corner | Least or greatest of 40 samples | Limit |
 |---|---|---|---|
-| gain_mismatch | sf_85 | 85.05 dB (sample 25), 85.05 to 88.19 | at least 80 |
-| gbw_mismatch | ss_85 | 12.55 MHz (sample 30), 12.55 to 15.19 | at least 10 |
-| pm_mismatch | ff_85 | 58.03 degrees (sample 12), 58.03 to 66.50 | at least 55 |
-| iq_mismatch | ss_m20 | 114.2 uA (sample 39), 91.9 to 114.2 | at most 120 |
-| iq_least_mismatch | ff_85 | 29.54 uA (sample 25), 29.5 to 39.7 | at least 17.5 |
-| psrr_vdd_100k_mismatch | ss_85 | 76.95 dB (sample 39), 76.95 to 79.17 | at least 45 |
-| settle_mismatch | sf_m20 | 39 of 40 samples never settle on the rising edge, one settles in 441.8 ns | at most 500 ns |
+| gain_mismatch | sf_85 | 87.55 dB (sample 21), 87.55 to 89.38 | at least 80 |
+| gbw_mismatch | ss_85 | 11.04 MHz (sample 30), 11.04 to 12.60 | at least 10 |
+| pm_mismatch | ff_85 | 56.18 degrees (sample 14), 56.18 to 63.96 | at least 55 |
+| loop_gm_mismatch | ff_m20 | 8.16 dB (sample 16), 8.16 to 9.74 | at least 6 |
+| classab_pm_mismatch | ss_m20 | 52.59 degrees (sample 30), 52.59 to 58.60, 6 samples under the limit | at least 55 |
+| classab_gm_mismatch | ff_m20 | 4.58 dB (sample 2), 4.58 to 7.21, 16 samples under the limit | at least 6 |
+| iq_mismatch | ss_m20 | 118.2 uA (sample 39), 96.2 to 118.2 | at most 120 |
+| iq_least_mismatch | ff_85 | 31.21 uA (sample 6), 31.2 to 40.4 | at least 17.5 |
+| psrr_vdd_100k_mismatch | ss_85 | 76.57 dB (sample 39), 76.57 to 78.55 | at least 45 |
+| settle_mismatch | ss_85 | 557.9 ns (sample 16), 436.9 to 557.9, 18 samples over the limit | at most 500 |
 
-The phase margin on samples comes within 3 degrees of its limit (58.03 degrees). It is the next row to watch once the class AB loop is changed.
+The class AB rows on samples are new with the change. The selector's mismatch spreads the output devices' current at rest, and the class AB loop's gain moves with it (doc/classab.md). settle_mismatch now sits at ss_85, where the falling edge is the slowest. All three rows stand pending, and doc/attempts.md records what was tried on them. The main loop's phase margin at ff_85 and the supply current at ss_m20 hold with little to spare.
 
 ## Class AB loop
 
 | Corner | PM at rest (deg) | Least PM (deg) | at (V) | Least gain margin (dB) | at (V) | Least crossover (MHz) |
 |---|---|---|---|---|---|---|
-| tt_27 | 67.42 | -16.17 | 1.55 | -1.37 | 1.55 | 9.38 |
-| tt_m20 | 69.46 | -25.28 | 1.55 | -2.25 | 1.55 | 11.22 |
-| tt_85 | 63.60 | 2.59 | 1.55 | 0.20 | 1.55 | 7.67 |
-| ss_m20 | 74.60 | -36.65 | 1.55 | -3.12 | 1.55 | 11.03 |
-| ss_85 | 69.49 | -10.69 | 1.55 | -0.79 | 1.55 | 7.39 |
-| ff_m20 | 63.28 | -13.39 | 1.55 | -1.27 | 1.55 | 11.49 |
-| ff_85 | 56.63 | 15.82 | 1.55 | 1.29 | 1.55 | 8.03 |
-| sf_m20 | 70.00 | -25.85 | 1.55 | -2.28 | 1.55 | 11.19 |
-| sf_85 | 63.91 | 5.58 | 1.55 | 0.42 | 1.55 | 7.63 |
-| fs_m20 | 68.93 | -24.44 | 1.55 | -2.22 | 1.55 | 11.25 |
-| fs_85 | 63.28 | 1.01 | 1.55 | 0.08 | 1.55 | 7.70 |
+| tt_27 | 64.14 | 59.46 | 1.65 | 6.81 | 1.55 | 4.93 |
+| tt_m20 | 64.05 | 58.44 | 1.65 | 6.19 | 1.55 | 5.99 |
+| tt_85 | 62.87 | 59.92 | 1.65 | 7.82 | 1.55 | 3.93 |
+| ss_m20 | 64.22 | 56.59 | 1.65 | 6.48 | 1.55 | 5.84 |
+| ss_85 | 64.96 | 59.65 | 1.65 | 7.91 | 1.55 | 3.84 |
+| ff_m20 | 62.70 | 59.64 | 1.65 | 6.08 | 1.55 | 6.08 |
+| ff_85 | 59.18 | 56.98 | 0.85 | 7.90 | 1.55 | 4.01 |
+| sf_m20 | 64.22 | 59.02 | 1.65 | 6.27 | 1.55 | 5.97 |
+| sf_85 | 62.98 | 60.44 | 1.65 | 7.96 | 1.55 | 3.90 |
+| fs_m20 | 63.89 | 57.87 | 1.65 | 6.13 | 1.55 | 6.02 |
+| fs_85 | 62.79 | 59.45 | 1.65 | 7.71 | 1.55 | 3.95 |
 
-The loop holds 66 to 81 degrees from 0.15 to 1.15 V at tt_27 and then falls to 32.4, 5.8, -9.0 and -16.2 degrees at 1.25, 1.35, 1.45 and 1.55 V, with 17.2 degrees at 1.65 V. The least margin lies at 1.55 V at every corner, inside the output range. The crossover there moves up to 29 to 49 MHz. A negative margin with a loop gain over 1 where the phase reaches -180 degrees means that the loop oscillates while the output sits there. This is design review S-1. The class AB loop is not yet designed for the top of the output range, and rows classab_pm and classab_gm stay open.
+The loop crosses 0 dB once in every state at every corner. At tt_27 it holds 62.1 to 64.4 degrees from rest to 1.55 V and falls to 59.5 degrees at 1.65 V. The least phase margin lies at the top of the range at ten corners and near the common mode at ff_85, and the least gain margin lies at 1.55 V at every corner. The loop crosses well under the main loop's GBW at every corner. Rows classab_pm and classab_gm hold, with little to spare at ss_m20 and ff_m20. The loop no longer loses its margin while the output sources near the top of the range (design review S-1), and doc/classab.md gives the path of that failure and the change that removed it.
 
 ## Settling
 
 | Corner | Rise (ns) | Fall (ns) | Slew rise (V/us) | Slew fall (V/us) | Least MN on the rise (uA) | Least MP on the fall (uA) | Peak supply (uA) | Overshoot of 10 mV (%) |
 |---|---|---|---|---|---|---|---|---|
-| tt_27 | never (8.8 mV at 2 us) | 223.7 | 15.37 | 14.86 | 0.02 | -0.19 | 343 | 21.9 |
-| tt_m20 | never (3.1 mV) | 202.9 | 16.42 | 15.44 | -0.42 | -0.11 | 369 | 24.9 |
-| tt_85 | 469.9 | 247.0 | 14.39 | 14.19 | 1.38 | 1.01 | 296 | 17.6 |
-| ss_m20 | never (21.3 mV) | 245.4 | 13.20 | 13.80 | -0.97 | 1.89 | 340 | 25.2 |
-| ss_85 | 1942 | 287.0 | 13.40 | 12.69 | 0.51 | 1.39 | 298 | 18.1 |
-| ff_m20 | never (1.9 mV) | 173.5 | 17.31 | 17.39 | -0.42 | -0.83 | 377 | 26.2 |
-| ff_85 | 359.6 | 275.9 | 15.98 | 15.98 | 0.10 | 0.76 | 322 | 24.2 |
-| sf_m20 | never (24.2 mV) | 212.1 | 16.61 | 15.53 | -0.57 | -0.98 | 369 | 25.2 |
-| sf_85 | 452.0 | 248.0 | 14.51 | 14.26 | 1.94 | 1.27 | 300 | 17.3 |
-| fs_m20 | never (18.2 mV) | 204.8 | 16.27 | 15.30 | -0.24 | -0.26 | 361 | 24.3 |
-| fs_85 | 453.7 | 246.2 | 14.29 | 14.11 | 1.05 | 0.89 | 293 | 18.0 |
+| tt_27 | 309.7 | 389.8 | 12.99 | 10.92 | 0.21 | -0.05 | 332 | 5.70 |
+| tt_m20 | 282.8 | 319.8 | 13.40 | 11.10 | 0.32 | -0.58 | 324 | 6.30 |
+| tt_85 | 352.1 | 456.0 | 12.57 | 10.65 | 0.30 | 0.58 | 343 | 4.96 |
+| ss_m20 | 251.7 | 335.8 | 12.00 | 9.81 | 2.06 | -0.53 | 303 | 5.48 |
+| ss_85 | 328.7 | 489.7 | 11.07 | 9.42 | 1.06 | 0.52 | 318 | 4.60 |
+| ff_m20 | 292.0 | 316.3 | 15.17 | 12.64 | -0.09 | -0.64 | 353 | 12.96 |
+| ff_85 | 411.9 | 413.9 | 14.50 | 12.11 | 0.07 | 0.64 | 373 | 14.57 |
+| sf_m20 | 281.5 | 317.4 | 13.45 | 11.22 | 0.33 | -0.48 | 326 | 6.34 |
+| sf_85 | 353.9 | 452.1 | 12.61 | 10.73 | 0.41 | 0.69 | 344 | 4.92 |
+| fs_m20 | 284.1 | 322.2 | 13.34 | 10.99 | 0.31 | -0.66 | 322 | 6.24 |
+| fs_85 | 351.4 | 460.4 | 12.51 | 10.57 | 0.23 | 0.43 | 341 | 4.95 |
 
-"Never" gives how far the output still was from its final level when the falling edge started, 2 us after the rising one. The rising edge ends at 1.4 V, inside the range where the class AB loop has no margin, and the output rings there at about 38 MHz. The falling edge ends at 0.4 V, where the loop holds about 80 degrees, and settles in 174 to 287 ns at every corner. The output device that the edge turns off carries almost nothing. At some corners its current reads slightly negative (MN -0.97 uA on the rise at ss_m20), a current that flows back out of VSSO while MN is off, whose cause was not studied. This is design review S-2 and S-3. The settle row and its mismatch row stay open.
+Both edges settle at every corner. The falling edge is the slower one at every corner and on every sample, so row settle reads it. Its tail follows the class AB loop's recovery through RS and CS after the slew, and it is longest at ss_85, where RS and CS sit at their high corner (doc/classab.md). The output device that the edge turns off carries almost nothing. At tt_27 and at every -20 C corner MP's current reads slightly negative on the fall, as does MN's on the rise at ff_m20. The cause was not studied.
 
-The rising edge's figure is sensitive to the time step while the ring decays slowly through the band. At tt_85 it reads 522.6, 470.4, 498.6 and 511.5 ns at a largest step of 5, 2, 1 and 0.5 ns (the settle deck run again outside signoff with reltol 1e-4 and each step, not kept). The falling edge reads 246.8 to 247.0 ns at every step. The bench keeps 2 ns, and a ringing edge's figure carries about 40 ns of that spread.
+The 10 mV step's overshoot follows the main loop's phase margin and is largest at ff_m20 and ff_85, where that margin is least (doc/classab.md). The earlier study of the settling time against the time step was made on the old ringing rising edge at tt_85, and we have not repeated it on these edges. The bench keeps a largest step of 2 ns.
 
 ## Against the model and a hand calculation
 
-tests/schematic.test runs the loop and settle benches at tt_27 as signoff makes their decks, outside signoff.
+tests/schematic.test runs the loop and settle benches at tt_27 as signoff makes their decks, outside signoff, and holds them to gorvik predict's full model, to (I0/2)/CC2 and to CC2's own current. In `make test` on the files of the commit that adds the sense filter its model rows (gain, unity-gain frequency and phase margin, schematic-1.1 to 1.3) and CC2's own current (schematic-2.2) held, and the hand figure did not (schematic-2.1, a listed miss). The model's figures are not printed by a passing test and are not quoted here. The hand figure follows from the tail's 10 uA and CC2's 0.623 pF.
 
-| Figure | Bench | Reference | Difference | Limit |
+| Figure | Bench at tt_27 | (I0/2)/CC2 | Difference | Limit |
 |---|---|---|---|---|
-| loop gain at 1 Hz | 89.63 dB | full model 88.61 dB | +1.02 dB | 3 dB |
-| unity-gain frequency | 18.03 MHz | full model 17.07 MHz | +5.6 % | 30 % |
-| phase margin | 68.34 deg | full model 69.28 deg | -0.94 degrees | 10 degrees |
-| gain margin | 4.84 dB | full model 9.55 dB | -4.71 dB | none |
-| rising slew rate | 15.37 V/us | (I0/2)/CC2 = 9.63 V/us | +59.5 % | 30 %, a listed miss |
-| falling slew rate | 14.86 V/us | (I0/2)/CC2 = 9.63 V/us | +54.2 % | 30 %, a listed miss |
-| rising slew rate | 15.37 V/us | CC2's current over CC2 in the same run | within 10 % | 10 % |
+| rising slew rate | 12.99 V/us | 8.03 V/us | +61.8 % | 30 %, a listed miss |
+| falling slew rate | 10.92 V/us | 8.03 V/us | +36.1 % | 30 %, a listed miss |
 
-The loop bench's probe sits in the feedback path, so its loop gain includes INN's loading of OUT and the input device's gate capacitance. gorvik predict opens the follower at INN through 1 MH and 1 F instead, and reads 72.0 degrees and 18.6 MHz where the loop bench reads 68.3 degrees and 18.0 MHz.
+The loop bench's probe sits in the feedback path, so its loop gain includes INN's loading of OUT and the input device's gate capacitance. gorvik predict opens the follower at INN through 1 MH and 1 F instead.
 
-The slew rate misses its hand figure because the class AB control takes part in slewing (studies/slew/README.md). While the output rises, MN's current falls toward zero, the selector lifts line S by up to 24 mV and M10 carries 3.05 uA more, so CC2 gets 6.37 uA where (I0/2) is 4 uA. With line S held at its operating point by a source, the same edge slews at 10.63 V/us, 10.4 % over the hand figure, and settles in 157 ns on both edges, with no ringing. That second run also shows that the ringing of the rising edge belongs to the class AB loop.
+On the circuit of commit fe8addb, studies/slew/README.md traced the slew rate's excess over its hand figure to the class AB control, which lifted line S while MN turned off, so that M10 added its extra current to CC2's. That study has not been repeated with the sense filter, under which the falling edge slews more slowly than the rising one, so the cause of the present excess is not established.
 
 ## Supply rejection
 
