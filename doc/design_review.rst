@@ -107,8 +107,8 @@ Findings
        loop with Middlebrook's two injections between SO and SI at rest and
        at 16 output levels at every corner. With the sense filter (S-5) it
        holds 56.59 degrees and 6.08 dB least over the eleven corners (rows
-       classab_pm and classab_gm, doc/classab.md), and the estimate, which
-       misses the bench at every state, no longer chooses the network. On 40
+       classab_pm and classab_gm, doc/classab.md). The network comes from
+       the bench, not from the sizing's first estimate. On 40
        samples the loop misses (classab_pm_mismatch, classab_gm_mismatch,
        pending). The settle bench prints the least MP and MN current on each
        edge and the 10 mV step's overshoot (S-3). .pz gives no usable pole
@@ -622,10 +622,14 @@ Findings
        corners and given by the targets (spec/busdrv.tcl, classab network).
        The estimate, now in lib/gorvik/classab.tcl, only prints its margins.
      - ``gorvik predict``'s rows classab_pm at source (doc/model.md).
-       tests/classab.test holds the estimate against the classab bench at
-       tt_27 at rest and at all 16 levels (crossover within 30 %, margin
-       within 10 degrees). Every state misses and is listed in tests/misses,
-       because the estimate leaves out the path through G, MP, OUT and CC2
+       ``gorvik classab`` runs the full model with the probe at rest and at
+       all 16 levels, from the sizing's operating point at each level, and
+       tests/classab.test holds it against the classab bench at tt_27
+       (crossover within 30 %, margin within 10 degrees). Every state holds
+       but 1.65 V, where the crossover lies 34 % high with MP out of
+       saturation (a listed miss). The sizing's first estimate, which leaves
+       out the path through G, MP, OUT and CC2, misses at rest (review-5.2,
+       review-5.3, listed misses) and no longer chooses the network
        (doc/classab.md).
    * - E-6
      - A model that takes every bias feed as its output resistance alone puts

@@ -156,12 +156,87 @@ test classab-2.5 {at the swing levels the currents are the sizing's full sink an
     }
 } -result {1 1}
 
+# THE FULL MODEL'S LOOP
+# A level's state in the checks at the swing levels is the sizing's own full
+# sink and full source, device by device
+set estimate [gorvik::classab::estimate $design tt_27]
+set leveled [gorvik::classab::leveled $design tt_27 {0.15 1.65}]
+
+proc same {a b} {
+    expr {abs($a - $b) <= 1e-9 * max(abs($a), abs($b), 1e-12)}
+}
+
 test classab-2.6 {the estimate holds rest and the sixteen levels of the classab bench} -body {
-    dict keys [gorvik::classab::estimate $design tt_27]
+    dict keys $estimate
 } -result [concat rest $gorvik::figures::levels]
 
 refused classab-2.7 {an unknown corner is refused} {
-    gorvik::classab::levels $design tt_99
+    gorvik::classab::estimate $design tt_99
+} {no corner 'tt_99', known: tt_27, *}
+
+test classab-2.10 {at 0.15 V and 1.65 V the level states match full sink and full source in every figure} -body {
+    set checks [dict get $leveled checks]
+    set differ {}
+    foreach {level state} {0.15 sink 1.65 source} {
+        dict for {key value} [dict get $checks state tt_27 $state] {
+            if {![same $value [dict get $checks state tt_27 "level $level" $key]]} {
+                lappend differ "$level $key"
+            }
+        }
+        dict for {name figures} [dict get $checks operating tt_27 $state] {
+            dict for {key value} $figures {
+                if {![same $value [dict get $checks operating tt_27 "level $level" $name $key]]} {
+                    lappend differ "$level $name $key"
+                }
+            }
+        }
+    }
+    set differ
+} -result {}
+
+test classab-2.11 {a level state puts MN's drain at the level and MP's at VDD less it, and leaves the sizing's states as they were} -body {
+    set checks [dict get $leveled checks]
+    set vdd [dict get $table corners tt_27 vdd]
+    list [same [dict get $checks operating tt_27 {level 0.15} MN vds] 0.15] \
+        [same [dict get $checks operating tt_27 {level 0.15} MP vds] [expr {$vdd - 0.15}]] \
+        [same [dict get $checks operating tt_27 {level 1.65} MN vds] 1.65] \
+        [same [dict get $checks operating tt_27 {level 1.65} MP vds] [expr {$vdd - 1.65}]] \
+        [dict keys [dict get $checks state tt_27]] \
+        [expr {[dict get $checks operating tt_27 rest] eq [dict get $design checks operating tt_27 rest]}]
+} -result {1 1 1 1 {rest sink source {level 0.15} {level 1.65}} 1}
+
+test classab-2.12 {the estimate at rest is the model's return from SI to SO negated, as gorvik predict reads it} -body {
+    set sweep $gorvik::classab::sweep
+    set frequencies [lmap k [lsearch -all [lrepeat 201 x] x] {
+        expr {[dict get $sweep start] * pow(10.0, double($k) / [dict get $sweep points])}
+    }]
+    set probe [gorvik::model::full $design tt_27 rest follower 1]
+    set read [gorvik::figures::crossing [lmap point [gorvik::predict::modelled $probe {si 1} so $frequencies] {
+        lassign $point f re im
+        list $f [expr {-$re}] [expr {-$im}]
+    }]]
+    set rest [dict get $estimate rest]
+    list [same [dict get $rest crossover] [dict get $read crossover]] [same [dict get $rest pm] [dict get $read pm]]
+} -result {1 1}
+
+refused classab-2.13 {a level between the bench's levels is refused} {
+    gorvik::classab::modelled $design tt_27 0.2
+} {no state '0.2' of the classab bench, known: rest, 0.15, *}
+
+refused classab-2.14 {a level just past the bench's highest, 1.75 V, is refused} {
+    gorvik::classab::modelled $design tt_27 1.75
+} {no state '1.75' of the classab bench, known: rest, *}
+
+refused classab-2.15 {full sink, a sizing state the bench does not run, is refused} {
+    gorvik::classab::modelled $design tt_27 sink
+} {no state 'sink' of the classab bench, known: rest, *}
+
+refused classab-2.16 {a garbled state, the checks' own name of a level, is refused} {
+    gorvik::classab::modelled $design tt_27 {level 0.15}
+} {no state 'level 0.15' of the classab bench, known: rest, *}
+
+refused classab-2.17 {an unknown corner is refused by the model's loop} {
+    gorvik::classab::modelled $design tt_99 rest
 } {no corner 'tt_99', known: tt_27, *}
 
 test classab-2.8 {gorvik classab prints rest and each level at tt_27} -body {
@@ -178,7 +253,6 @@ test classab-2.9 {gorvik classab refuses an unknown corner} -body {
 # estimate against its Middlebrook loop gain, the crossover within 30 % and
 # the phase margin within 10 degrees
 set corner [dict merge [dict get $table corners tt_27] {name tt_27}]
-set estimate [gorvik::classab::estimate $design tt_27]
 if {[catch {
     set run [gorvik::spice::batch $scratch [gorvik::bench::signoff classab $corner \
         [file join $root signoff busdrv.toml] [file join $root cells busdrv.spice]]]
@@ -205,7 +279,7 @@ proc compare {state} {
             [expr {100.0 * ($ratio - 1.0)}] [expr {[dict get $predicted pm] - [dict get $measured pm]}]]
 }
 
-# The comparisons below are listed misses, so a bench that fails must fail
+# A comparison below is a listed miss, so a bench that fails must fail
 # here, where no listing covers it
 test classab-3.bench {the classab bench at tt_27 runs and writes both injections of every state} -body {
     if {[info exists benchfailure]} {

@@ -1,5 +1,6 @@
 namespace eval gorvik::classab {
     variable states {rest sink source}   ;# output states the network is chosen over
+    variable sweep {points 40 start 1e4 stop 1e9}  ;# AC sweep of benches/classab.sp, points a decade
 }
 
 # LOOP GAIN
@@ -224,30 +225,62 @@ proc gorvik::classab::known {table corner} {
     }
 }
 
-# The loop's parts at rest, the follower at the common mode, and at each
-# output level of the classab bench, by state name as the bench writes it
-proc gorvik::classab::levels {design corner} {
-    known [dict get $design table] $corner
+# The design with a state "level V" added to its checks at a corner for
+# each output level V given: MN's and MP's currents as at full sink and full
+# source, and the operating point with the output at V
+proc gorvik::classab::leveled {design corner levels} {
+    set checks [dict get $design checks]
     set conditions [dict get $design conditions]
-    set result [dict create rest [parts $design $corner rest]]
-    foreach level $::gorvik::figures::levels {
+    set states {}
+    foreach level $levels {
         set currents [currents $design $corner [output $conditions $level]]
-        dict set result $level [biased $design $corner [dict get $currents in] [dict get $currents ip]]
+        dict set states "level $level" [list [dict get $currents in] [dict get $currents ip] $level]
     }
-    return $result
+    set point [gorvik::size::operating $design $corner [dict get $checks vds9 $corner] [dict get $checks vsd3 $corner] $states]
+    dict for {key group} $point {
+        dict set design checks $key $corner [dict merge [dict get $checks $key $corner] $group]
+    }
+    return $design
 }
 
-# Crossover, phase margin, gain margin and count of crossings of the loop
-# with the design's network, by state
-proc gorvik::classab::estimate {design corner} {
-    set network [dict get $design network]
-    dict map {state parts} [levels $design $corner] {
-        set parts [dict replace $parts resistance [dict get $network resistance] capacitance [dict get $network capacitance]]
-        if {[catch {crossing [list gorvik::classab::loop $parts]} result]} {
-            error "class AB estimate at $corner [expr {$state eq "rest" ? "rest" : "$state V"}]: $result"
-        }
-        set result
+# THE FULL MODEL'S LOOP
+# The class AB loop of the full model at a corner and a state of the
+# classab bench, rest or an output level, on the bench's frequencies: the
+# probe between SO and SI, the follower at rest and the inverting amplifier
+# at a level. The model gives SI to SO, which is minus the loop gain.
+proc gorvik::classab::modelled {design corner state} {
+    variable sweep
+    known [dict get $design table] $corner
+    if {$state eq "rest"} {
+        set probe [gorvik::model::full $design $corner rest follower 1]
+    } elseif {$state in $::gorvik::figures::levels} {
+        set probe [gorvik::model::full [leveled $design $corner [list $state]] $corner "level $state" inverting 1]
+    } else {
+        error "no state '$state' of the classab bench, known: rest, [join $::gorvik::figures::levels {, }]"
     }
+    set steps [expr {round([dict get $sweep points] * log10([dict get $sweep stop] / [dict get $sweep start]))}]
+    set points {}
+    for {set k 0} {$k <= $steps} {incr k} {
+        set f [expr {[dict get $sweep start] * pow(10.0, double($k) / [dict get $sweep points])}]
+        lassign [gorvik::model::transfer $probe {si 1} so $f] re im
+        lappend points [list $f [expr {-$re}] [expr {-$im}]]
+    }
+    gorvik::figures::crossing $points
+}
+
+# Crossover, phase margin, gain margin and count of crossings of the full
+# model's loop at rest and at each output level of the classab bench, by
+# state name as the bench writes it
+proc gorvik::classab::estimate {design corner} {
+    known [dict get $design table] $corner
+    set result {}
+    foreach state [concat rest $::gorvik::figures::levels] {
+        if {[catch {modelled $design $corner $state} figures]} {
+            error "class AB estimate at $corner [expr {$state eq "rest" ? "rest" : "$state V"}]: $figures"
+        }
+        dict set result $state $figures
+    }
+    return $result
 }
 
 # NETWORK
@@ -379,7 +412,7 @@ proc gorvik::cmd::classab args {
     gorvik::classab::known $table $corner
     set design [gorvik::size::design $table $targets $conditions $rows]
     set network [dict get $design network]
-    puts [format "classab: first estimate at %s with RS %.4g kOhm and CS %d units (%.4g pF)" $corner \
+    puts [format "classab: full model at %s with RS %.4g kOhm and CS %d units (%.4g pF)" $corner \
         [expr {[dict get $network resistance] * 1e-3}] [dict get $network units] [expr {[dict get $network capacitance] * 1e12}]]
     dict for {state figures} [gorvik::classab::estimate $design $corner] {
         puts [format "classab: %-6s crossover %7.3f MHz, phase margin %6.1f deg, gain margin %5.1f dB, crossings %d" \

@@ -648,11 +648,21 @@ proc gorvik::size::checks {design} {
         set state(rest) [list $iq $iq]
         set state(sink) [list [expr {[dict get $full sink] + [dict get $sink sink]}] [dict get $sink sink]]
         set state(source) [list [dict get $source source] [expr {[dict get $full source] + [dict get $source source]}]]
+
+        # OPERATING POINT AT EACH STATE
+        # The output sits at the return level at rest and at the swing rows'
+        # levels at full sink and full source
+        set states {}
+        foreach name {rest sink source} level [list $middle [dict get $conditions swing sink] [dict get $conditions swing source]] {
+            dict set states $name [list {*}$state($name) $level]
+        }
+        set point [operating $design $corner $vds9 $vsd3 $states]
+        dict for {key group} $point {
+            dict set result $key $corner $group
+        }
         foreach name {rest sink source} {
-            lassign $state($name) in ip
-            set x($name) [dict get [figures $table [dict get $output mi] $corner [expr {$ip / $mirror}]] vgs]
-            set y($name) [dict get [figures $table [dict get $output mn] $corner $in] vgs]
-            dict set result state $corner $name [dict create in $in ip $ip x $x($name) y $y($name)]
+            set x($name) [dict get $point state $name x]
+            set y($name) [dict get $point state $name y]
         }
 
         # HEADROOM OF THE SIGNAL PATH
@@ -717,42 +727,67 @@ proc gorvik::size::checks {design} {
             + $iq * (1.0 + 1.0 / $mirror + 2.0 / $sense) + $iq / $sense}]
         dict set result vds9 $corner $vds9
         dict set result vsd3 $corner $vsd3
+    }
+    return $result
+}
 
-        # OPERATING POINT AT EACH STATE
-        # Current, VGS and VDS of each signal-path device, magnitudes for
-        # the pfet; the output sits at the return level at rest and at the
-        # swing rows' levels at full sink and full source
-        set unitcurrent [expr {[dict get $design diode] * $current}]
-        set ms [figures $table [dict get $devices MS] $corner $unitcurrent]
-        set mirrors [list M0 [list [expr {2 * $half}] [dict get [figures $table $tailn $corner [expr {2 * $half}]] vgs] $vtail] \
-            M1 [list $half [expr {[dict get $conditions common] - $vtail}] [expr {$f1 - $vtail}]] \
-            M3 [list $three [dict get [figures $table $threep $corner $three] vgs] $vsd3] \
-            M9 [list $fold [dict get [figures $table $foldn $corner $fold] vgs] $vds9] \
-            MS [list $unitcurrent [dict get $ms vgs] [dict get $ms vgs]]]
-        set vgs5 [dict get [figures $table $foldp $corner $fold $vsd3] vgs]
-        set vgs7 [dict get [figures $table $foldn $corner $fold $vds9] vgs]
-        foreach name {rest sink source} level [list $middle [dict get $conditions swing sink] [dict get $conditions swing source]] {
-            lassign $state($name) in ip
-            set vsgd [dict get [figures $table [dict get $output md] $corner [expr {$ip / $mirror}]] vgs]
-            set diodes {}
-            foreach {sensed copy} [list n [expr {$in / $sense}] p [expr {$ip / $sense}]] {
-                dict set diodes $sensed [dict get [figures $table [dict get $design selectorunit] $corner $copy] vgs]
-            }
-            set point [dict merge $mirrors [dict create \
-                M2 [dict get $mirrors M1] M4 [dict get $mirrors M3] M10 [dict get $mirrors M9] \
-                M5 [list $fold $vgs5 [expr {$f1 - $x($name)}]] M6 [list $fold $vgs5 [expr {$f1 - $y($name)}]] \
-                M7 [list $fold $vgs7 [expr {$x($name) - $vds9}]] M8 [list $fold $vgs7 [expr {$y($name) - $vds9}]] \
-                MN [list $in $y($name) $level] \
-                MP [list $ip [dict get [figures $table [dict get $output mp] $corner $ip] vgs] [expr {$vdd - $level}]] \
-                MD [list [expr {$ip / $mirror}] $vsgd $vsgd] MI [list [expr {$ip / $mirror}] $x($name) [expr {$vdd - $vsgd}]] \
-                MSN [list [expr {$in / $sense}] $y($name) [expr {$vdd - [dict get $diodes n]}]] \
-                MSI [list [expr {$ip / $sense}] $x($name) [expr {$vdd - [dict get $diodes p]}]] \
-                SM4 [list [expr {$in / $sense}] [dict get $diodes n] [dict get $diodes n]] \
-                SM3 [list [expr {$ip / $sense}] [dict get $diodes p] [dict get $diodes p]]]]
-            dict for {device figures} $point {
-                lassign $figures id vgs vds
-                dict set result operating $corner $name $device [dict create id $id vgs $vgs vds $vds]
-            }
+# Gate levels of X and Y and the current, VGS and VDS of each signal-path
+# device at a corner, magnitudes for the pfet, for states given by name as
+# {in ip level}: MN carrying in, MP carrying ip and the output at level.
+# Returns state and operating, each by state name.
+proc gorvik::size::operating {design corner vds9 vsd3 states} {
+    set table [dict get $design table]
+    set targets [dict get $design targets]
+    set conditions [dict get $design conditions]
+    set output [dict get $design output]
+    set devices [devices $design]
+    set sense [dict get $targets output sense]
+    set mirror [dict get $targets output mirror]
+    set current [dict get $design current]
+    set fold [expr {[dict get $design fold] * $current}]
+    set half [expr {[dict get $design tail] * $current / 2.0}]
+    set three [expr {$fold + $half}]
+    foreach {name device} {pair M1 foldn M9 foldp M5 threep M3 tailn M0} {
+        set $name [dict get $devices $device]
+    }
+    set vdd [dict get $table corners $corner vdd]
+    set f1 [expr {$vdd - $vsd3}]
+    set vtail [below $table $pair $corner $half [dict get $conditions common]]
+
+    set unitcurrent [expr {[dict get $design diode] * $current}]
+    set ms [figures $table [dict get $devices MS] $corner $unitcurrent]
+    set mirrors [list M0 [list [expr {2 * $half}] [dict get [figures $table $tailn $corner [expr {2 * $half}]] vgs] $vtail] \
+        M1 [list $half [expr {[dict get $conditions common] - $vtail}] [expr {$f1 - $vtail}]] \
+        M3 [list $three [dict get [figures $table $threep $corner $three] vgs] $vsd3] \
+        M9 [list $fold [dict get [figures $table $foldn $corner $fold] vgs] $vds9] \
+        MS [list $unitcurrent [dict get $ms vgs] [dict get $ms vgs]]]
+    set vgs5 [dict get [figures $table $foldp $corner $fold $vsd3] vgs]
+    set vgs7 [dict get [figures $table $foldn $corner $fold $vds9] vgs]
+    set result [dict create state {} operating {}]
+    dict for {name figures} $states {
+        lassign $figures in ip level
+        set x [dict get [figures $table [dict get $output mi] $corner [expr {$ip / $mirror}]] vgs]
+        set y [dict get [figures $table [dict get $output mn] $corner $in] vgs]
+        dict set result state $name [dict create in $in ip $ip x $x y $y]
+        set vsgd [dict get [figures $table [dict get $output md] $corner [expr {$ip / $mirror}]] vgs]
+        set diodes {}
+        foreach {sensed copy} [list n [expr {$in / $sense}] p [expr {$ip / $sense}]] {
+            dict set diodes $sensed [dict get [figures $table [dict get $design selectorunit] $corner $copy] vgs]
+        }
+        set point [dict merge $mirrors [dict create \
+            M2 [dict get $mirrors M1] M4 [dict get $mirrors M3] M10 [dict get $mirrors M9] \
+            M5 [list $fold $vgs5 [expr {$f1 - $x}]] M6 [list $fold $vgs5 [expr {$f1 - $y}]] \
+            M7 [list $fold $vgs7 [expr {$x - $vds9}]] M8 [list $fold $vgs7 [expr {$y - $vds9}]] \
+            MN [list $in $y $level] \
+            MP [list $ip [dict get [figures $table [dict get $output mp] $corner $ip] vgs] [expr {$vdd - $level}]] \
+            MD [list [expr {$ip / $mirror}] $vsgd $vsgd] MI [list [expr {$ip / $mirror}] $x [expr {$vdd - $vsgd}]] \
+            MSN [list [expr {$in / $sense}] $y [expr {$vdd - [dict get $diodes n]}]] \
+            MSI [list [expr {$ip / $sense}] $x [expr {$vdd - [dict get $diodes p]}]] \
+            SM4 [list [expr {$in / $sense}] [dict get $diodes n] [dict get $diodes n]] \
+            SM3 [list [expr {$ip / $sense}] [dict get $diodes p] [dict get $diodes p]]]]
+        dict for {device values} $point {
+            lassign $values id vgs vds
+            dict set result operating $name $device [dict create id $id vgs $vgs vds $vds]
         }
     }
     return $result

@@ -62,7 +62,7 @@ A missing, non-numeric, negative or below-minimum size, or another kit, stops th
     bin/gorvik acm -device pfet_01v8 -length 1 -width 5 -corner ss_85
     bin/gorvik cascode -device nfet_01v8 -length 1 -width 5 -if 6 -gain 1000 -check 20
     bin/gorvik selector -ib 1 -iq 35e-6 -iout 75e-6
-    bin/gorvik classab -corner tt_27   # the sizing's class AB estimate at rest and at every output level of the classab bench
+    bin/gorvik classab -corner tt_27   # the full model's class AB loop at rest and at every output level of the classab bench
     bin/gorvik pending    # after signoff: does a row of signoff/pending cover an item that passes?
 
 `make test` fails when any of its stages fails. It builds every layout from source into build/, extracts the ACM table into build/devices/, writes the generated cells into build/cells/, sizes busdrv into build/size/, checks the MIM unit's extracted capacitance against a hand calculation (doc/mim_check.md), runs `signoff run signoff/busdrv.toml` whole, and then runs tests/all.tcl (which ends with the line `N passed, N failed`). The suite comes last because tests/pending.test reads the report of that signoff run. signoff's rebuilt check holds the committed devices/sky130_acm.tcl, cells/*.spice, spec/busdrv_sizes.tcl and spec/leaf_sizes.tcl equal to the ones just built, so a change that moves them is committed with `make commit-devices`, `make commit-cells` and `make commit-size`. Each stage prints its wall time. A test that fails and is named in tests/misses is printed as a listed miss and does not fail the suite. .ci/run installs the Debian packages it needs, then calls `make test` with an empty HOME and prints signoff/pending.

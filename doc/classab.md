@@ -78,24 +78,28 @@ The settle bench prints the overshoot of a 10 mV follower step at every corner (
 
 ## The falling edge
 
-The falling 1 V edge is the slowest at ss_85, where RS and CS sit at their high corner. During the edge MP falls to about 1 uA, the selector passes MP's side, and line S swings down. After the slew the output undershoots by about 50 mV, MP and MN then carry 56 and 108 uA together, and the output recovers over several hundred nanoseconds with IQ, at a time constant near RS CS (118 ns at typical). Nominal ss_85 settles in 489.7 ns, and 18 of 40 mismatch samples there take over 500 ns (557.9 ns most). Three attempts on this are recorded in doc/attempts.md. A smaller CC1 shortens the edge (504 ns most at 1.75 units, 444 ns at 1.5 units with a 25 kOhm filter), but it takes the class AB loop's margin at -20 C under its rows (54.3 degrees at ss_m20 and 5.5 dB at ff_m20 at 1.75 units), because CC1's Miller capacitance at X is part of that loop's dominant pole. Row settle_mismatch stays open in signoff/pending.
+The falling 1 V edge is the slowest at ss_85, where RS and CS sit at their high corner. During the edge MP falls to about 1 uA, the selector passes MP's side, and line S swings down. After the slew the output undershoots by about 50 mV, MP and MN then carry 56 and 108 uA together, and the output recovers over several hundred nanoseconds with IQ, at a time constant near RS CS (118 ns at typical). Nominal ss_85 settles in 489.7 ns, and 18 of 40 mismatch samples there take over 500 ns (557.9 ns most). Four attempts on this edge are recorded in doc/attempts.md. A smaller CC1 shortens the edge (504 ns most at 1.75 units, 444 ns at 1.5 units with a 25 kOhm filter), but it takes the class AB loop's margin at -20 C under its rows (54.3 degrees at ss_m20 and 5.5 dB at ff_m20 at 1.75 units), because CC1's Miller capacitance at X is part of that loop's dominant pole. Row settle_mismatch stays open in signoff/pending.
 
 ## The sizing's estimate
 
-lib/gorvik/classab.tcl holds the class AB estimate of the sizing: each side's node at X and Y, CC1's return at X, the sense filter's pole, the selector diodes' pole, the diode at S and the network. `gorvik classab` prints it at rest and at every level of the bench. tests/classab.test holds it against the classab bench at tt_27 at every state, crossover within 30 % and margin within 10 degrees, and every state misses (tests/misses).
+lib/gorvik/classab.tcl holds two estimates of this loop.
+
+- The first estimate (`gorvik::classab::loop`) takes each side's node at X and Y, CC1's return at X, the sense filter's pole, the selector diodes' pole, the diode at S and the network. It leaves out the path through G, MP, OUT and CC2, and at tt_27 at rest it crosses at 13.1 MHz against the bench's 5.27 MHz (tests review-5.2 and review-5.3, listed misses). The sizing still prints it and divides the feeds' supply errors by it.
+- The class AB estimate (`gorvik::classab::estimate`, printed by `gorvik classab`) is the full model of doc/model.md with Middlebrook's probe between SO and SI, the follower at rest and the inverting amplifier at each level. Its operating point at a level comes from the sizing's own states (`gorvik::size::operating`), with the idle currents of the split selector at that level's output current, MN's drain at the level and MP's at VDD less the level. The model carries G, OUT, CC2 and the sense filter, so it covers the path of the peak.
+
+tests/classab.test holds the class AB estimate against the classab bench at tt_27 at rest and at every level, crossover within 30 % and margin within 10 degrees. These are its figures in `make test` on this commit's files.
 
 | State | Estimate: crossover (MHz) / margin (deg) | Bench: crossover (MHz) / margin (deg) |
 |---|---|---|
-| rest | 13.1 / 62.8 | 5.27 / 64.1 |
-| 0.15 V | 8.96 / 86.8 | 6.42 / 64.4 |
-| 0.55 V | 10.7 / 76.4 | 5.45 / 63.7 |
-| 0.95 V | 13.5 / 60.9 | 5.12 / 62.1 |
-| 1.35 V | 16.8 / 47.9 | 7.68 / 63.1 |
-| 1.65 V | 18.4 / 42.9 | 8.84 / 59.5 |
+| rest | 5.43 / 66.6 | 5.27 / 64.1 |
+| 0.15 V | 6.74 / 67.9 | 6.42 / 64.4 |
+| 0.55 V | 5.60 / 66.5 | 5.45 / 63.7 |
+| 0.95 V | 5.25 / 64.1 | 5.12 / 62.1 |
+| 1.35 V | 8.35 / 65.3 | 7.68 / 63.1 |
+| 1.55 V | 10.91 / 64.1 | 9.13 / 63.0 |
+| 1.65 V | 11.88 / 59.1 | 8.84 / 59.5 |
 
-These are tests/classab.test's figures in `make test` on this commit's files. tests/misses carries every state.
-
-The estimate leaves out the path through G, MP, OUT and CC2, and its crossover lies 1.4 to 2.6 times above the bench's. Its margin falls steadily from sinking to sourcing, where the bench's stays within 59.5 and 64.4 degrees. The network is therefore given by the targets, and the estimate only prints its margins. The full model (gorvik::model::full with the probe) carries G, OUT, CC2 and the filter, and gives 18.0 degrees at full source where the probe read 17.6 on the schematic before this change (design review E-5), so it is the model to size this loop from once it runs at every output level.
+Every state holds except 1.65 V, where the crossover lies 34 % high (listed miss classab-3.level_1p65). There MP's VSD is 0.15 V, under its VDSsat, and the model takes MP's gm as saturated. The margin is 1 to 3.5 degrees high at the other states. The network is still given by the targets, because the sizing does not yet search RS and CS with this estimate (it takes about 42 s for the 17 states of one corner).
 
 ## Costs
 

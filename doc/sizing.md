@@ -33,7 +33,7 @@ The steps run in this order. A step that cannot meet its goal says so in its lin
 3. **Folding branches.** M7 and M8 must carry at least the targets' folding ratio times gm1 (review case R1-3). The ratio is 2.6, under the 3 of that case, so that the branches stay at 14 units (14 uA) with the larger tail and the supply stays under its row on mismatch samples. M7 and M8 then carry 253.9 uS, 2.67 gm1. The count grows until the first-estimate phase margin at tt_27 meets its goal, which it already does (87.5 degrees). M3 and M4 carry a branch and half the tail, 19 units.
 4. **Generators and gain.** Both generators run at the unit current with the design A of spec/busdrv.tcl (1000). The least gain over the corners must meet its goal, and the design A rises tenfold while it does not and still grows (case F-2). Here A = 1000 already gives 87.46 dB at sf_85, the least corner, against the goal of 83 dB. The generators put 0.2204 V (nfet) and 0.2601 V (pfet) across the mirrors at tt_27.
 5. **Headroom.** At each of the eleven corners, with that corner's table, every device of the signal path must have VDS at least the table's VDSsat at the check gain A = 20 plus 30 mV, each at the output state where its VDS is least. At ff_85 and fs_85, X must hold VDS9 plus M7's need at full sink (MI at its floor) and Y must hold VDS10 plus M8's need at full source (case C-2). A stack that is short narrows the fingers of MI and MSI (for X) or MN and MSN (for Y). No row is short, and X keeps 150.2 mV to spare at ff_85. Full sink and full source are the swing rows' 75 uA into the load plus the 7.5 uA that the inverting benches' 100 kOhm feedback resistor carries at 0.15 V and 1.65 V, so 82.5 uA.
-6. **Class AB loop.** The sense filter is drawn first from the targets' `sense` entry. Its resistors come to 20 kOhm (sky130_fd_pr__res_xhigh_po_0p35, L 2.74 um) and its capacitors to one mim unit (0.2076 pF) each, a pole at 38.34 MHz with the plates alone. The loop through S is then estimated by gorvik::classab (lib/gorvik/classab.tcl) from the ACM figures with the capacitances of each node. M9 and M10 move X and Y together, X sees CC1's return from G through M5 below G's pole, the filters, the senses and the selector's diodes pass the change to the stacks, and the stacks return it into MS and the network. Without a network the loop crosses at 36.57 MHz with -19.9 degrees at tt_27 at rest (case K-1). The network is drawn as the targets give it (`classab network`), with the values chosen on the classab bench over the eleven corners (doc/classab.md). That is RS = 1.21 kOhm (sky130_fd_pr__res_xhigh_po_2p85, L 1.625 um) and CS = 468 units (97.16 pF). The estimate only prints its least margin over the eleven corners at rest, full sink and full source, which is 36.8 degrees at ff_m20 at full source with a crossing at 22.49 MHz and 10 dB of gain margin. By the estimate the loop keeps 61.5 dB of gain at 100 kHz at tt_27 at rest. The margin is not held to the goal of 55 degrees, because the estimate misses the classab bench at every state at tt_27 (tests/classab.test, listed misses classab-3 in tests/misses). It leaves out the path through G, MP, OUT and CC2, and doc/classab.md ("The sizing's estimate") compares it with the bench. Targets without a network still get the earlier search by this estimate, with the crossover at a share of the selector diodes' pole, the network's zero at a share of the crossover, and candidates from the smallest capacitor up.
+6. **Class AB loop.** The sense filter is drawn first from the targets' `sense` entry. Its resistors come to 20 kOhm (sky130_fd_pr__res_xhigh_po_0p35, L 2.74 um) and its capacitors to one mim unit (0.2076 pF) each, a pole at 38.34 MHz with the plates alone. The loop through S is then estimated by gorvik::classab (lib/gorvik/classab.tcl) from the ACM figures with the capacitances of each node. M9 and M10 move X and Y together, X sees CC1's return from G through M5 below G's pole, the filters, the senses and the selector's diodes pass the change to the stacks, and the stacks return it into MS and the network. Without a network the loop crosses at 36.57 MHz with -19.9 degrees at tt_27 at rest (case K-1). The network is drawn as the targets give it (`classab network`), with the values chosen on the classab bench over the eleven corners (doc/classab.md). That is RS = 1.21 kOhm (sky130_fd_pr__res_xhigh_po_2p85, L 1.625 um) and CS = 468 units (97.16 pF). The estimate only prints its least margin over the eleven corners at rest, full sink and full source, which is 36.8 degrees at ff_m20 at full source with a crossing at 22.49 MHz and 10 dB of gain margin. By the estimate the loop keeps 61.5 dB of gain at 100 kHz at tt_27 at rest. The margin is not held to the goal of 55 degrees, because this first estimate leaves out the path through G, MP, OUT and CC2 and crosses at 13.1 MHz at tt_27 at rest where the bench crosses at 5.27 MHz (review-5.2, a listed miss). `gorvik classab` gives the full model's loop at rest and at every level instead, which tests/classab.test holds to the bench (doc/classab.md, "The sizing's estimate"). Targets without a network still get the earlier search by this estimate, with the crossover at a share of the selector diodes' pole, the network's zero at a share of the crossover, and candidates from the smallest capacitor up.
 7. **Feeds, IQ and budget.** Each bias feed's output resistance is printed with its share of the supply rejection at 100 kHz, alone and divided by the class AB loop (below). IQ at each corner comes from gorvik::size::quiescent (lib/gorvik/quiescent.tcl), which carries three second-order terms from the table: MS against M9 along their shared gate from VDS9 to VGS, the selector's diodes and stacks at their own VDS (the diodes' channel-length modulation, the lower stack device in the linear region, the upper one's body effect), and MN against MSN at their VDS. studies/iq/README.md derives each term and measures it apart. IQ is printed with its one-sigma mismatch spread from the kit's VT matching constants, and the supply current at its highest corner with IQ three sigma high must stay under the goal of 110 uA.
 
 Lengths and finger widths come only from the ACM table. A corner, length or finger width that the table lacks stops the sizing with a message that names it.
@@ -171,7 +171,7 @@ In the startup stage of `make test` on the files of the commit that adds the sen
 
 ## Not yet done
 
-- The class AB estimate of lib/gorvik/classab.tcl misses the classab bench at every state at tt_27, and the network therefore comes from the targets and is not sized. The estimate must be rebuilt from the full model (gorvik::model::full, doc/model.md), which carries G, OUT, CC2 and the filter, and run at every output level before the sizing can choose RS and CS again (doc/classab.md).
+- The network comes from the targets and is not sized. The sizing's first estimate misses the classab bench at every state at tt_27. The full model's class AB estimate (`gorvik classab`) follows the bench at rest and at every level but 1.65 V at tt_27 (doc/classab.md), but it takes about 42 s a corner, and the sizing does not search RS and CS with it yet.
 - CS at 97 pF is more than twice the area goal of 0.02 mm^2 by itself. It must sit over the devices in few large plates (design review L-1), unless a compensation that reaches the same margins with less capacitance replaces it (doc/attempts.md).
 - The main loop's phase margin estimate leaves out the X path and G's pole. It gives 87.2 to 87.8 degrees, where the loop bench reads 60.29 to 74.33 degrees on the schematic (doc/classab.md).
 - The unit choice of step 1 compares first-order IQ. With the second-order terms the chosen pair gives 36.3 uA at tt_27 (+3.8 % on the target), and 4 units over a diode of 3 would give about 33.8 uA (-3.4 %), so the two lie about equally far from it. The choice was left as it is while the class AB redesign of review case S-1 could move the output stage. That redesign (the sense filter) kept the output stage, and the choice can be taken up again.
