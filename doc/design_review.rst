@@ -670,7 +670,7 @@ Findings
      - The classab bench at every corner on the sized schematic: 56.59
        degrees least (ss_m20) and 6.08 dB least (ff_m20) over rest and the
        16 levels, against -36.7 degrees and -3.12 dB before (doc/classab.md, from
-       ``signoff run --only spec`` on the commit that adds the filter). Rows
+       ``signoff run --only spec`` on commit 24029b0's files). Rows
        classab_pm and classab_gm hold on the schematic. On 40 samples the
        new rows classab_pm_mismatch (52.59 degrees least at ss_m20) and
        classab_gm_mismatch (4.58 dB at ff_m20) miss and stand pending, with

@@ -41,15 +41,15 @@ The classab and settle benches showed the class AB loop without margin near the 
 | loop_gm (at least 6 dB) | 4.41 dB at ff_m20, 5.52 dB best at sf_85 | .ci/run on a clean clone of 4fd4924 |
 | loop_gm_mismatch (40 samples at ff_m20) | 3.18 dB (sample 6), every sample under 6 dB | make test on commit 271205d |
 
-The trials in the first table ran through studies/classab/study.tcl on the schematic of commit 271205d, each change written into a copy of cells/busdrv.spice, at the corners named (the trials files beside the study). The sized designs ran through `signoff run signoff/busdrv.toml --only spec -j 7` on the files of this change.
+The trials in the first table ran through studies/classab/study.tcl on the schematic of commit 271205d, each change written into a copy of cells/busdrv.spice, at the corners named (the trials files beside the study). The sized designs ran through `signoff run signoff/busdrv.toml --only spec -j 7` on the files of this change (attempt 4 in the working tree before commit 24029b0, attempt 5 on commit 24029b0).
 
 | Attempt | Change | Figure | Run |
 |---|---|---|---|
 | 1 | Both sense gates fed through 10 kOhm with one mim unit to VSS, RS 1210 Ohm, CS 312 units, as the review's last trial | class AB 59.8 degrees and 7.3 dB at tt_27, 60.0 and 6.4 at tt_m20, flat over the levels; main loop 42.4 to 58.1 degrees over the corners, so pm fails | design1.trials, design2.trials |
 | 2 | Attempt 1 with CC2 at 3 units | main loop 63.7 to 73.1 degrees and 8.7 to 11.4 dB, GBW 10.0 MHz at ss_85; class AB 50.0 degrees at ff_85 and 5.0 dB at the -20 C corners; falling edge 494 to 497 ns at ss_85 and ff_85 | design2.trials, design3.trials |
 | 3 | Filter 20 kOhm, CS 416 units, CC2 3 units, tail 9 units | class AB 53.7 degrees at ff_85 and 56.2 to 58.7 elsewhere, 6.2 dB least; main loop 62.2 degrees least; falling edge 519 ns at ss_85 | design5.trials |
-| 4 | Attempt 3 through `gorvik size`: tail 10 units from the GBW goal of 10.5 MHz, branches at 14 units (folding ratio 2.6) | classab_pm 54.75 degrees at ff_85, classab_gm 6.06 dB at ff_m20, settle 486.7 ns at ss_85, pm 60.32 at ff_85; pm_mismatch 55.32 degrees, settle_mismatch met at its old corner sf_m20 | signoff run on that sizing |
-| 5 | Attempt 4 with CS at 468 units (97.2 pF), the committed design | every binding row at every corner; classab 56.59 degrees at ss_m20 and 6.08 dB at ff_m20, settle 489.7 ns at ss_85; settle_mismatch at ss_85 misses (557.9 ns most, 18 of 40 samples over 500 ns), and the new rows classab_pm_mismatch (52.59 degrees at ss_m20, 6 samples under) and classab_gm_mismatch (4.58 dB at ff_m20, 16 samples under) miss | signoff run on this commit's files (doc/classab.md) |
+| 4 | Attempt 3 through `gorvik size`: tail 10 units from the GBW goal of 10.5 MHz, branches at 14 units (folding ratio 2.6) | classab_pm 54.75 degrees at ff_85, classab_gm 6.06 dB at ff_m20, settle 486.7 ns at ss_85, pm 60.32 at ff_85; pm_mismatch 55.32 degrees, settle_mismatch met at its old corner sf_m20 | `signoff run --only spec` on that sizing in the working tree before commit 24029b0 (its results not kept) |
+| 5 | Attempt 4 with CS at 468 units (97.2 pF), the committed design | every binding row at every corner; classab 56.59 degrees at ss_m20 and 6.08 dB at ff_m20, settle 489.7 ns at ss_85; settle_mismatch at ss_85 misses (557.9 ns most, 18 of 40 samples over 500 ns), and the new rows classab_pm_mismatch (52.59 degrees at ss_m20, 6 samples under) and classab_gm_mismatch (4.58 dB at ff_m20, 16 samples under) miss | signoff run on commit 24029b0's files (doc/classab.md) |
 
 Further attempts on the rows that still miss, each on the committed design (design9.trials to design11.trials), at the corners named and on the worst samples of attempt 5, which study.tcl draws as signoff does (sample 16 at ss_85 gave 557.893 ns in both):
 

@@ -1,6 +1,6 @@
 # The class AB loop
 
-busdrv sets its quiescent current with a second feedback loop. The senses MSN and MSI copy MN's and MI's currents at one eighth, the split minimum selector passes the smaller copy into line S, and line S sets the gates of M9 and M10, which move X and Y together. At rest both output devices carry IQ. Sourcing, MN carries the minimum and the loop runs through the N side; sinking, it runs through MI, MD and MP. The loop is compensated by the lag-lead network RS and CS from SO to VSS, and its margins are held at rest and at every output level from 0.15 to 1.65 V in 0.1 V steps by the classab bench (rows classab_pm and classab_gm).
+busdrv sets its quiescent current with a second feedback loop. The senses MSN and MSI copy MN's and MI's currents at one eighth, the split minimum selector passes the smaller copy into line S, and line S sets the gates of M9 and M10, which move X and Y together. At rest both output devices carry IQ. When the output sources, MN carries the minimum and the loop runs through the N side. When it sinks, the loop runs through MI, MD and MP. The loop is compensated by the lag-lead network RS and CS from SO to VSS, and its margins are held at rest and at every output level from 0.15 to 1.65 V in 0.1 V steps by the classab bench (rows classab_pm and classab_gm).
 
 The sizing of commit 271205d met every other binding row on the schematic, but this loop lost its margin when the output sourced heavily (design review S-1). This note gives the path of that failure, the change that removes it, and what is left.
 
@@ -21,7 +21,7 @@ The classab bench on the committed schematic read -16.2 degrees at 1.55 V at tt_
 | MD's current doubled | 9 / -5 / -12 / 21 | not MD's pole |
 | both sense gates through 10 kOhm and one mim unit | 53 / 48 / 37 / 43 | the peak reaches the selector through the sense gates |
 
-So the peak runs from line S through M9 and X into MI and G, through MP to OUT, back through CC2 into SY and Y, and from Y through MSN's gate into the selector. With CC2 returned to SY, OUT's swing arrives at Y as CC2's whole current into Y's small capacitance, a gain of about CC2/C_Y, where a plain Miller return would give the divider CC2/(CC2 + C_Y). The path's gain grows with MP's gm, so it peaks when the output sources near the top of the range. RS and CS only trade the margin at rest against the peak (RS halved: 41 to 53 degrees everywhere; RS doubled: -57 degrees), as the review found.
+So the peak runs from line S through M9 and X into MI and G, through MP to OUT, back through CC2 into SY and Y, and from Y through MSN's gate into the selector. With CC2 returned to SY, OUT's swing arrives at Y as CC2's whole current into Y's small capacitance, a gain of about CC2/C_Y, where a plain Miller return would give the divider CC2/(CC2 + C_Y). The path's gain grows with MP's gm, so it peaks when the output sources near the top of the range. RS and CS only trade the margin at rest against the peak, as the review found. RS halved gives 41 to 53 degrees everywhere, and RS doubled gives -57 degrees.
 
 ## The change
 
@@ -33,17 +33,17 @@ The filter removes the mid-band help that the class AB loop gave the main loop, 
 |---|---|---|
 | RFN, RFP | 20 kOhm each, sky130_fd_pr__res_xhigh_po_0p35, L 2.74 um | spec/busdrv.tcl, sense |
 | CFN, CFP | one mim unit each (0.2076 pF at typical), a pole at 38 MHz with the plates alone | spec/busdrv.tcl, sense |
-| RS | 1.21 kOhm, sky130_fd_pr__res_xhigh_po_2p85, L 1.62 um (1.68 kOhm before) | spec/busdrv.tcl, classab network |
+| RS | 1.21 kOhm, sky130_fd_pr__res_xhigh_po_2p85, L 1.625 um (1.68 kOhm before) | spec/busdrv.tcl, classab network |
 | CS | 468 mim units, 97.2 pF (104 units, 21.6 pF before) | spec/busdrv.tcl, classab network |
 | CC2 | 3 units, 0.623 pF (2 before) | spec/busdrv.tcl, compensation least |
 | CC1 | 2 units, 0.415 pF | spec/busdrv.tcl, compensation ratio |
 | tail | 10 units, 10 uA (8 before) | the GBW goal of 10.5 MHz at the slowest corner |
 
-RS and CS are given by the targets, because the sizing's class AB estimate does not follow the bench (below). They were chosen from the classab bench over the eleven corners (design3 to design9 in studies/classab). CS at 416 units left 54.75 degrees at ff_85, and at 468 units the least margin is 56.6 degrees.
+RS and CS are given by the targets, because the sizing does not yet search them with an estimate that follows the bench (below). They were chosen from the classab bench over the eleven corners (design3 to design9 in studies/classab). CS at 416 units left 54.75 degrees at ff_85, and at 468 units the least margin is 56.6 degrees.
 
 ## Results on the schematic
 
-Run: `signoff run signoff/busdrv.toml --only spec -j 7` on this commit's files (schematic items). Settle gives the rising and the falling edge. The main loop's figures are the loop bench's.
+Run: `signoff run signoff/busdrv.toml --only spec -j 7` on the schematic of commit 24029b0 (schematic items). Settle gives the rising and the falling edge. The main loop's figures are the loop bench's.
 
 | Corner | Class AB least PM (deg) | at (V) | at rest | Least gain margin (dB) | Main loop PM (deg) | Main loop gain margin (dB) | GBW (MHz) | Rising / falling edge (ns) | 10 mV overshoot (%) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -70,7 +70,7 @@ Every binding row holds at every corner. Supply current (104.5 uA most at ss_m20
 | classab_gm_mismatch | ff_m20 | 4.58 to 7.21 dB, 16 under the limit | at least 6 |
 | settle_mismatch | ss_85 | 436.9 to 557.9 ns, 18 over the limit | at most 500 |
 
-The class AB rows on samples are new with this change. The selector's mismatch spreads IQ (31.2 to 40.4 uA at ff_85), and the loop's gain moves with it, by about 4 degrees and 1.5 dB around the nominal figures.
+The class AB rows on samples are new with this change. The selector's mismatch spreads IQ (31.2 to 40.4 uA at ff_85), and the loop's margins spread by about 4 degrees and 1.5 dB around the nominal figures. The worst samples are not those of the highest or lowest IQ (sample 30 at ss_m20 carries 39.6 uA, and sample 3 keeps 56.2 degrees at 42.3 uA), so mismatch inside the loop spreads its gain as well.
 
 ## The 10 mV step's overshoot
 
@@ -87,7 +87,7 @@ lib/gorvik/classab.tcl holds two estimates of this loop.
 - The first estimate (`gorvik::classab::loop`) takes each side's node at X and Y, CC1's return at X, the sense filter's pole, the selector diodes' pole, the diode at S and the network. It leaves out the path through G, MP, OUT and CC2, and at tt_27 at rest it crosses at 13.1 MHz against the bench's 5.27 MHz (tests review-5.2 and review-5.3, listed misses). The sizing still prints it and divides the feeds' supply errors by it.
 - The class AB estimate (`gorvik::classab::estimate`, printed by `gorvik classab`) is the full model of doc/model.md with Middlebrook's probe between SO and SI, the follower at rest and the inverting amplifier at each level. Its operating point at a level comes from the sizing's own states (`gorvik::size::operating`), with the idle currents of the split selector at that level's output current, MN's drain at the level and MP's at VDD less the level. The model carries G, OUT, CC2 and the sense filter, so it covers the path of the peak.
 
-tests/classab.test holds the class AB estimate against the classab bench at tt_27 at rest and at every level, crossover within 30 % and margin within 10 degrees. These are its figures in `make test` on this commit's files.
+tests/classab.test holds the class AB estimate against the classab bench at tt_27 at rest and at every level, crossover within 30 % and margin within 10 degrees. These are its figures in `make test` on the files of commit da2fe66.
 
 | State | Estimate: crossover (MHz) / margin (deg) | Bench: crossover (MHz) / margin (deg) |
 |---|---|---|

@@ -4,7 +4,7 @@ The benches of benches/ (benches/README.md) run on the sized schematic, cells/bu
 
 ## Runs
 
-Every figure below comes from `signoff run signoff/busdrv.toml --only spec -j 7` on the files of the commit that adds the sense filter. We read them from the run's folder, build/signoff/busdrv, in spec/table.md and spec/values.csv, in each bench run's post.log (classab, loop and settle) or run.log (op and psrr), and in report.json. That run's verdict is FAIL, because its pending list did not yet name the two class AB rows on samples. `make test` on the same files ends SIGNOFF OPEN, with every unmet item in signoff/pending.
+Every figure below comes from `signoff run signoff/busdrv.toml --only spec -j 7` on the files of commit 24029b0. We read them from the run's folder, build/signoff/busdrv, in spec/table.md and spec/values.csv, in each bench run's post.log (classab, loop and settle) or run.log (op and psrr), and in report.json. That run's verdict is FAIL, because its pending list did not yet name the two class AB rows on samples. `make test` on the same files ends SIGNOFF OPEN, with every unmet item in signoff/pending.
 
 report.json gives 479 s for the whole spec check with seven jobs. The logs carry no timestamps, so we give no wall time for a single run.
 
@@ -94,7 +94,7 @@ The 10 mV step's overshoot follows the main loop's phase margin and is largest a
 
 ## Against the model and a hand calculation
 
-tests/schematic.test runs the loop and settle benches at tt_27 as signoff makes their decks, outside signoff, and holds them to gorvik predict's full model, to (I0/2)/CC2 and to CC2's own current. In `make test` on the files of the commit that adds the sense filter its model rows (gain, unity-gain frequency and phase margin, schematic-1.1 to 1.3) and CC2's own current (schematic-2.2) held, and the hand figure did not (schematic-2.1, a listed miss). The model's figures are not printed by a passing test and are not quoted here. The hand figure follows from the tail's 10 uA and CC2's 0.623 pF.
+tests/schematic.test runs the loop and settle benches at tt_27 as signoff makes their decks, outside signoff, and holds them to gorvik predict's full model, to (I0/2)/CC2 and to CC2's own current. In `make test` on the files of commit 24029b0 its model rows (gain, unity-gain frequency and phase margin, schematic-1.1 to 1.3) and CC2's own current (schematic-2.2) held, and the hand figure did not (schematic-2.1, a listed miss). The model's figures are not printed by a passing test and are not quoted here. The hand figure follows from the tail's 10 uA and CC2's 0.623 pF.
 
 | Figure | Bench at tt_27 | (I0/2)/CC2 | Difference | Limit |
 |---|---|---|---|---|

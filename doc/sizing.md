@@ -10,7 +10,7 @@
 
 `make test` builds all three into build/size/, and signoff's rebuilt check holds the committed copies equal to them. `make commit-size` copies a new build over the committed files. The command prints one line a step, a line a corner, the bias feeds, a line a device, IQ with its mismatch spread, the current budget and its own wall time (0.65 s here), and writes nothing when an input is refused.
 
-The figures of the sizing below are from `tclsh bin/gorvik size -out /tmp/sizing_doc` on the files of the commit that adds the sense filter, unless a line says otherwise. The three files that run wrote are equal to the committed copies.
+The figures of the sizing below are from `tclsh bin/gorvik size -out /tmp/sizing_doc` on the files of commit 24029b0, unless a line says otherwise. The three files that run wrote are equal to the committed copies.
 
 ## Circuit as sized
 
@@ -118,7 +118,7 @@ A self-cascoded feed is a mirror unit over r units in the linear region. Its out
 
 ## Checks against ngspice
 
-The sizing's figures are first estimates. The runs below compared them with the kit's models on the sizing of commit 271205d, before the sense filter (tail of 8 units, M3 and M4 at 18, CC2 at 2 units, RS 1.68 kOhm and CS 104 units). The figures they name are that sizing's. In `make test` on the files of the commit that adds the sense filter every check of this list passed again except four, which are listed misses (tests/misses). The follower's unity-gain frequency is 15.96 MHz against the Y-side GBW of 12.16 MHz (+31.3 %, size-9.9), its phase margin 72.4 degrees against the first estimate's 87.5 (size-9.10), and Middlebrook's probe reads the class AB loop at 5.27 MHz and 53.4 dB at 100 kHz against the estimate's 13.1 MHz and 61.5 dB (review-5.2 and review-5.3).
+The sizing's figures are first estimates. The runs below compared them with the kit's models on the sizing of commit 271205d, before the sense filter (tail of 8 units, M3 and M4 at 18, CC2 at 2 units, RS 1.68 kOhm and CS 104 units). The figures they name are that sizing's. In `make test` on the files of commit 24029b0 every check of this list passed again except four, which are listed misses (tests/misses). The follower's unity-gain frequency is 15.96 MHz against the Y-side GBW of 12.16 MHz (+31.3 %, size-9.9), its phase margin 72.4 degrees against the first estimate's 87.5 (size-9.10), and Middlebrook's probe reads the class AB loop at 5.27 MHz and 53.4 dB at 100 kHz against the estimate's 13.1 MHz and 61.5 dB (review-5.2 and review-5.3).
 
 - tests/size.test runs an operating point of cells/busdrv.spice at tt_27 in a unity-gain follower and holds five of the sizing's own figures to it. On those files the supply current was 100.1 uA against 100.5 uA (-0.4 %, limit 15 %), MN's current 36.30 uA against IQ = 36.34 uA (-0.1 %, limit 20 %), VDS9 0.2232 V against 0.2204 V (+1.3 %), VSD3 0.2675 V against 0.2601 V (+2.9 %) and X 0.6432 V against 0.6399 V (+0.5 %, limit 10 %).
 - The same file opens the follower's loop above DC (1 MH and 1 F) at tt_27. The gain at 1 Hz was 89.6 dB against the sizing's 88.7 dB (limit 3 dB), the unity-gain frequency 18.7 MHz against the Y-side GBW of 15.2 MHz (+23 %, limit 30 %), and the phase margin 72.0 degrees against the first estimate's 77.6 (limit 10 degrees).
@@ -135,7 +135,7 @@ The sizing's figures are first estimates. The runs below compared them with the 
 
 A held device is in saturation when its VDS is at least ngspice's vdsat and its gms/gds at least the check gain. The held devices are the signal path: M0 to M10, MS, MN, MP, MD, MI, MSN, MSI and the selector's diodes SM3 and SM4. The selector's stacks run one device in the linear region by design, the bias generators' series chains run there too, and the pair's dummies are off, so those rows are printed and not held. MN at full sink and MP at full source sit with their drains at the swing rows' levels (gms/gds of 13 and 3.3 at ff_85), which the swing rows judge, so they are not held there either. IQ (MN's current at rest) must lie within 5 % of the sizing's prediction at every corner.
 
-The figures below are from the opcheck stage of `make test` on the files of the commit that adds the sense filter (`bin/gorvik opcheck` on build/size), where the check passed. Margins are VDS over ngspice's vdsat.
+The figures below are from the opcheck stage of `make test` on the files of commit 24029b0 (`bin/gorvik opcheck` on build/size), where the check passed. Margins are VDS over ngspice's vdsat.
 
 | Corner | IQ ngspice (uA) | IQ predicted (uA) | Supply ngspice (uA) | Supply predicted (uA) | Tightest at rest | Tightest at full sink | Tightest at full source | Least gms/gds held | Largest VDS difference at rest (mV) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -167,7 +167,7 @@ tests/opcheck.test holds the check's own figures to second measurements at tt_27
 | line_tran | the same from SO = SI = 0 V |
 | power | VDD ramped from 0 V to VDD in 1 us with every node at 0 V, 20 us, currents averaged over the last 2 us |
 
-In the startup stage of `make test` on the files of the commit that adds the sense filter every start ended in the biased state at both corners, within 0.1 % of the plain operating point (38.07 uA at ss_m20 and 34.67 uA at ff_85). tests/patches/feeds_on_vcn.patch moves the gates of the three feeds MF1A to MF3A from IBIAS to VCN in a copy of the netlist, which recreates the zero-current state of review case C-3. There the power, zero_tran and line_tran starts fail at both corners (MN under 0.42 uA), while the two operating points still find the biased state, because ngspice's Newton leaves the nodeset. The zero start on that copy is the listed miss opcheck-9.3, so the transient starts are the ones that can see a zero-current state.
+In the startup stage of `make test` on the files of commit 24029b0 every start ended in the biased state at both corners, within 0.1 % of the plain operating point (38.07 uA at ss_m20 and 34.67 uA at ff_85). tests/patches/feeds_on_vcn.patch moves the gates of the three feeds MF1A to MF3A from IBIAS to VCN in a copy of the netlist, which recreates the zero-current state of review case C-3. There the power, zero_tran and line_tran starts fail at both corners (MN under 0.42 uA), while the two operating points still find the biased state, because ngspice's Newton leaves the nodeset. The zero start on that copy is the listed miss opcheck-9.3, so the transient starts are the ones that can see a zero-current state.
 
 ## Not yet done
 

@@ -8,7 +8,7 @@ On the schematic of commit 271205d the class AB loop lost its margin when the ou
 
 The edits are listed at the top of study.tcl. Resistors are drawn as xhigh_po by `gorvik::size::resistor` and capacitors as mim units (0.2076 pF at typical), so they follow the resistor and capacitor corners. Only `hold`, `cap` and `series` add ideal elements, and those trials are mechanism probes, never a design.
 
-The figures of mechanism.trials and design1.trials to design8.trials were printed by these scripts on the schematic of commit 271205d with the edits named. Those trials name that netlist with `netlist studies/classab/busdrv_271205d.spice`, a copy of commit 271205d's generated cells/busdrv.spice as `git show 271205d:cells/busdrv.spice` writes it, so they run again on it as they ran. design9.trials to design11.trials ran on the sized schematic of the commit that adds the sense filter (cells/busdrv.spice, with the filter, CC2 at three units, the tail at 10 units, RS 1.21 kOhm and CS 468 units), and `sample N` there draws signoff's mismatch sample N (sample 16 at ss_85 gave signoff's 557.893 ns to the last digit). The trials files are committed beside this note. The results of design11.trials cover the sized design, h1 and h2 only, because a clean of build/ stopped that run. The class AB figures are the classab bench's least phase margin over rest and the 16 output levels, the level where it lies, and the least gain margin. The settle figures are the rising edge, the falling edge and the 10 mV step's overshoot.
+The figures of mechanism.trials and design1.trials to design8.trials were printed by these scripts on the schematic of commit 271205d with the edits named. Those trials name that netlist with `netlist studies/classab/busdrv_271205d.spice`, a copy of commit 271205d's generated cells/busdrv.spice as `git show 271205d:cells/busdrv.spice` writes it, so they run again on it as they ran. design9.trials to design11.trials ran on the sized schematic of commit 24029b0 (cells/busdrv.spice, with the filter, CC2 at three units, the tail at 10 units, RS 1.21 kOhm and CS 468 units), and `sample N` there draws signoff's mismatch sample N (sample 16 at ss_85 gave signoff's 557.893 ns to the last digit). The trials files are committed beside this note. The results of design11.trials cover the sized design, h1 and h2 only, because a clean of build/ stopped that run. The class AB figures are the classab bench's least phase margin over rest and the 16 output levels, the level where it lies, and the least gain margin. The settle figures are the rising edge, the falling edge and the 10 mV step's overshoot.
 
 ## The path of the peak (mechanism.trials)
 
