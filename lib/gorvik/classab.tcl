@@ -244,26 +244,34 @@ proc gorvik::classab::leveled {design corner levels} {
 }
 
 # THE FULL MODEL'S LOOP
-# The class AB loop of the full model at a corner and a state of the
-# classab bench, rest or an output level, on the bench's frequencies: the
-# probe between SO and SI, the follower at rest and the inverting amplifier
-# at a level. The model gives SI to SO, which is minus the loop gain.
+# The class AB loop of the full model at a corner and one of the checks'
+# states, with the probe between SO and SI, as {f re im} points at the
+# frequencies given. The model gives SI to SO, which is minus the loop gain.
+proc gorvik::classab::probed {design corner state configuration frequencies} {
+    set probe [gorvik::model::full $design $corner $state $configuration 1]
+    lmap point [gorvik::predict::modelled $probe {si 1} so $frequencies] {
+        lassign $point f re im
+        list $f [expr {-$re}] [expr {-$im}]
+    }
+}
+
+# The loop's crossing at a state of the classab bench, rest or an output
+# level, on the bench's frequencies: the follower at rest and the inverting
+# amplifier at a level
 proc gorvik::classab::modelled {design corner state} {
     variable sweep
     known [dict get $design table] $corner
+    set steps [expr {round([dict get $sweep points] * log10([dict get $sweep stop] / [dict get $sweep start]))}]
+    set frequencies {}
+    for {set k 0} {$k <= $steps} {incr k} {
+        lappend frequencies [expr {[dict get $sweep start] * pow(10.0, double($k) / [dict get $sweep points])}]
+    }
     if {$state eq "rest"} {
-        set probe [gorvik::model::full $design $corner rest follower 1]
+        set points [probed $design $corner rest follower $frequencies]
     } elseif {$state in $::gorvik::figures::levels} {
-        set probe [gorvik::model::full [leveled $design $corner [list $state]] $corner "level $state" inverting 1]
+        set points [probed [leveled $design $corner [list $state]] $corner "level $state" inverting $frequencies]
     } else {
         error "no state '$state' of the classab bench, known: rest, [join $::gorvik::figures::levels {, }]"
-    }
-    set steps [expr {round([dict get $sweep points] * log10([dict get $sweep stop] / [dict get $sweep start]))}]
-    set points {}
-    for {set k 0} {$k <= $steps} {incr k} {
-        set f [expr {[dict get $sweep start] * pow(10.0, double($k) / [dict get $sweep points])}]
-        lassign [gorvik::model::transfer $probe {si 1} so $f] re im
-        lappend points [list $f [expr {-$re}] [expr {-$im}]]
     }
     gorvik::figures::crossing $points
 }

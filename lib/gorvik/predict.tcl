@@ -340,12 +340,8 @@ proc gorvik::predict::prediction {design corner frequencies} {
     dict set result psrr [expr {-20.0 * log10([gorvik::model::cabs [gorvik::model::transfer $follower {vdd 1} out $psrr]])}]
     foreach state $states {
         set configuration [expr {$state eq "rest" ? "follower" : "inverting"}]
-        set probe [gorvik::model::full $design $corner $state $configuration 1]
-        set return [modelled $probe {si 1} so $frequencies]
-        dict set result classab $state [gorvik::figures::crossing [lmap point $return {
-            lassign $point f re im
-            list $f [expr {-$re}] [expr {-$im}]
-        }]]
+        dict set result classab $state [gorvik::figures::crossing \
+            [gorvik::classab::probed $design $corner $state $configuration $frequencies]]
     }
 
     set four [gorvik::model::four $design $corner rest]
