@@ -128,6 +128,35 @@ refused figures-2.14 {a loop gain of one point} {
     gorvik::figures::crossing [list [polar 1e6 10.0 -90.0]]
 } {a loop gain needs two points at least}
 
+# A loop of an integrator through 0 dB at 18 MHz and a pole pair at 80 MHz
+# with Q = 2.5: T = (wc/s)/(1 + s/(Q w0) + (s/w0)^2). The pair adds -90
+# degrees at w0, where |T| = (18/80) Q = 0.5625, a margin of 4.998 dB. It is
+# sampled at 40 points a decade from start to 1 GHz, as the loop bench
+# (from 1 Hz) and the classab bench (from 10 kHz) sample, with the start
+# moved through one step in ten parts.
+proc pair {start} {
+    set points {}
+    set count [expr {int(floor(40.0 * log10(1e9 / $start) + 1e-9))}]
+    for {set k 0} {$k <= $count} {incr k} {
+        set f [expr {$start * 10.0 ** ($k / 40.0)}]
+        set x [expr {$f / 80e6}]
+        lappend points [list $f {*}[gorvik::model::cquotient [list 0.0 [expr {-18e6 / $f}]] [list [expr {1.0 - $x * $x}] [expr {$x / 2.5}]]]]
+    }
+    return $points
+}
+
+foreach {number bench base} {17 loop 1.0 18 classab 1e4} {
+    test figures-2.$number "L-3: a 4.998 dB gain margin read within 0.2 dB at the $bench bench's density and ten starts" -body {
+        set truth [expr {-20.0 * log10(18.0 / 80.0 * 2.5)}]
+        set worst 0.0
+        for {set j 0} {$j < 10} {incr j} {
+            set error [expr {[dict get [gorvik::figures::crossing [pair [expr {$base * 10.0 ** ($j / 400.0)}]]] gm] - $truth}]
+            set worst [expr {max($worst, abs($error))}]
+        }
+        expr {$worst <= 0.2 ? 1 : $worst}
+    } -result 1
+}
+
 # Tcl reads Inf and -Inf as doubles, so each sign is tried
 foreach {number value} {15 Inf 16 -Inf} {
     refused figures-2.$number "a loop gain point of $value" [list gorvik::figures::crossing [list {1e6 10.0 0.0} [list 1e7 $value 0.0]]] \

@@ -288,6 +288,44 @@ test model-5.2 {ACM charge model: Cgs = Cgd at VDS = 0} -body {
     expr {[dict get $caps cgs] == [dict get $caps cgd]}
 } -result 1
 
+# The charge matrix: rows and columns sum to zero (charge and a common
+# shift of every terminal move nothing), Ward and Dutton's 4/15 at the
+# drain in strong inversion, half the source's charge in weak inversion,
+# reciprocal at VDS = 0 and not in saturation
+proc sums {matrix} {
+    set worst 0.0
+    foreach j {g d s b} {
+        set row 0.0
+        set column 0.0
+        foreach k {g d s b} {
+            set row [expr {$row + [dict get $matrix $j $k]}]
+            set column [expr {$column + [dict get $matrix $k $j]}]
+        }
+        set worst [expr {max($worst, abs($row), abs($column))}]
+    }
+    return $worst
+}
+
+test model-5.6 {charge matrix: every row and column sums to zero, saturated and not} -body {
+    list [expr {[sums [gorvik::model::charges 1.3 1.5 0.0]] < 1e-12}] [expr {[sums [gorvik::model::charges 1.3 1.5 0.4]] < 1e-12}]
+} -result {1 1}
+
+test model-5.7 {charge matrix in strong inversion, saturated: the drain's gate entry -4/15, its source entry 4n/15, the gate's 2/3} -body {
+    set matrix [gorvik::model::charges 1.3 1e4 0.0]
+    list [near [dict get $matrix d g] [expr {-4.0 / 15.0}] 0.01] [near [dict get $matrix d s] [expr {1.3 * 4.0 / 15.0}] 0.01] \
+        [near [dict get $matrix g s] [expr {-2.0 / 3.0}] 0.01] [expr {[dict get $matrix g d] == 0}]
+} -result {1 1 1 1}
+
+test model-5.8 {charge matrix in weak inversion, saturated: Cgs is qs/2, the charge's mean over the channel} -body {
+    near [expr {-[dict get [gorvik::model::charges 1.3 1e-4 0.0] g s]}] 0.5e-4 0.01
+} -result 1
+
+test model-5.9 {charge matrix: reciprocal between gate and drain at VDS = 0, not in saturation} -body {
+    set flat [gorvik::model::charges 1.3 2.0 2.0]
+    set saturated [gorvik::model::charges 1.3 2.0 0.0]
+    list [near [dict get $flat d g] [dict get $flat g d] 1e-9] [expr {[dict get $saturated g d] == 0}] [expr {[dict get $saturated d g] < -0.05}]
+} -result {1 1 1}
+
 refused model-5.3 {a table without the capacitance step} {
     set m1 [dict get $devices M1]
     set bare $table

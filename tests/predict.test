@@ -34,6 +34,10 @@ proc finish {pipe} {
     list 0 $output
 }
 
+proc refused {name title body message} {
+    uplevel 1 [list test $name $title -body $body -returnCodes error -match glob -result $message]
+}
+
 # A copy of bin and lib with one patch applied
 proc copy {name} {
     global root scratch
@@ -66,9 +70,9 @@ proc failing {rows} {
 }
 
 # RUNS
-# The committed design and the four patched copies start at once, each in
+# The committed design and the five patched copies start at once, each in
 # its own copy's run folder
-set patches {halved_gm swapped_poles farthest_pole no_open_loop_data}
+set patches {halved_gm swapped_poles farthest_pole no_open_loop_data reciprocal_charges}
 set pipes [dict create committed [start [file join $root bin gorvik] [file join $scratch committed]]]
 foreach name $patches {
     dict set pipes $name [start [copy $name] [file join $scratch $name]]
@@ -109,7 +113,7 @@ test predict-1.2 {every held device has its gm, gds and VDSsat row, and the loop
             if {![dict exists $rows [list $figure $name]]} {lappend missing "$figure $name"}
         }
     }
-    foreach key {{gain open_loop} {pm open_loop} {psrr_vdd_100k out} {classab_pm rest} {classab_pm sink} {classab_pm source}} {
+    foreach key {{gain open_loop} {pm open_loop} {loop_gm main} {psrr_vdd_100k out} {classab_pm rest} {classab_pm sink} {classab_pm source}} {
         if {![dict exists $rows $key]} {lappend missing $key}
     }
     set poles [lmap key [dict keys $rows] {expr {[lindex $key 0] in {first_pole second_pole nearest_pole} ? [lindex $key 0] : [continue]}}]
@@ -160,6 +164,19 @@ test predict-3.5 {halved_gm fails the gm row of every held device whose gm the d
     lmap name {M0 M1 M3 M5 M7 M9 MN MP MD MI} {expr {[list gm $name] in [failing $report]}}
 } -result {1 1 1 1 1 1 1 1 1 1}
 
+# The committed row misses its limit as well (tests/misses), so the patch
+# must also move the row's error away by more than the limit
+test predict-3.7 {reciprocal_charges fails the row loop_gm, its error over 2 dB further out than the committed one's} -body {
+    lassign [dict get $runs reciprocal_charges] code output
+    set report [file join $scratch reciprocal_charges predict.tsv]
+    if {![file exists $report]} {
+        error "the patched run wrote no report: $output"
+    }
+    set row [dict get [report $report] {loop_gm main}]
+    set committed [dict get $rows {loop_gm main}]
+    list $code [dict get $row verdict] [expr {abs([dict get $row error]) - abs([dict get $committed error]) > 2.0}]
+} -result {1 fail 1}
+
 test predict-3.6 {a run whose ngspice gives no open-loop data stops with an error and writes no report} -body {
     lassign [dict get $runs no_open_loop_data] code output
     list $code [string match "*ngspice data file*open.txt*" $output] \
@@ -177,6 +194,21 @@ test predict-4.2 {an unknown option is refused with the known ones} -body {
     finish [open [list | tclsh [file join $root bin gorvik] predict -corner ss_85 2>@1] r]
 } -result {1 {gorvik predict: unknown option -corner, known: -table, -targets, -limits, -configuration, -sizes, -netlist, -out
 }}
+
+# The Middlebrook copy of the main loop: the loop bench's own probe lines
+set limitspath signoff/busdrv.limits.toml
+set conditions [gorvik::size::conditions $limitspath]
+set targets [gorvik::size::targets spec/busdrv.tcl]
+set ports [gorvik::size::ports signoff/busdrv.toml]
+
+test predict-4.3 {the main loop's copy puts vloop from OUT to INN and iloop into INN, INN its own node} -body {
+    set lines [gorvik::bench::copy main $conditions $targets $ports 1.8 {loop 1}]
+    list [lsearch -inline $lines {vloop_main *}] [lsearch -inline $lines {iloop_main *}] [lindex [lsearch -inline $lines {xmain *}] 4]
+} -result {{vloop_main inn_main out_main dc 0 ac 1} {iloop_main 0 inn_main dc 0 ac 0} inn_main}
+
+refused predict-4.4 {a follower opened and probed at once} {
+    gorvik::bench::copy main $conditions $targets $ports 1.8 {loop 1 open 1}
+} {the follower is opened or probed, not both}
 
 cleanupTests
 file delete -force $scratch

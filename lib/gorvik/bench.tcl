@@ -17,10 +17,12 @@ namespace eval gorvik::bench {
 #   open           1 opens the follower's loop above DC (1 MH, 1 F)
 #   probe          1 puts Middlebrook's injections between SO and SI: vinj
 #                  in series and iinj into SI, to be altered by the control
+#   loop           1 puts them in the follower's feedback path as the loop
+#                  bench does: vloop from OUT to INN and iloop into INN
 proc gorvik::bench::copy {name conditions targets ports vdd {setting {}}} {
     variable feedback
     variable opening
-    set setting [dict merge [dict create configuration follower level {} supply {} inp {} open 0 probe 0] $setting]
+    set setting [dict merge [dict create configuration follower level {} supply {} inp {} open 0 probe 0 loop 0] $setting]
     set s [expr {$name eq "" ? "" : "_$name"}]
     set instance x[expr {$name eq "" ? 1 : $name}]
     set common [dict get $conditions common]
@@ -36,6 +38,13 @@ proc gorvik::bench::copy {name conditions targets ports vdd {setting {}}} {
 
     switch -- [dict get $setting configuration] {
         follower {
+            if {[dict get $setting open] && [dict get $setting loop]} {
+                error "the follower is opened or probed, not both"
+            }
+            if {[dict get $setting loop]} {
+                dict set nodes INN inn$s
+                lappend lines "vloop$s inn$s out$s dc 0 ac 1" "iloop$s 0 inn$s dc 0 ac 0"
+            }
             if {[dict get $setting open]} {
                 dict set nodes INN inn$s
                 lappend lines "lopen$s out$s inn$s [dict get $opening inductance]" \

@@ -511,15 +511,30 @@ proc gorvik::model::source {network kind p q c d value} {
 }
 
 # A transistor in the ACM's terminal form: the drain current, positive
-# into the drain, is gm v(g,b) - gms v(s,b) + gds v(d,b); capacitances
-# gate to source, drain and bulk, drain and source to bulk
+# into the drain, is gm v(g,b) - gms v(s,b) + gds v(d,b). A device with a
+# charge matrix draws s C(j,k) v(k) into each terminal j from it, with its
+# overlaps gate to drain and source and its junctions drain and source to
+# bulk beside; a device without one has capacitors gate to source, drain
+# and bulk, drain and source to bulk.
 proc gorvik::model::transistor {network d g s b figures} {
     dict with figures {}
     set network [source $network g $d $s $g $b $gm]
     set network [source $network g $d $s $b $s $gms]
     set network [source $network g $d $s $d $b $gds]
-    foreach {x y name} [list $g $s cgs $g $d cgd $g $b cgb $d $b cdb $s $b csb] {
-        set network [branch $network c $x $y [dict get $figures $name]]
+    if {![dict exists $figures charge]} {
+        foreach {x y name} [list $g $s cgs $g $d cgd $g $b cgb $d $b cdb $s $b csb] {
+            set network [branch $network c $x $y [dict get $figures $name]]
+        }
+        return $network
+    }
+    set terminal [dict create g $g d $d s $s b $b]
+    dict for {j row} $charge {
+        dict for {k value} $row {
+            set network [entry $network c [dict get $terminal $j] [dict get $terminal $k] $value]
+        }
+    }
+    foreach {x y value} [list $g $d $overlap $g $s $overlap $d $b $cdb $s $b $csb] {
+        set network [branch $network c $x $y $value]
     }
     return $network
 }
@@ -708,12 +723,24 @@ proc gorvik::model::nearest {poles frequency} {
 }
 
 # DEVICE CAPACITANCES
-# Intrinsic gate capacitances of the ACM charge model from the forward and
-# reverse levels (qs, qd = sqrt(1 + i) - 1):
-#   Cgs = Cox qs (2 qs + 4 qd + 3) / (3 (1 + qs + qd)^2), Cgd with qs and qd
-#   swapped, Cgb = (n - 1)/n (Cox - Cgs - Cgd),
-# and the table's gate-drain overlap and drain junction a finger on both
-# sides of every finger. A table without the capacitance step is refused.
+# The ACM's intrinsic charges from the forward and reverse levels (qs, qd =
+# sqrt(1 + i) - 1): the channel's charge q(x) follows q^2 + 2q, which falls
+# linearly from source to drain, and the drain takes the share x/L of it
+# (Ward and Dutton's partition). With d = qs + qd + 2, in units of Cox:
+#   Cgs = 2 qs (qs + 2 qd + 3)/(3 d^2), Cgd with qs and qd swapped,
+#   Ds = 4 qs (qs^2 + 3 qs qd + qd^2 + 5 qs + 5 qd + 5)/(15 d^3),
+#   Dd = 2 qd (8 qs^2 + 9 qs qd + 3 qd^2 + 25 qs + 15 qd + 20)/(15 d^3),
+# and the charge matrix C(j,k) = dQj/dVk over g, d, s, b:
+#   gate    (n - 1)/n + (Cgs + Cgd)/n at g, -Cgd at d, -Cgs at s
+#   drain   -(Ds + Dd) at g, n Dd at d, n Ds at s
+#   source  Ds + Dd - Cgs - Cgd at g, n (Cgd - Dd) at d, n (Cgs - Ds) at s
+# the bulk's row and column closing each sum to zero. The matrix is not
+# symmetric: in saturation the drain's charge follows the gate and source
+# (Ds, Dd) while the gate's does not follow the drain, which is the
+# cascode's delay from source to drain. The reciprocal figures beside it
+# are the gate's row, Cgb = (n - 1)/n (Cox - Cgs - Cgd), each with the
+# table's gate-drain overlap, and the table's drain junction a finger on
+# drain and source alike. A table without the capacitance step is refused.
 proc gorvik::model::capacitances {table device corner n if ir} {
     set entry [gorvik::acm::entry $table [dict get $device device] [dict get $device length] [dict get $device width] $corner]
     foreach name {cgd cdb} {
@@ -724,15 +751,32 @@ proc gorvik::model::capacitances {table device corner n if ir} {
     set fingers [expr {[dict get $device fingers] * [gorvik::size::parallel $device]}]
     set count [expr {$fingers * [dict get $device chain]}]
     set cox [expr {$count * $::gorvik::size::cox * [dict get $device width] * [dict get $device length] * 1e-12}]
-    set qs [expr {sqrt(1.0 + $if) - 1.0}]
-    set qd [expr {sqrt(1.0 + $ir) - 1.0}]
-    set d [expr {3.0 * (1.0 + $qs + $qd) ** 2}]
-    set cgs [expr {$cox * $qs * (2.0 * $qs + 4.0 * $qd + 3.0) / $d}]
-    set cgd [expr {$cox * $qd * (2.0 * $qd + 4.0 * $qs + 3.0) / $d}]
-    set cgb [expr {($n - 1.0) / $n * ($cox - $cgs - $cgd)}]
+    set charge [charges $n [expr {sqrt(1.0 + $if) - 1.0}] [expr {sqrt(1.0 + $ir) - 1.0}]]
+    set charge [dict map {j row} $charge {dict map {k value} $row {expr {$cox * $value}}}]
     set overlap [expr {$count * [dict get $entry cgd]}]
     set junction [expr {$fingers * [dict get $entry cdb]}]
-    dict create cgs [expr {$cgs + $overlap}] cgd [expr {$cgd + $overlap}] cgb $cgb cdb $junction csb $junction
+    dict create cgs [expr {-[dict get $charge g s] + $overlap}] cgd [expr {-[dict get $charge g d] + $overlap}] \
+        cgb [expr {-[dict get $charge g b]}] cdb $junction csb $junction overlap $overlap charge $charge
+}
+
+# The charge matrix in units of Cox, as a dict of rows of columns
+proc gorvik::model::charges {n qs qd} {
+    set d [expr {$qs + $qd + 2.0}]
+    set cgs [expr {2.0 * $qs * ($qs + 2.0 * $qd + 3.0) / (3.0 * $d * $d)}]
+    set cgd [expr {2.0 * $qd * ($qd + 2.0 * $qs + 3.0) / (3.0 * $d * $d)}]
+    set ds [expr {4.0 * $qs * ($qs * $qs + 3.0 * $qs * $qd + $qd * $qd + 5.0 * $qs + 5.0 * $qd + 5.0) / (15.0 * $d ** 3)}]
+    set dd [expr {2.0 * $qd * (8.0 * $qs * $qs + 9.0 * $qs * $qd + 3.0 * $qd * $qd + 25.0 * $qs + 15.0 * $qd + 20.0) / (15.0 * $d ** 3)}]
+    set matrix [dict create \
+        g [dict create g [expr {($n - 1.0) / $n + ($cgs + $cgd) / $n}] d [expr {-$cgd}] s [expr {-$cgs}]] \
+        d [dict create g [expr {-($ds + $dd)}] d [expr {$n * $dd}] s [expr {$n * $ds}]] \
+        s [dict create g [expr {$ds + $dd - $cgs - $cgd}] d [expr {$n * ($cgd - $dd)}] s [expr {$n * ($cgs - $ds)}]]]
+    foreach j {g d s} {
+        dict set matrix $j b [expr {-[dict get $matrix $j g] - [dict get $matrix $j d] - [dict get $matrix $j s]}]
+    }
+    foreach k {g d s b} {
+        dict set matrix b $k [expr {-[dict get $matrix g $k] - [dict get $matrix d $k] - [dict get $matrix s $k]}]
+    }
+    return $matrix
 }
 
 # Reverse level of a device at forward level if and VDS, from (3.4)

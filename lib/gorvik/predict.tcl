@@ -1,7 +1,7 @@
 namespace eval gorvik::predict {
     variable corner tt_27
     # Limits of the prediction check: percent, dB or degrees
-    variable limits {gm 20 gds 20 vdssat 25 gain 3 first 40 second 30 nearest 30 pm 10 classab_crossover 30 classab_pm 10 psrr 3}
+    variable limits {gm 20 gds 20 vdssat 25 gain 3 first 40 second 30 nearest 30 pm 10 loop_gm 2 classab_crossover 30 classab_pm 10 psrr 3}
     variable held $::gorvik::opcheck::signal
     variable stacks $::gorvik::opcheck::stacks
     # The bias network's units and feeds, saturated at the VDS that the
@@ -12,21 +12,23 @@ namespace eval gorvik::predict {
     variable compared [concat $held $stacks $bias]  ;# devices of the gm and gds rows
     variable check 10.0                  ;# gms/gds of the VDSsat rows
     variable sweep {start 0.01 stop 1.2 step 0.005}
-    variable ac {points 20 start 1 stop 1e9}
+    variable ac {points 40 start 1 stop 1e9}  ;# the loop bench's density
     variable psrr 1e5                    ;# Hz
     variable states $::gorvik::opcheck::states
     variable results
 }
 
 # BENCH
-# Five copies of busdrv at one corner: the follower opened above DC (1 MH,
-# 1 F) with AC on INP, the follower with AC on VDD, and the class AB loop's
-# probe at rest as the follower and at full sink and full source as the
-# inverting amplifier at the swing rows' levels
+# Six copies of busdrv at one corner: the follower opened above DC (1 MH,
+# 1 F) with AC on INP, the follower with Middlebrook's probe in its feedback
+# path as the loop bench has it, the follower with AC on VDD, and the class
+# AB loop's probe at rest as the follower and at full sink and full source
+# as the inverting amplifier at the swing rows' levels
 proc gorvik::predict::deck {table corner conditions targets ports netlist} {
     set vdd [dict get $table corners $corner vdd]
     set common [dict get $conditions common]
     set lines [gorvik::bench::copy open $conditions $targets $ports $vdd [dict create open 1 inp "dc $common ac 1"]]
+    lappend lines {*}[gorvik::bench::copy main $conditions $targets $ports $vdd [dict create loop 1]]
     lappend lines {*}[gorvik::bench::copy psrr $conditions $targets $ports $vdd [dict create supply "dc $vdd ac 1"]]
     lappend lines {*}[gorvik::bench::states $conditions $targets $ports $vdd [dict get $conditions swing] {probe 1}]
     gorvik::bench::deck "gorvik predict at $corner" [dict merge [dict get $table corners $corner] [dict create name $corner]] \
@@ -45,23 +47,26 @@ proc gorvik::predict::vectors {sizes} {
     return $result
 }
 
-# The AC commands: the open loop and the supply on one run, the class AB
-# probes' voltage injection saved, their current injection on a second run
-# and Middlebrook's combination T = (Tv Ti - 1)/(Tv + Ti + 2), with
-# Tv = -v(so)/v(si) and Ti the current into the SO side over that into SI
+# The AC commands: the open loop and the supply on one run, the probes'
+# voltage injection saved, their current injection on a second run and
+# Middlebrook's combination T = (Tv Ti - 1)/(Tv + Ti + 2), with Tv = -v(so)/v(si)
+# and Ti the current into the SO side over that into SI for the class AB
+# loop, and the same with OUT and INN for the main loop
 proc gorvik::predict::accommands {} {
     variable ac
     variable states
     set run "ac dec [dict get $ac points] [dict get $ac start] [dict get $ac stop]"
     set commands [list $run "let open_re = real(v(out_open))" "let open_im = imag(v(out_open))" \
         "let psrr_re = real(v(out_psrr))" "let psrr_im = imag(v(out_psrr))" \
-        "wrdata open.txt open_re open_im psrr_re psrr_im"]
+        "wrdata open.txt open_re open_im psrr_re psrr_im" "let tv_main = -v(out_main)/v(inn_main)" \
+        "alter @vloop_main\[acmag\] = 0" "alter @iloop_main\[acmag\] = 1"]
     foreach state $states {
         lappend commands "let tv_$state = -v(so_$state)/v(si_$state)" \
             "alter @vinj_$state\[acmag\] = 0" "alter @iinj_$state\[acmag\] = 1"
     }
-    lappend commands $run
-    set columns {}
+    lappend commands $run "let tv = ac1.tv_main" "let ti = i(vloop_main)/(1 - i(vloop_main))" \
+        "let t_main = (tv*ti - 1)/(tv + ti + 2)" "let t_main_re = real(t_main)" "let t_main_im = imag(t_main)"
+    set columns {t_main_re t_main_im}
     foreach state $states {
         lappend commands "let tv = ac1.tv_$state" "let ti = i(vinj_$state)/(1 - i(vinj_$state))" \
             "let t_$state = (tv*ti - 1)/(tv + ti + 2)" "let t_${state}_re = real(t_$state)" "let t_${state}_im = imag(t_$state)"
@@ -296,6 +301,16 @@ proc gorvik::predict::row {figure where predicted measured limit kind unit} {
         limit $limit kind $kind unit $unit verdict $verdict
 }
 
+# The main loop as the loop bench reads it: the follower broken at INN with
+# INP at AC ground, T = -v(out)/v(inn)
+proc gorvik::predict::mainloop {design corner frequencies} {
+    set open [gorvik::model::full $design $corner rest open]
+    gorvik::figures::crossing [lmap point [modelled $open {inn 1} out $frequencies] {
+        lassign $point f re im
+        list $f [expr {-$re}] [expr {-$im}]
+    }]
+}
+
 # THE PREDICTION
 # Every figure of the model at the corner: the devices' gm, gds and VDSsat,
 # the open loop (gain at 1 Hz, visible poles, GBW and phase margin) on the
@@ -335,6 +350,7 @@ proc gorvik::predict::prediction {design corner frequencies} {
     dict set result loop $loop
     dict set result response $response
     dict set result fit [upper $response [dominant $response] [dict get $loop crossover]]
+    dict set result mainloop [mainloop $design $corner $frequencies]
 
     set follower [gorvik::model::full $design $corner rest follower]
     dict set result psrr [expr {-20.0 * log10([gorvik::model::cabs [gorvik::model::transfer $follower {vdd 1} out $psrr]])}]
@@ -395,6 +411,8 @@ proc gorvik::predict::compare {predicted measured sizes} {
     lappend rows [row nearest_pole [dict get $predicted nearest node] [dict get $predicted nearest frequency] $nearest [dict get $limits nearest] relative Hz]
     lappend rows [row gbw open_loop [dict get $predicted loop crossover] [dict get $loop crossover] - relative Hz]
     lappend rows [row pm open_loop [dict get $predicted loop pm] [dict get $loop pm] [dict get $limits pm] absolute deg]
+    set main [gorvik::figures::crossing [gorvik::figures::points [dict get $measured loop] t_main_re t_main_im]]
+    lappend rows [row loop_gm main [dict get $predicted mainloop gm] [dict get $main gm] [dict get $limits loop_gm] absolute dB]
 
     set supply [gorvik::figures::points [dict get $measured open] psrr_re psrr_im]
     set index -1

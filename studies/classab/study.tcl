@@ -24,6 +24,9 @@
 #   netlist PATH       the netlist to edit, cells/busdrv.spice unless given
 #   sample N           mismatch sample N as signoff draws it (MC_MM_SWITCH=1,
 #                      seed N); the run folder ends in _sample_N
+#   passives {RES CAP} the corner's resistor and capacitor corners (low, typ
+#                      or high) in place of its own, for the crossings that
+#                      the specification's ranges allow
 #   hold NODE          study only: an ideal 1 uF from NODE to VSS
 #   cap {NODE C}       study only: an ideal capacitor of C F from NODE to VSS
 #   series {R}         study only: an ideal R Ohm in series with CC2 at SY
@@ -186,6 +189,15 @@ set lines [lines [gorvik::readfile $source netlist]]
 set sample {}
 foreach {key value} $edits {
     if {$key eq "netlist"} continue
+    if {$key eq "passives"} {
+        lassign $value res cap
+        if {[llength $value] != 2 || $res ni {low typ high} || $cap ni {low typ high}} {
+            error "passives '$value' is not a resistor and a capacitor corner, each low, typ or high"
+        }
+        dict set corner res $res
+        dict set corner cap $cap
+        continue
+    }
     if {$key eq "sample"} {
         if {![string is entier -strict $value] || $value < 1} {
             error "sample '$value' is not a sample number"
