@@ -35,7 +35,8 @@ loop at high output levels, the settle bench's ringing and overshoot) are
 mended on the schematic by the sense filter of S-5 (doc/classab.md), which
 the classab, settle and loop benches cover at every corner. A review of
 the benches on the schematic and of the layout plan found L-1 to L-5, of
-which L-4, the pending list's wildcards, is mended and entered here.
+which L-3, the density of a gain margin's reading, and L-4, the pending
+list's wildcards, are mended and entered here.
 
 So far the project holds the repository, the ``pair_unit`` and ``mim_unit``
 leaf layouts with their DRC, LVS and PEX through ``signoff run``, a hand check
@@ -740,7 +741,39 @@ Findings
        5.59 dB on its 40 samples at ff_m20. On the sized schematic of the
        filter the loop bench reads 9.10 dB least (ff_m20) and the 40 samples
        8.16 dB least. Both rows hold on the schematic and stay pending only
-       for the extracted block.
+       for the extracted block. The full model's optimism (16.49 against
+       10.08 dB at tt_27 on commit 526ed2a) was its charges: with ngspice's
+       own charge matrices in place of its reciprocal capacitances the model
+       read 10.04 dB, and the folded cascodes M5 to M8 carry most of it, a
+       delay from source to drain that reciprocal capacitances cannot hold
+       (studies/mainloop). The model now carries the ACM's whole charge
+       matrix and reads the loop from INN as the bench does, 12.17 dB at
+       tt_27. ``gorvik predict``'s row loop_gm holds it to a Middlebrook
+       copy of the loop bench within 2 dB and misses by 0.09 dB
+       (predict-2.loop_gm.main, a listed miss), because the kit's C-V puts
+       about twice the ACM's charge into M7 and M8 at level 2.5. Test
+       predict-3.7 takes the matrix out again by a patch and the row moves
+       over 2 dB further out. The sizing's report prints the model's gain
+       margin at every corner, 11.5 to 13.0 dB. At the four crossings of the
+       passives' range (studies/crossings) the loop bench reads 8.69 dB
+       least, at ss devices with low passives at -20 C.
+   * - L-3
+     - A gain margin is read between AC points. A test loop with a true
+       margin of 5.0 dB (an integrator through 0 dB at 18 MHz and a pole
+       pair at 80 MHz with Q = 2.5) read 5.2 to 6.3 dB at 10 points a
+       decade, depending on the sweep's start, so a sparse sweep can pass a
+       loop under 6 dB.
+     - high
+     - The reader interpolates log magnitude linearly in log frequency at
+       the phase's crossing of -180 degrees, and the density is never cut to
+       save time. The loop and classab benches and ``gorvik predict`` sweep
+       at 40 points a decade.
+     - Tests figures-2.17 and figures-2.18 feed ``gorvik::figures::crossing``
+       that loop at 40 points a decade from 1 Hz (the loop bench) and from
+       10 kHz (the classab bench), each from ten starts across one step, and
+       hold the margin within 0.2 dB of 4.998 dB. The same loop read 5.03 to
+       5.09 dB at 40 points, 5.07 to 5.35 dB at 20 and 5.11 to 6.26 dB at 10
+       in a one-off run during this change.
    * - E-9
      - The plan's slewing budget, (I0/2)/CC2, gives 9.63 V/us, and the
        settle bench reads 15.37 V/us rising and 14.86 V/us falling at

@@ -73,3 +73,16 @@ The analysis behind these rows:
 - The class AB loop's margin is bounded at 85 C, where its crossover lies nearest the network's zero, and its gain margin at -20 C, where the crossover lies nearest the filter's and the selector's poles. The span between them grows with CS at a fixed attenuation (RS down, CS up), which attempts 10 and 11 show on samples, at 1.2 to 1.3 times the capacitor that already takes more than twice the area goal. A compensation that reaches the same span without that capacitor is the next step, and the full model is the tool to size it from (doc/classab.md).
 
 Rows settle_mismatch, classab_pm_mismatch and classab_gm_mismatch stand in signoff/pending with these figures by their exact items.
+
+## The main loop's gain margin (design review E-8)
+
+The rows loop_gm and loop_gm_mismatch were met by attempt 5 above, the sense filter with CC2 at three units, with no attempt of their own: 9.10 dB least at ff_m20 over the eleven corners and 8.16 dB least on the 40 samples there (signoff run on commit 24029b0's files). This change made no change to the circuit. The model's side of E-8 is in studies/mainloop/README.md:
+
+| Model | Main loop's gain margin at tt_27, from INN | Run |
+|---|---|---|
+| reciprocal capacitances (the earlier form) | 15.74 dB | studies/mainloop/study.tcl on commit 526ed2a's model |
+| the ACM's whole charge matrix | 12.17 dB | `gorvik predict` on commit b2a7ea4 |
+| the same with ngspice's charge matrices for M7 and M8 | 10.24 dB | studies/mainloop/trials.sh on commit b2a7ea4 |
+| loop bench | 10.08 dB | signoff run on commit 24029b0's files, and the Middlebrook copy of `gorvik predict` on commit b2a7ea4 |
+
+At the four crossings of the passives' range the loop bench reads 8.69 dB least (ss devices with low passives at -20 C, studies/crossings on commit b2a7ea4's files).

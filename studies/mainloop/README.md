@@ -10,15 +10,16 @@ On the schematic of commit 24029b0 the loop bench reads the main loop's gain mar
 - the model driven at INP, as the opened follower is;
 - the model driven at INN with INP at AC ground, T = -v(out)/v(inn), which is what the loop bench's probe measures.
 
-The edits are `hold NODE`, an ideal 1 uF from the node to VSS in both (a probe, never a design), and `devices KIND` with `only {NAME ...}`, which replaces the model's figures of each unchained device by ngspice's own operating point: `all` (gm, gmbs, gds and BSIM4's whole charge matrix with its junctions), `reciprocal` (the same with each pair of the charge matrix averaged, so no transcapacitance), `conductance` (gm, gmbs and gds only) and `charge` (the charge matrix only). `sh studies/mainloop/trials.sh` runs the list below. The figures after "now" were printed on the files of this change; the "before" column ran the same script on commit 526ed2a's model.
+The edits are `hold NODE`, an ideal 1 uF from the node to VSS in both (a probe, never a design), and `devices KIND` with `only {NAME ...}`, which replaces the model's figures of each unchained device by ngspice's own operating point: `all` (gm, gmbs, gds and BSIM4's whole charge matrix with its junctions), `reciprocal` (the same with each pair of the charge matrix averaged, so no transcapacitance), `conductance` (gm, gmbs and gds only) and `charge` (the charge matrix only). `sh studies/mainloop/trials.sh` runs the list below. The figures marked "now" were printed by trials.sh on commit b2a7ea4; those marked "before" by the same study on commit 526ed2a's model, before the charge matrix.
 
 ## Where the model differed
 
-The node table at tt_27 shows the model close to ngspice at every node up to 5 MHz. Above 10 MHz ngspice lags more at SX, SY and Y (at 47 MHz, Y lags F2 by 31 degrees in ngspice and by 18 in the model) while its magnitude falls more slowly. That is the mark of a delay in the signal path, not of a missing pole.
+The node table at tt_27 (before) shows the model close to ngspice at every node up to 5 MHz. Above 10 MHz ngspice lags more at SX, SY and Y (at 47 MHz, Y lags F2 by 31 degrees in ngspice and by 18 in the model) while its magnitude falls more slowly. That is the mark of a delay in the signal path, not of a missing pole.
 
-Holding a node changed the gap little: with VCN, VCP, VBP, VBN, XF, YF, DN, DP, SO, XA or XB held, the model stayed 5 to 6 dB above ngspice. So no bias line, no part of the selector and no network of line S carries the difference.
+Holding a node changed the gap little (before): with VCN, VCP, VBP, VBN, XF, YF, DN, DP, SO, XA or XB held, the model stayed 5 to 6 dB above ngspice. So no bias line, no part of the selector and no network of line S carries the difference.
 
 Replacing the device figures settles it (tt_27, before):
+
 
 | Model's devices | Gain margin, from INP | from INN | Phase margin from INN |
 |---|---|---|---|
@@ -53,8 +54,17 @@ The model now reads 2.09 dB above the bench at tt_27, and `gorvik predict`'s loo
 
 ## Other corners, now
 
-| Corner | Loop bench | Model from INN | Model with ngspice's devices, from INN |
+| Corner | Loop bench (commit 24029b0) | Model from INN | Model with ngspice's devices, from INN |
 |---|---|---|---|
 | tt_m20 | 9.73 dB | 11.69 dB | 9.86 dB |
+| tt_85 | 10.45 dB | 12.71 dB | 10.55 dB |
+| ss_m20 | 9.90 dB | 11.47 dB | 9.70 dB |
+| ss_85 | 10.92 dB | 12.44 dB | 10.34 dB |
+| ff_m20 | 9.10 dB | 11.94 dB | 10.04 dB |
+| ff_85 | 9.47 dB | 13.00 dB | 10.78 dB |
+| sf_m20 | 9.81 dB | 11.83 dB | 9.93 dB |
+| sf_85 | 10.55 dB | 12.84 dB | 10.64 dB |
+| fs_m20 | 9.67 dB | 11.59 dB | 9.81 dB |
+| fs_85 | 10.38 dB | 12.60 dB | 10.48 dB |
 
-The table of the remaining corners is filled from trials.sh's output below.
+The model reads 1.5 to 3.5 dB above the bench at every corner, most at ff_85. The model keeps its mim units and resistors at their typical values, while ngspice and the bench take the corner's passives (high at ss, low at ff), which accounts for the ngspice-device column's spread of -0.6 to +0.9 dB at the ss and ff corners.
