@@ -746,17 +746,19 @@ Findings
        own charge matrices in place of its reciprocal capacitances the model
        read 10.04 dB, and the folded cascodes M5 to M8 carry most of it, a
        delay from source to drain that reciprocal capacitances cannot hold
-       (studies/mainloop). The model now carries the ACM's whole charge
-       matrix and reads the loop from INN as the bench does, 12.17 dB at
-       tt_27. ``gorvik predict``'s row loop_gm holds it to a Middlebrook
-       copy of the loop bench within 2 dB and misses by 0.09 dB
-       (predict-2.loop_gm.main, a listed miss), because the kit's C-V puts
-       about twice the ACM's charge into M7 and M8 at level 2.5. Test
-       predict-3.7 takes the matrix out again by a patch and the row moves
-       over 2 dB further out. The sizing's report prints the model's gain
-       margin at every corner, 11.5 to 13.0 dB. At the four crossings of the
-       passives' range (studies/crossings) the loop bench reads 8.69 dB
-       least, at ss devices with low passives at -20 C.
+       (studies/mainloop). The ACM's own charge matrix (commit b2a7ea4)
+       carried the delay but read 12.17 dB, because the kit's C-V model
+       holds about twice the ACM's charge in moderate inversion. The model
+       now takes the kit's charge matrix from the table's charge step and
+       reads the loop from INN as the bench does: 9.97 dB at tt_27.
+       ``gorvik predict``'s row loop_gm holds it to a Middlebrook copy of the
+       loop bench (10.077 dB) within 2 dB, and its rows cgs and cds hold the
+       model's charges of the 20 held devices to ngspice's within 3.3 %.
+       Test predict-3.7 ignores the matrix by a patch and fails the row.
+       The sizing's report prints the model's gain margin at every corner.
+       At the four crossings of the passives' range (studies/crossings) the
+       loop bench reads 8.69 dB least, at ss devices with low passives at
+       -20 C.
    * - L-3
      - A gain margin is read between AC points. A test loop with a true
        margin of 5.0 dB (an integrator through 0 dB at 18 MHz and a pole

@@ -129,6 +129,10 @@ foreach {number file message} {
     5 unbalanced.tcl {ACM table */unbalanced.tcl is not a Tcl dict: *}
     6 absent.tcl {ACM table */absent.tcl is missing or unreadable}
     7 negative_cgd.tcl {ACM table */negative_cgd.tcl: entry nfet_01v8 1 5 tt_27 has cgd = '-1e-16', not a positive number}
+    8 charge_no_levels.tcl {ACM table */charge_no_levels.tcl: entry nfet_01v8 1 5 tt_27 has a charge step, but the table lists no charge levels}
+    9 charge_short_row.tcl {ACM table */charge_short_row.tcl: entry nfet_01v8 1 5 tt_27 has a row of charge with 3 values, not 9}
+    10 charge_garbled.tcl {ACM table */charge_garbled.tcl: entry nfet_01v8 1 5 tt_27 has charge value '4e-16x', not a number}
+    11 charge_rows.tcl {ACM table */charge_rows.tcl: entry nfet_01v8 1 5 tt_27 has 2 rows of charge for 3 levels}
 } {
     test acm-4.$number "a bad table: $file" -body {
         gorvik::acm::load [file join $cases $file]

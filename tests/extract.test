@@ -399,19 +399,20 @@ proc printed {gate drain} {
 }
 
 proc capacitances {device output} {
+    set gorvik::extract::results(caps,chargegates) [lmap level $gorvik::extract::charges {list}]
     gorvik::extract::driver caps {name tt_27 temp 27} $device 2 3 3 $output
 }
 
-test extract-8.1 {the step's figures from printed currents} -setup {
+test extract-8.1 {the step's figures from printed currents, then an operating point and 9 prints at each of the 8 charge levels} -setup {
     array unset gorvik::extract::results
 } -body {
     set returned [capacitances nfet_01v8 [printed 6.283185307e-09 -1.884955592e-08]]
-    list $returned [lmap pair $gorvik::extract::results(caps,nfet_01v8,2,3) {
+    list [lrange $returned 0 1] [llength $returned] [lmap pair $gorvik::extract::results(caps,nfet_01v8,2,3) {
         lmap value $pair {format %.4g $value}
     }]
 } -cleanup {
     array unset gorvik::extract::results
-} -result {done {{1e-15 2e-15}}}
+} -result {{op {echo charge level 0}} 88 {{1e-15 2e-15}}}
 
 # The pfet runs mirrored, so both currents change sign
 test extract-8.2 {the mirrored pfet's currents give the same figures} -setup {
@@ -441,6 +442,59 @@ foreach {number case gate drain message} {
     } -body {
         capacitances nfet_01v8 [printed $gate $drain]
     } -cleanup {
+        array unset gorvik::extract::results
+    } -returnCodes error -result $message
+}
+
+# CHARGE STEP
+# Printed matrices for nfet_01v8 L = 2 W = 3, level k's entries k + 1 fF
+# times their place in cgg to css (cgg = 1, cgd = 2, ...), signs as printed
+proc charged {{skip {}} {garble {}}} {
+    set lines {}
+    set index 0
+    foreach level $gorvik::extract::charges {
+        lappend lines "charge level $index"
+        set place 0
+        foreach name $gorvik::extract::matrix {
+            incr place
+            if {[list $index $name] eq $skip} continue
+            set value [format %.4g [expr {($index + 1) * $place * 1e-15}]]
+            if {[list $index $name] eq $garble} {
+                append value x
+            }
+            lappend lines "@m.xn_l2_w3_c.msky130_fd_pr__nfet_01v8\[$name\] = $value"
+        }
+        incr index
+    }
+    join $lines \n
+}
+
+proc charges {output} {
+    gorvik::extract::driver caps {name tt_27 temp 27} nfet_01v8 2 3 4 $output
+}
+
+test extract-9.1 {the charge step's rows, a level each, from printed matrices} -setup {
+    array unset gorvik::extract::results
+} -body {
+    list [charges [charged]] [lrange [lindex $gorvik::extract::results(caps,nfet_01v8,2,3) end] 0 1] \
+        [llength [lindex $gorvik::extract::results(caps,nfet_01v8,2,3) end]]
+} -cleanup {
+    array unset gorvik::extract::results
+} -result {done {{1e-15 2e-15 3e-15 4e-15 5e-15 6e-15 7e-15 8e-15 9e-15} {2e-15 4e-15 6e-15 8e-15 1e-14 1.2e-14 1.4e-14 1.6e-14 1.8e-14}} 8}
+
+foreach {number case output message} {
+    2 {a missing entry} {[charged {3 cds}]}
+        {nfet_01v8 L=2 W=3 at tt_27: the charge step printed no cds at level 0.3}
+    3 {a garbled entry} {[charged {} {3 cds}]}
+        {nfet_01v8 L=2 W=3 at tt_27: the charge step printed '2.4e-14x' for cds at level 0.3, not a number}
+    4 {an entry before the first level} {"@m.xn_l2_w3_c.msky130_fd_pr__nfet_01v8\[cgg\] = 1e-15\n[charged]"}
+        {the charge step printed @m.xn_l2_w3_c.msky130_fd_pr__nfet_01v8[cgg] before its first level}
+    5 {a gate capacitance of zero} {[string map {"[cgg] = 1e-15" "[cgg] = 0"} [charged]]}
+        {nfet_01v8 L=2 W=3 at tt_27: the charge step gives Cgg 0 F at level 0.01, not positive}
+} {
+    test extract-9.$number "the charge step refuses $case" -setup {
+        array unset gorvik::extract::results
+    } -body "charges $output" -cleanup {
         array unset gorvik::extract::results
     } -returnCodes error -result $message
 }
@@ -518,6 +572,7 @@ test extract-8.6 {Cgd and Cdb of the AC step against a transient ramp and the ta
     set problems {}
     set slope 2e3
     foreach device $devices {
+        set gorvik::extract::results(caps,chargegates) [lmap level $gorvik::extract::charges {list}]
         gorvik::extract::driver caps $corner $device 2 3 3 $outputs(ac_$device)
         lassign [lindex $gorvik::extract::results(caps,$device,2,3) 0] cgd cdb
 

@@ -326,6 +326,48 @@ test model-5.9 {charge matrix: reciprocal between gate and drain at VDS = 0, not
     list [near [dict get $flat d g] [dict get $flat g d] 1e-9] [expr {[dict get $saturated g d] == 0}] [expr {[dict get $saturated d g] < -0.05}]
 } -result {1 1 1}
 
+# The kit's matrix between the charge step's levels: in log level between
+# the two that hold the level, held at the first and last outside them
+set rows {{1 2 3 4 5 6 7 8 9} {3 4 5 6 7 8 9 10 11}}
+test model-5.10 {the kit's matrix halfway in log level between two levels, and held below the first and above the last} -body {
+    list [dict get [gorvik::model::kit {1 10} $rows [expr {sqrt(10.0)}]] d s] [dict get [gorvik::model::kit {1 10} $rows 0.1] g g] \
+        [dict get [gorvik::model::kit {1 10} $rows 100.0] s s]
+} -result {7.0 1.0 11.0}
+
+test model-5.11 {the kit's matrix at a level of the middle of three, from both sides} -body {
+    set three {{1 1 1 1 1 1 1 1 1} {2 2 2 2 2 2 2 2 2} {5 5 5 5 5 5 5 5 5}}
+    list [dict get [gorvik::model::kit {1 10 100} $three 10.0] g d] [format %.4f [dict get [gorvik::model::kit {1 10 100} $three 9.999999] g d]] \
+        [format %.4f [dict get [gorvik::model::kit {1 10 100} $three 10.0001] g d]]
+} -result {2.0 2.0000 2.0000}
+
+refused model-5.12 {a charge step of two rows for three levels} {
+    gorvik::model::kit {1 3 10} $rows 2.0
+} {the table's charge step has 2 rows for 3 levels}
+
+refused model-5.13 {a garbled entry of the charge step} {
+    gorvik::model::kit {1 10} {{1 2 3 4 5 6 7 8 9} {3 4 5 6 7x 8 9 10 11}} 2.0
+} {the table's charge step holds '5' and '7x' for cdd, not numbers}
+
+test model-5.14 {a saturated device at a level of the charge step takes the kit's matrix for every finger} -body {
+    set m8 [dict get $devices M8]
+    set entry [gorvik::acm::entry $table [dict get $m8 device] [dict get $m8 length] [dict get $m8 width] tt_27]
+    set row [lindex [dict get $entry charge] [lsearch -real [dict get $table charges] 3]]
+    set count [expr {[dict get $m8 fingers] * [gorvik::size::parallel $m8] * [dict get $m8 chain]}]
+    set caps [gorvik::model::capacitances $table $m8 tt_27 1.3 3.0 0.0]
+    list [near [dict get $caps charge d s] [expr {$count * [lindex $row 5]}] 1e-9] \
+        [near [dict get $caps charge g s] [expr {$count * [lindex $row 2]}] 1e-9] \
+        [near [dict get $caps cgs] [expr {-$count * [lindex $row 2] + [dict get $caps overlap]}] 1e-9]
+} -result {1 1 1}
+
+refused model-5.15 {a table without the charge step} {
+    set m1 [dict get $devices M1]
+    set bare $table
+    foreach key [dict keys [dict get $table entries]] {
+        dict unset bare entries $key charge
+    }
+    gorvik::model::capacitances $bare $m1 tt_27 1.3 10.0 0.0
+} {the ACM table has no charge for nfet_01v8 L=* at tt_27; rebuild it with gorvik extract}
+
 refused model-5.3 {a table without the capacitance step} {
     set m1 [dict get $devices M1]
     set bare $table

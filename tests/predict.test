@@ -106,14 +106,15 @@ dict for {key row} $rows {
     } -result pass
 }
 
-test predict-1.2 {every held device has its gm, gds and VDSsat row, and the loop rows are there} -body {
+test predict-1.2 {every held device has its gm, gds and VDSsat row, and the loop and charge rows are there} -body {
     set missing {}
     foreach name {M0 M1 M2 M3 M4 M5 M6 M7 M8 M9 M10 MS MN MP MD MI MSN MSI SM3 SM4} {
         foreach figure {gm gds vdssat} {
             if {![dict exists $rows [list $figure $name]]} {lappend missing "$figure $name"}
         }
     }
-    foreach key {{gain open_loop} {pm open_loop} {loop_gm main} {psrr_vdd_100k out} {classab_pm rest} {classab_pm sink} {classab_pm source}} {
+    foreach key {{gain open_loop} {pm open_loop} {loop_gm main} {psrr_vdd_100k out} {classab_pm rest} {classab_pm sink} {classab_pm source}
+            {cgs M8} {cds M8} {cgs MN} {cds MP}} {
         if {![dict exists $rows $key]} {lappend missing $key}
     }
     set poles [lmap key [dict keys $rows] {expr {[lindex $key 0] in {first_pole second_pole nearest_pole} ? [lindex $key 0] : [continue]}}]
@@ -164,8 +165,8 @@ test predict-3.5 {halved_gm fails the gm row of every held device whose gm the d
     lmap name {M0 M1 M3 M5 M7 M9 MN MP MD MI} {expr {[list gm $name] in [failing $report]}}
 } -result {1 1 1 1 1 1 1 1 1 1}
 
-# The committed row misses its limit as well (tests/misses), so the patch
-# must also move the row's error away by more than the limit
+# Without the charge matrix the model's gain margin moves far off, not just
+# over the limit
 test predict-3.7 {reciprocal_charges fails the row loop_gm, its error over 2 dB further out than the committed one's} -body {
     lassign [dict get $runs reciprocal_charges] code output
     set report [file join $scratch reciprocal_charges predict.tsv]

@@ -185,6 +185,27 @@ proc gorvik::acm::load {path} {
                 error "ACM table $path: entry $key has $name = '[dict get $entry $name]', not a positive number"
             }
         }
+        # charge came with the charge step, nine entries of BSIM4's matrix a
+        # level; the open-loop model refuses a table without it
+        if {[dict exists $entry charge]} {
+            if {![dict exists $body charges]} {
+                error "ACM table $path: entry $key has a charge step, but the table lists no charge levels"
+            }
+            set rows [dict get $entry charge]
+            if {[llength $rows] != [llength [dict get $body charges]]} {
+                error "ACM table $path: entry $key has [llength $rows] rows of charge for [llength [dict get $body charges]] levels"
+            }
+            foreach row $rows {
+                if {[llength $row] != 9} {
+                    error "ACM table $path: entry $key has a row of charge with [llength $row] values, not 9"
+                }
+                foreach value $row {
+                    if {![string is double -strict $value]} {
+                        error "ACM table $path: entry $key has charge value '$value', not a number"
+                    }
+                }
+            }
+        }
         foreach name {n isq nb} {
             if {!([dict get $entry $name] > 0)} {
                 error "ACM table $path: entry $key has $name = [dict get $entry $name], not positive"

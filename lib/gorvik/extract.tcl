@@ -12,6 +12,8 @@ namespace eval gorvik::extract {
     variable levels {0.3 1 3 5 10 30}   ;# of the gds table
     variable vds {0.05 0.075 0.1 0.125 0.15 0.2 0.25 0.3 0.4 0.5 0.6 0.8 1.0 1.2}
     variable capacitance {level 3 vds 0.9 frequency 1e6}  ;# bias and frequency of the capacitance step
+    variable charges {0.01 0.03 0.1 0.3 1 3 10 30}  ;# levels of the charge step, at the capacitance step's VDS
+    variable matrix {cgg cgd cgs cdg cdd cds csg csd css}  ;# BSIM4's dQj/dVk over g, d and s
     variable results
 }
 
@@ -355,13 +357,17 @@ proc gorvik::extract::modelfiles {corner} {
 # Step 0 runs the gate sweeps, step 1 fits every device and runs the drain
 # sweeps at the fitted levels, step 2 builds the gds table and runs one AC
 # point with every device at the capacitance level, step 3 reads each
-# device's gate-drain and drain-bulk capacitance from it.
+# device's gate-drain and drain-bulk capacitance from it and starts an
+# operating point at each charge level, and step 4 reads BSIM4's charge
+# matrix of every device at each.
 proc gorvik::extract::driver {key corner devices lengths widths step output} {
     variable results
     variable gatestep
     variable drainstep
     variable levels
     variable capacitance
+    variable charges
+    variable matrix
     set phit [gorvik::acm::phit [dict get $corner temp]]
     set all {}
     foreach device $devices {
@@ -383,6 +389,7 @@ proc gorvik::extract::driver {key corner devices lengths widths step output} {
             set linear [gorvik::spice::table linear.txt]
             set commands [list "alter vg dc=0"]
             set gates [lmap level $levels {list}]
+            set chargegates [lmap level $charges {list}]
             set vg [lmap v [dict get $saturation v-sweep] {expr {abs($v)}}]
             foreach device $devices {
                 set sign [sign $device]
@@ -404,10 +411,19 @@ proc gorvik::extract::driver {key corner devices lengths widths step output} {
                             lset gates $index end+1 "alter vo_[tag $device $length $width] dc=[format %.6f [expr {$sign * $gate}]]"
                             incr index
                         }
+                        set index 0
+                        foreach level $charges {
+                            if {[catch {gateat $vg [dict get $columns id] [expr {$level * [dict get $fit is]}]} gate]} {
+                                error "$where, charge level $level: $gate"
+                            }
+                            lset chargegates $index end+1 "alter vco_[tag $device $length $width] dc=[format %.6f [expr {$sign * $gate}]]"
+                            incr index
+                        }
                     }
                 }
             }
             set results($key,gates) $gates
+            set results($key,chargegates) $chargegates
             set index 0
             foreach level $levels {
                 lappend commands {*}[lindex $gates $index] "dc vd 0 1.8 $drainstep" "wrdata drain$index.txt [join $all]"
@@ -484,14 +500,77 @@ proc gorvik::extract::driver {key corner devices lengths widths step output} {
                     }
                 }
             }
+            set commands {}
+            set index 0
+            foreach level $charges {
+                lappend commands {*}[lindex $results($key,chargegates) $index] op "echo charge level $index"
+                foreach device $devices {
+                    foreach length $lengths {
+                        foreach width $widths {
+                            foreach name $matrix {
+                                lappend commands "print [chargevector $device $length $width $name]"
+                            }
+                        }
+                    }
+                }
+                incr index
+            }
+            return $commands
+        }
+        4 {
+            set found [dict create]
+            set index -1
+            foreach line [split $output \n] {
+                if {[regexp {^charge level (\d+)\s*$} $line -> index]} continue
+                if {[regexp {^\s*(@m\.\S+)\s+=\s+(\S+)\s*$} $line -> name value]} {
+                    if {$index < 0} {
+                        error "the charge step printed $name before its first level"
+                    }
+                    dict set found $index [string tolower $name] $value
+                }
+            }
+            foreach device $devices {
+                foreach length $lengths {
+                    foreach width $widths {
+                        set where "$device L=$length W=$width at [dict get $corner name]"
+                        set rows {}
+                        set index 0
+                        foreach level $charges {
+                            set row {}
+                            foreach name $matrix {
+                                set vector [string tolower [chargevector $device $length $width $name]]
+                                if {![dict exists $found $index $vector]} {
+                                    error "$where: the charge step printed no $name at level $level"
+                                }
+                                set word [dict get $found $index $vector]
+                                if {![string is double -strict $word] || $word != $word || abs($word) == Inf} {
+                                    error "$where: the charge step printed '$word' for $name at level $level, not a number"
+                                }
+                                lappend row [format %.4g $word]
+                            }
+                            if {!([lindex $row 0] > 0)} {
+                                error "$where: the charge step gives Cgg [lindex $row 0] F at level $level, not positive"
+                            }
+                            lappend rows $row
+                            incr index
+                        }
+                        lappend results($key,$device,$length,$width) $rows
+                    }
+                }
+            }
             return done
         }
     }
     error "extraction has no step $step"
 }
 
+# One entry of BSIM4's charge matrix of the capacitance step's device
+proc gorvik::extract::chargevector {device length width name} {
+    return "@m.[tag $device $length $width]_c.m[model $device]\[$name\]"
+}
+
 # ENTRY
-proc gorvik::extract::entry {fit thesis tables capacitances length width} {
+proc gorvik::extract::entry {fit thesis tables capacitances charges length width} {
     set area [expr {double($length) / $width}]
     set gdsid [lmap table $tables {lindex $table 0}]
     set gmsid [lmap table $tables {lindex $table 1}]
@@ -509,7 +588,7 @@ proc gorvik::extract::entry {fit thesis tables capacitances length width} {
         isq_linear [format %.4g [expr {[dict get $thesis is] * $area}]] \
         plateau_spread [format %.2f [dict get $thesis spread]] \
         cgd [format %.4g [lindex $capacitances 0]] cdb [format %.4g [lindex $capacitances 1]] \
-        gds_id $gdsid gms_id $gmsid
+        gds_id $gdsid gms_id $gmsid charge $charges
 }
 
 # RUN
@@ -524,6 +603,7 @@ proc gorvik::extract::run {corners folder {devicelist {}} {lengthlist {}} {width
     variable levels
     variable vds
     variable limits
+    variable charges
     foreach {name all} [list devicelist $devices lengthlist $lengths widthlist $widths] {
         if {![llength [set $name]]} {
             set $name $all
@@ -564,9 +644,10 @@ proc gorvik::extract::run {corners folder {devicelist {}} {lengthlist {}} {width
             foreach length $lengthlist {
                 foreach width $widthlist {
                     lassign $results($key,$device,$length,$width) fit thesis
-                    set tables [lrange $results($key,$device,$length,$width) 2 end-1]
+                    set tables [lrange $results($key,$device,$length,$width) 2 end-2]
                     dict set entries [list $device $length $width [dict get $corner name]] \
-                        [entry $fit $thesis $tables [lindex $results($key,$device,$length,$width) end] $length $width]
+                        [entry $fit $thesis $tables [lindex $results($key,$device,$length,$width) end-1] \
+                            [lindex $results($key,$device,$length,$width) end] $length $width]
                 }
             }
         }
@@ -576,7 +657,7 @@ proc gorvik::extract::run {corners folder {devicelist {}} {lengthlist {}} {width
         dict set cornerlist [dict get $corner name] [dict remove $corner name]
     }
     dict create kit $::gorvik::kit window $window limits $limits levels $levels vds $vds \
-        corners $cornerlist entries $entries
+        charges $charges corners $cornerlist entries $entries
 }
 
 proc gorvik::extract::progress {folder done total} {
@@ -590,8 +671,9 @@ proc gorvik::extract::write {table path} {
         "# Generated by bin/gorvik extract (lib/gorvik/extract.tcl) from the $::gorvik::kit models through ngspice; not edited by hand." \
         "# Keyed by device, length (um), finger width (um) and corner. isq in A, vt0 in V, errors in % and mV." \
         "# gds_id and gms_id in 1/V, a row a level of the levels list, a column a VDS of the vds list." \
-        "# cgd and cdb in F a finger: gate to drain and drain to bulk at level [dict get $::gorvik::extract::capacitance level] and VDS [dict get $::gorvik::extract::capacitance vds] V, drain and source areas as the netlists draw them."]
-    foreach key {kit window limits levels vds} {
+        "# cgd and cdb in F a finger: gate to drain and drain to bulk at level [dict get $::gorvik::extract::capacitance level] and VDS [dict get $::gorvik::extract::capacitance vds] V, drain and source areas as the netlists draw them." \
+        "# charge in F a finger: BSIM4's dQj/dVk ([join $::gorvik::extract::matrix {, }]) at VDS [dict get $::gorvik::extract::capacitance vds] V, a row a level of the charges list."]
+    foreach key {kit window limits levels vds charges} {
         lappend lines [list $key [dict get $table $key]]
     }
     lappend lines "corners \{"

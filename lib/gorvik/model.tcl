@@ -723,27 +723,22 @@ proc gorvik::model::nearest {poles frequency} {
 }
 
 # DEVICE CAPACITANCES
-# The ACM's intrinsic charges from the forward and reverse levels (qs, qd =
-# sqrt(1 + i) - 1): the channel's charge q(x) follows q^2 + 2q, which falls
-# linearly from source to drain, and the drain takes the share x/L of it
-# (Ward and Dutton's partition). With d = qs + qd + 2, in units of Cox:
-#   Cgs = 2 qs (qs + 2 qd + 3)/(3 d^2), Cgd with qs and qd swapped,
-#   Ds = 4 qs (qs^2 + 3 qs qd + qd^2 + 5 qs + 5 qd + 5)/(15 d^3),
-#   Dd = 2 qd (8 qs^2 + 9 qs qd + 3 qd^2 + 25 qs + 15 qd + 20)/(15 d^3),
-# and the charge matrix C(j,k) = dQj/dVk over g, d, s, b:
-#   gate    (n - 1)/n + (Cgs + Cgd)/n at g, -Cgd at d, -Cgs at s
-#   drain   -(Ds + Dd) at g, n Dd at d, n Ds at s
-#   source  Ds + Dd - Cgs - Cgd at g, n (Cgd - Dd) at d, n (Cgs - Ds) at s
-# the bulk's row and column closing each sum to zero. The matrix is not
-# symmetric: in saturation the drain's charge follows the gate and source
-# (Ds, Dd) while the gate's does not follow the drain, which is the
-# cascode's delay from source to drain. The reciprocal figures beside it
-# are the gate's row, Cgb = (n - 1)/n (Cox - Cgs - Cgd), each with the
-# table's gate-drain overlap, and the table's drain junction a finger on
-# drain and source alike. A table without the capacitance step is refused.
+# The intrinsic charge matrix C(j,k) = dQj/dVk over g, d, s and b. In
+# saturation it is the kit's own, BSIM4's matrix a finger from the table's
+# charge step, taken between the step's levels in log level at the device's
+# forward level (held at the first and last level outside them). The kit's
+# C-V model puts far more charge under the gate in weak and moderate
+# inversion than the ACM's levels imply, so the ACM does not set it. Out of
+# saturation the ACM's own change from its saturated matrix to the one at
+# the device's reverse level is added, which keeps every row and column
+# summing to zero. The bulk's row and column close the sums. The reciprocal
+# figures beside it are the gate's row (Cgs, Cgd and Cgb), the first two
+# with the table's gate-drain overlap, and the table's drain junction a
+# finger on drain and source alike. A table without the capacitance or
+# charge step is refused.
 proc gorvik::model::capacitances {table device corner n if ir} {
     set entry [gorvik::acm::entry $table [dict get $device device] [dict get $device length] [dict get $device width] $corner]
-    foreach name {cgd cdb} {
+    foreach name {cgd cdb charge} {
         if {![dict exists $entry $name]} {
             error "the ACM table has no $name for [dict get $device device] L=[dict get $device length] W=[dict get $device width] at $corner; rebuild it with gorvik extract"
         }
@@ -751,25 +746,49 @@ proc gorvik::model::capacitances {table device corner n if ir} {
     set fingers [expr {[dict get $device fingers] * [gorvik::size::parallel $device]}]
     set count [expr {$fingers * [dict get $device chain]}]
     set cox [expr {$count * $::gorvik::size::cox * [dict get $device width] * [dict get $device length] * 1e-12}]
-    set charge [charges $n [expr {sqrt(1.0 + $if) - 1.0}] [expr {sqrt(1.0 + $ir) - 1.0}]]
-    set charge [dict map {j row} $charge {dict map {k value} $row {expr {$cox * $value}}}]
+    set kit [kit [dict get $table charges] [dict get $entry charge] $if]
+    set qs [expr {sqrt(1.0 + $if) - 1.0}]
+    set own [charges $n $qs [expr {sqrt(1.0 + $ir) - 1.0}]]
+    set saturated [charges $n $qs 0.0]
+    set charge {}
+    foreach j {g d s} {
+        foreach k {g d s} {
+            dict set charge $j $k [expr {$count * [dict get $kit $j $k] + $cox * ([dict get $own $j $k] - [dict get $saturated $j $k])}]
+        }
+    }
+    set charge [closed $charge]
     set overlap [expr {$count * [dict get $entry cgd]}]
     set junction [expr {$fingers * [dict get $entry cdb]}]
     dict create cgs [expr {-[dict get $charge g s] + $overlap}] cgd [expr {-[dict get $charge g d] + $overlap}] \
         cgb [expr {-[dict get $charge g b]}] cdb $junction csb $junction overlap $overlap charge $charge
 }
 
-# The charge matrix in units of Cox, as a dict of rows of columns
-proc gorvik::model::charges {n qs qd} {
-    set d [expr {$qs + $qd + 2.0}]
-    set cgs [expr {2.0 * $qs * ($qs + 2.0 * $qd + 3.0) / (3.0 * $d * $d)}]
-    set cgd [expr {2.0 * $qd * ($qd + 2.0 * $qs + 3.0) / (3.0 * $d * $d)}]
-    set ds [expr {4.0 * $qs * ($qs * $qs + 3.0 * $qs * $qd + $qd * $qd + 5.0 * $qs + 5.0 * $qd + 5.0) / (15.0 * $d ** 3)}]
-    set dd [expr {2.0 * $qd * (8.0 * $qs * $qs + 9.0 * $qs * $qd + 3.0 * $qd * $qd + 25.0 * $qs + 15.0 * $qd + 20.0) / (15.0 * $d ** 3)}]
-    set matrix [dict create \
-        g [dict create g [expr {($n - 1.0) / $n + ($cgs + $cgd) / $n}] d [expr {-$cgd}] s [expr {-$cgs}]] \
-        d [dict create g [expr {-($ds + $dd)}] d [expr {$n * $dd}] s [expr {$n * $ds}]] \
-        s [dict create g [expr {$ds + $dd - $cgs - $cgd}] d [expr {$n * ($cgd - $dd)}] s [expr {$n * ($cgs - $ds)}]]]
+# The kit's matrix a finger at a forward level, from the table's rows at the
+# charge step's levels (cgg cgd cgs cdg cdd cds csg csd css)
+proc gorvik::model::kit {levels rows if} {
+    if {[llength $levels] != [llength $rows] || [llength $levels] < 2} {
+        error "the table's charge step has [llength $rows] rows for [llength $levels] levels"
+    }
+    set x [expr {log(min(max($if, [lindex $levels 0]), [lindex $levels end]))}]
+    set i 1
+    while {$i < [llength $levels] - 1 && $x > log([lindex $levels $i])} {
+        incr i
+    }
+    set x0 [expr {log([lindex $levels $i-1])}]
+    set t [expr {($x - $x0) / (log([lindex $levels $i]) - $x0)}]
+    set result {}
+    foreach name {gg gd gs dg dd ds sg sd ss} low [lindex $rows $i-1] high [lindex $rows $i] {
+        if {![string is double -strict $low] || ![string is double -strict $high]} {
+            error "the table's charge step holds '$low' and '$high' for c$name, not numbers"
+        }
+        dict set result [string index $name 0] [string index $name 1] [expr {$low + $t * ($high - $low)}]
+    }
+    return $result
+}
+
+# A matrix over g, d and s closed by the bulk's row and column, so that
+# every row and column sums to zero
+proc gorvik::model::closed {matrix} {
     foreach j {g d s} {
         dict set matrix $j b [expr {-[dict get $matrix $j g] - [dict get $matrix $j d] - [dict get $matrix $j s]}]
     }
@@ -777,6 +796,33 @@ proc gorvik::model::charges {n qs qd} {
         dict set matrix b $k [expr {-[dict get $matrix g $k] - [dict get $matrix d $k] - [dict get $matrix s $k]}]
     }
     return $matrix
+}
+
+# THE ACM'S CHARGE MATRIX
+# From the forward and reverse levels (qs, qd = sqrt(1 + i) - 1): the
+# channel's charge q(x) follows q^2 + 2q, which falls linearly from source
+# to drain, and the drain takes the share x/L of it (Ward and Dutton's
+# partition). With d = qs + qd + 2, in units of Cox:
+#   Cgs = 2 qs (qs + 2 qd + 3)/(3 d^2), Cgd with qs and qd swapped,
+#   Ds = 4 qs (qs^2 + 3 qs qd + qd^2 + 5 qs + 5 qd + 5)/(15 d^3),
+#   Dd = 2 qd (8 qs^2 + 9 qs qd + 3 qd^2 + 25 qs + 15 qd + 20)/(15 d^3),
+# and C(j,k) over g, d, s:
+#   gate    (n - 1)/n + (Cgs + Cgd)/n at g, -Cgd at d, -Cgs at s
+#   drain   -(Ds + Dd) at g, n Dd at d, n Ds at s
+#   source  Ds + Dd - Cgs - Cgd at g, n (Cgd - Dd) at d, n (Cgs - Ds) at s
+# It is not symmetric: in saturation the drain's charge follows the gate
+# and source while the gate's does not follow the drain, which delays a
+# cascode from source to drain.
+proc gorvik::model::charges {n qs qd} {
+    set d [expr {$qs + $qd + 2.0}]
+    set cgs [expr {2.0 * $qs * ($qs + 2.0 * $qd + 3.0) / (3.0 * $d * $d)}]
+    set cgd [expr {2.0 * $qd * ($qd + 2.0 * $qs + 3.0) / (3.0 * $d * $d)}]
+    set ds [expr {4.0 * $qs * ($qs * $qs + 3.0 * $qs * $qd + $qd * $qd + 5.0 * $qs + 5.0 * $qd + 5.0) / (15.0 * $d ** 3)}]
+    set dd [expr {2.0 * $qd * (8.0 * $qs * $qs + 9.0 * $qs * $qd + 3.0 * $qd * $qd + 25.0 * $qs + 15.0 * $qd + 20.0) / (15.0 * $d ** 3)}]
+    closed [dict create \
+        g [dict create g [expr {($n - 1.0) / $n + ($cgs + $cgd) / $n}] d [expr {-$cgd}] s [expr {-$cgs}]] \
+        d [dict create g [expr {-($ds + $dd)}] d [expr {$n * $dd}] s [expr {$n * $ds}]] \
+        s [dict create g [expr {$ds + $dd - $cgs - $cgd}] d [expr {$n * ($cgd - $dd)}] s [expr {$n * ($cgs - $ds)}]]]
 }
 
 # Reverse level of a device at forward level if and VDS, from (3.4)

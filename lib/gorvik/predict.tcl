@@ -1,7 +1,7 @@
 namespace eval gorvik::predict {
     variable corner tt_27
     # Limits of the prediction check: percent, dB or degrees
-    variable limits {gm 20 gds 20 vdssat 25 gain 3 first 40 second 30 nearest 30 pm 10 loop_gm 2 classab_crossover 30 classab_pm 10 psrr 3}
+    variable limits {gm 20 gds 20 charge 20 vdssat 25 gain 3 first 40 second 30 nearest 30 pm 10 loop_gm 2 classab_crossover 30 classab_pm 10 psrr 3}
     variable held $::gorvik::opcheck::signal
     variable stacks $::gorvik::opcheck::stacks
     # The bias network's units and feeds, saturated at the VDS that the
@@ -35,12 +35,14 @@ proc gorvik::predict::deck {table corner conditions targets ports netlist} {
         $lines $netlist
 }
 
-# Every operating-point vector of the devices of the model, on the open copy
+# Every operating-point vector of the devices of the model, on the open copy,
+# and BSIM4's dQg/dVs and dQd/dVs of the held devices
 proc gorvik::predict::vectors {sizes} {
     variable compared
+    variable held
     set result {}
     foreach name $compared {
-        foreach parameter {id gm gds gmbs vgs vds vbs} {
+        foreach parameter [concat {id gm gds gmbs vgs vds vbs} [expr {$name in $held ? {cgs cds} : {}}]] {
             lappend result [gorvik::opcheck::vector open $name [dict get $sizes $name] $parameter]
         }
     }
@@ -145,9 +147,11 @@ proc gorvik::predict::driver {table corner sizes netlist step output} {
 
 # MEASURED FIGURES
 # Per device: the whole device's gm, gds and gms (gm + gmbs + gds in
-# magnitude, a finger's times the fingers) and its terminal voltages
+# magnitude, a finger's times the fingers) and its terminal voltages, and
+# for a held device its dQg/dVs and dQd/dVs, signs kept
 proc gorvik::predict::measure {values sizes vdd} {
     variable compared
+    variable held
     set result {}
     foreach name $compared {
         set device [dict get $sizes $name]
@@ -163,6 +167,11 @@ proc gorvik::predict::measure {values sizes vdd} {
         dict set result $name [dict create id [expr {abs($id) * $count}] gm [expr {abs($gm) * $count}] \
             gds [expr {abs($gds) * $count}] gms [expr {(abs($gm) + abs($gmbs) + abs($gds)) * $count}] \
             vb $vb vs $vs vg [expr {$vs + $sign * $vgs}] vds [expr {abs($vds)}]]
+        if {$name in $held} {
+            foreach parameter {cgs cds} {
+                dict set result $name $parameter [expr {[dict get $values [string tolower [gorvik::opcheck::vector open $name $device $parameter]]] * $count}]
+            }
+        }
     }
     return $result
 }
@@ -332,6 +341,8 @@ proc gorvik::predict::prediction {design corner frequencies} {
     foreach name $held {
         set figures [gorvik::size::figures $table [dict get $devices $name] $corner [dict get $operating $name id]]
         dict set result devices $name vdssat [gorvik::acm::vdssat [dict get $figures ifs] $check [dict get $figures phit]]
+        dict set result devices $name cgs [dict get $point $name charge g s]
+        dict set result devices $name cds [dict get $point $name charge d s]
     }
 
     set open [gorvik::model::full $design $corner rest open]
@@ -382,6 +393,12 @@ proc gorvik::predict::compare {predicted measured sizes} {
         foreach figure {gm gds} {
             lappend rows [row $figure $name [dict get $predicted devices $name $figure] [dict get $op $name $figure] \
                 [dict get $limits $figure] relative S]
+        }
+    }
+    foreach name $held {
+        foreach figure {cgs cds} {
+            lappend rows [row $figure $name [dict get $predicted devices $name $figure] [dict get $op $name $figure] \
+                [dict get $limits charge] relative F]
         }
     }
     set data [dict get $measured sweep]
@@ -442,8 +459,8 @@ proc gorvik::predict::table {rows} {
     set lines [list [join {figure where predicted measured error limit unit verdict} \t]]
     foreach row $rows {
         dict with row {
-            set scale [expr {$unit eq "Hz" ? 1e-6 : ($unit eq "S" ? 1e6 : ($unit eq "V" ? 1e3 : 1.0))}]
-            set shown [expr {$unit eq "Hz" ? "MHz" : ($unit eq "S" ? "uS" : ($unit eq "V" ? "mV" : $unit))}]
+            set scale [expr {$unit eq "Hz" ? 1e-6 : ($unit eq "S" ? 1e6 : ($unit eq "V" ? 1e3 : ($unit eq "F" ? 1e15 : 1.0)))}]
+            set shown [expr {$unit eq "Hz" ? "MHz" : ($unit eq "S" ? "uS" : ($unit eq "V" ? "mV" : ($unit eq "F" ? "fF" : $unit)))}]
             lappend lines [join [list $figure $where [format %.5g [expr {$predicted * $scale}]] [format %.5g [expr {$measured * $scale}]] \
                 [format [expr {$kind eq "relative" ? "%+.1f%%" : "%+.2f"}] $error] \
                 [expr {$limit eq "-" ? "-" : ($kind eq "relative" ? "$limit%" : $limit)}] $shown $verdict] \t]

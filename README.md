@@ -35,7 +35,7 @@ The two circuits that busdrv takes from the thesis are built and checked in ngsp
 | cells/cascode_nfet.spice, cells/cascode_pfet.spice | low-voltage cascode mirror with the series-device generator of thesis section 3.4, at the current density of busdrv's mirrors | doc/cascode.md |
 | cells/selector.spice | the split minimum-current selector with its two senses and an output pair standing in for MN and MP | doc/selector.md |
 
-`bin/gorvik size` sizes the whole block from spec/busdrv.tcl, the limits and the ACM table, checks its headroom, gain, GBW and settling at the eleven corners from the table, prints its class AB estimate, and writes spec/busdrv_sizes.tcl, spec/leaf_sizes.tcl and the flat schematic cells/busdrv.spice. doc/sizing.md gives the procedure, the sizes and the budget. `bin/gorvik opcheck` runs that schematic's operating point at every corner, at rest as a follower and at full sink and full source as the inverting amplifier, holds every signal-path device to saturation (VDS at least ngspice's vdsat and gms/gds at least the check gain) and IQ to its prediction, and writes the table to build/size/opcheck.tsv. `bin/gorvik startup` starts the schematic from VCN = 0 V and VCP = VDD, from line S at 0 V (each as an operating point and as a transient) and from a power-up, at ss_m20 and ff_85, and holds MN's and MP's currents to the plain operating point's. Both exit non-zero on a miss, and `make test` runs them. `bin/gorvik predict` builds busdrv's open-loop model from the ACM figures of the sizing (the four-node matrix of the thesis and a full model with the bias network and the class AB loop), runs ngspice at tt_27 on cells/busdrv.spice, compares gm and gds of the signal path, the selector's stacks and the bias network's units and feeds, VDSsat of the signal path, the DC gain, the poles, the phase margin, PSRR from VDD and the class AB loop at three states against the project's limits, writes build/size/predict.tsv and exits non-zero when a row fails. doc/model.md gives the model and its results. tests/predict.test runs it on the committed files, and on copies with the planted bugs of tests/patches/, so `make test` does not run it again as a stage.
+`bin/gorvik size` sizes the whole block from spec/busdrv.tcl, the limits and the ACM table, checks its headroom, gain, GBW and settling at the eleven corners from the table, prints its class AB estimate, and writes spec/busdrv_sizes.tcl, spec/leaf_sizes.tcl and the flat schematic cells/busdrv.spice. doc/sizing.md gives the procedure, the sizes and the budget. `bin/gorvik opcheck` runs that schematic's operating point at every corner, at rest as a follower and at full sink and full source as the inverting amplifier, holds every signal-path device to saturation (VDS at least ngspice's vdsat and gms/gds at least the check gain) and IQ to its prediction, and writes the table to build/size/opcheck.tsv. `bin/gorvik startup` starts the schematic from VCN = 0 V and VCP = VDD, from line S at 0 V (each as an operating point and as a transient) and from a power-up, at ss_m20 and ff_85, and holds MN's and MP's currents to the plain operating point's. Both exit non-zero on a miss, and `make test` runs them. `bin/gorvik predict` builds busdrv's open-loop model from the ACM figures of the sizing (the four-node matrix of the thesis and a full model with the bias network and the class AB loop), runs ngspice at tt_27 on cells/busdrv.spice, compares gm and gds of the signal path, the selector's stacks and the bias network's units and feeds, VDSsat and the charges Cgs and Cds of the signal path, the DC gain, the poles, the phase margin, the main loop's gain margin against a Middlebrook copy of the loop bench, PSRR from VDD and the class AB loop at three states against the project's limits, writes build/size/predict.tsv and exits non-zero when a row fails. doc/model.md gives the model and its results. tests/predict.test runs it on the committed files, and on copies with the planted bugs of tests/patches/, so `make test` does not run it again as a stage.
 
 devices/sky130_acm.tcl holds the ACM parameters of nfet_01v8 and pfet_01v8 at the eleven corners of the limits, for lengths of 0.5, 1, 2 and 4 um and finger widths of 1, 3 and 5 um, with a table of gds against VDS and each finger's gate-drain and drain-bulk capacitance. `bin/gorvik extract` writes it from ngspice DC sweeps and one AC point, and `bin/gorvik acmcheck` compares it with a second simulation at tt_27. doc/acm.md gives the method and the results.
 

@@ -16,5 +16,7 @@ The table is a Tcl dict after its comment lines. Its entries are keyed by device
 | n_linear, vt0_linear, isq_linear | , V, A | the thesis's linear-region set, not used for sizing |
 | plateau_spread | % | spread of gm/ID between 100 pA and 3 nA in the linear sweep |
 | gds_id, gms_id | 1/V | a row for each level of `levels`, a column for each VDS of `vds` |
+| cgd, cdb | F | gate-drain overlap and drain junction a finger at level 3, VDS = 0.9 V |
+| charge | F | BSIM4's dQj/dVk a finger (cgg, cgd, cgs, cdg, cdd, cds, csg, csd, css), a row for each level of `charges`, VDS = 0.9 V |
 
 `bin/gorvik acm -device D -length L -width W -corner C` prints one entry. doc/acm.md gives the method and the results.

@@ -12,6 +12,7 @@ One ngspice process runs a whole corner. Its circuit holds all 24 devices (nf = 
 | linear | the same, VDS = phi_t/2 | the thesis's set, reported beside |
 | drain | VD from 0 to 1.8 V in 5 mV steps, gate at the level of if = 0.3, 1, 3, 5, 10 and 30 | gds/ID and gms/ID against VDS |
 | capacitance | one AC point at 1 MHz, the twins' gates at the level of if = 3, VD = 0.9 V | cgd and cdb a finger |
+| charge | an operating point at each level of `charges` (0.01 to 30), the twins' gates at the level's voltage, VD = 0.9 V | BSIM4's charge matrix a finger |
 
 The models are taken from the corner's section of `libs.tech/combined/sky130.lib.spice` in the section's order, keeping its `.param` switches and the FET files only (`parameters_fet_<process>`, the resistor and capacitor parameter files, `models_global`, `models_fet`). For the ss and ff corners the limits pair res and cap high or low, and those parameter files replace the nominal ones. A one-off deck at ss 85 C gave the same gm and gds to seven digits for one nfet and one pfet with this subset as with the whole section.
 
@@ -71,7 +72,7 @@ The long-channel ACM model has no output conductance in saturation, so the table
 
 ## Capacitances
 
-The open-loop model (doc/model.md) takes each device's gate capacitances from the ACM charge model and adds the overlap and junction capacitances that ACM leaves out. The table holds them a finger. The twin of each device carries the drain and source areas and perimeters that busdrv's netlists draw (`gorvik::cells::geometry`) and sits on 0 V sources of its own in the gate and the drain, so the sweeps' devices keep the bare geometry that the fit was made with. After the drain sweeps, one AC point at 1 MHz runs with 1 V of AC on the shared drain at 0.9 V and every twin's gate at its level-3 voltage. The gate source then carries Cgd's current and the drain source Cgd + Cdb's, in opposite senses. `cgd` is the gate current over omega and `cdb` the drain current over omega less `cgd`. A missing or non-numeric print, currents in the same sense, or a value that is not positive stops the extraction.
+The open-loop model (doc/model.md) adds the overlap and junction capacitances to each device's intrinsic charge matrix. The table holds them a finger. The twin of each device carries the drain and source areas and perimeters that busdrv's netlists draw (`gorvik::cells::geometry`) and sits on 0 V sources of its own in the gate and the drain, so the sweeps' devices keep the bare geometry that the fit was made with. After the drain sweeps, one AC point at 1 MHz runs with 1 V of AC on the shared drain at 0.9 V and every twin's gate at its level-3 voltage. The gate source then carries Cgd's current and the drain source Cgd + Cdb's, in opposite senses. `cgd` is the gate current over omega and `cdb` the drain current over omega less `cgd`. A missing or non-numeric print, currents in the same sense, or a value that is not positive stops the extraction.
 
 In saturation the intrinsic Cgd is nearly zero, so `cgd` is the overlap and fringe. `cdb` is the drain junction at VDB = 0.9 V. The model uses it for the source junction too.
 
@@ -79,6 +80,18 @@ In saturation the intrinsic Cgd is nearly zero, so `cgd` is the overlap and frin
 |---|---|---|
 | nfet_01v8 L = 2 W = 3 | 0.7456 | 1.377 |
 | pfet_01v8 L = 2 W = 3 | 0.2268 | 1.217 |
+
+The open-loop model takes each device's intrinsic charge matrix from the kit too. After the AC point, an operating point runs at each of the eight levels of `charges` (0.01, 0.03, 0.1, 0.3, 1, 3, 10 and 30), every twin's gate at the voltage where its saturation sweep carried the level's current and the drain at 0.9 V. Each twin prints BSIM4's nine derivatives dQj/dVk over gate, drain and source (cgg, cgd, cgs, cdg, cdd, cds, csg, csd, css, in the kit's sign). `charge` holds them a finger, a row a level. A missing print, a word that is not a number or a Cgg that is not positive stops the extraction.
+
+The ACM's own charge, from the levels of the I-V fit, is far smaller than the kit's in weak and moderate inversion. The nfet's model card sets capMod 2, noff 3.40 and voffcv -0.173 V, which lower the C-V threshold below the I-V one and widen its onset. For nfet_01v8 L = 2 W = 3 at tt_27 the kit gives Cgs = 12.6 fF a finger at level 0.01 and 26.8 fF at level 3 (Cox is 49.8 fF), where the ACM gives 0.12 and 14.8 fF. The charge of the folded cascodes sets the main loop's gain margin (studies/mainloop/README.md), so the model takes the kit's.
+
+| Entry at tt_27, level 3 | cgg | cgs | cdg | cds | csg | css (fF) |
+|---|---|---|---|---|---|---|
+| nfet_01v8 L = 2 W = 3 | 30.84 | -26.78 | -9.90 | 12.65 | -14.84 | 18.95 |
+| pfet_01v8 L = 2 W = 3 | 27.69 | -23.98 | -8.97 | 11.45 | -13.44 | 17.17 |
+| nfet_01v8 L = 0.5 W = 5 | 12.18 | -10.78 | -3.82 | 4.78 | -5.73 | 7.16 |
+
+`gorvik predict` holds the model's Cgs and Cds of every held device in busdrv, taken from these rows at the device's own level, to ngspice's at the operating point within 20 %. They agree within 3.3 % at tt_27 (doc/model.md).
 
 Test extract-8.6 runs both devices at that bias again, once as the step's own AC point and once as a transient with the drain ramped at 2 mV/us through 0.9 V and back, where C = i/(dV/dt). The three figures (table, AC and transient) agree to four digits.
 
@@ -146,5 +159,5 @@ An unknown device, length, width or corner, or a kit other than sky130A, is refu
 | File | Covers |
 |---|---|
 | `tests/acm.test` | the equations at points worked by hand, f and its inverse, the linear-region constants, the table reader and `gorvik acm` |
-| `tests/extract.test` | the fit and the linear method on sweeps computed from the model, a recorded sweep and its bent copies at 9.5 and 10.5 % and mV (`tests/cases/fit/`, written by `generate.tcl` there), the limits just past and inside, ngspice data and runs that fail, the refused options, the limits file reader, the capacitance step's printed currents and its second simulation by a transient ramp |
+| `tests/extract.test` | the fit and the linear method on sweeps computed from the model, a recorded sweep and its bent copies at 9.5 and 10.5 % and mV (`tests/cases/fit/`, written by `generate.tcl` there), the limits just past and inside, ngspice data and runs that fail, the refused options, the limits file reader, the capacitance step's printed currents and its second simulation by a transient ramp, the charge step's printed matrices and its refused prints |
 | `tests/acmcheck.test` | the check's limits, the second simulation at tt for each device, length and width, the three planted bugs of `tests/patches/`, and 1 um fingers against the 5 um entry |

@@ -82,7 +82,7 @@ The rows loop_gm and loop_gm_mismatch were met by attempt 5 above, the sense fil
 |---|---|---|
 | reciprocal capacitances (the earlier form) | 15.74 dB | studies/mainloop/study.tcl on commit 526ed2a's model |
 | the ACM's whole charge matrix | 12.17 dB | `gorvik predict` on commit b2a7ea4 |
-| the same with ngspice's charge matrices for M7 and M8 | 10.24 dB | studies/mainloop/trials.sh on commit b2a7ea4 |
-| loop bench | 10.08 dB | signoff run on commit 24029b0's files, and the Middlebrook copy of `gorvik predict` on commit b2a7ea4 |
+| the kit's charge matrix from the table's charge step | 9.97 dB | `gorvik predict` on the files of the change that adds the charge step |
+| loop bench | 10.08 dB | signoff run on commit 24029b0's files, and the Middlebrook copy of `gorvik predict` |
 
 At the four crossings of the passives' range the loop bench reads 8.69 dB least (ss devices with low passives at -20 C, studies/crossings on commit b2a7ea4's files).

@@ -87,19 +87,19 @@ lib/gorvik/classab.tcl holds two estimates of this loop.
 - The first estimate (`gorvik::classab::loop`) takes each side's node at X and Y, CC1's return at X, the sense filter's pole, the selector diodes' pole, the diode at S and the network. It leaves out the path through G, MP, OUT and CC2, and at tt_27 at rest it crosses at 13.1 MHz against the bench's 5.27 MHz (tests review-5.2 and review-5.3, listed misses). The sizing still prints it and divides the feeds' supply errors by it.
 - The class AB estimate (`gorvik::classab::estimate`, printed by `gorvik classab`) is the full model of doc/model.md with Middlebrook's probe between SO and SI, the follower at rest and the inverting amplifier at each level. Its operating point at a level comes from the sizing's own states (`gorvik::size::operating`), with the idle currents of the split selector at that level's output current, MN's drain at the level and MP's at VDD less the level. The model carries G, OUT, CC2 and the sense filter, so it covers the path of the peak.
 
-tests/classab.test holds the class AB estimate against the classab bench at tt_27 at rest and at every level, crossover within 30 % and margin within 10 degrees. These are its figures in `make test` on the files of commit da2fe66.
+tests/classab.test holds the class AB estimate against the classab bench at tt_27 at rest and at every level, crossover within 30 % and margin within 10 degrees. The estimate's figures below are those of `gorvik classab -corner tt_27` on the files of the change that gives the model the kit's charge matrix (doc/model.md); the bench's are signoff's run of commit 24029b0.
 
 | State | Estimate: crossover (MHz) / margin (deg) | Bench: crossover (MHz) / margin (deg) |
 |---|---|---|
-| rest | 5.43 / 66.6 | 5.27 / 64.1 |
-| 0.15 V | 6.74 / 67.9 | 6.42 / 64.4 |
-| 0.55 V | 5.60 / 66.5 | 5.45 / 63.7 |
-| 0.95 V | 5.25 / 64.1 | 5.12 / 62.1 |
-| 1.35 V | 8.35 / 65.3 | 7.68 / 63.1 |
-| 1.55 V | 10.91 / 64.1 | 9.13 / 63.0 |
-| 1.65 V | 11.88 / 59.1 | 8.84 / 59.5 |
+| rest | 5.33 / 64.4 | 5.27 / 64.1 |
+| 0.15 V | 6.64 / 65.7 | 6.42 / 64.4 |
+| 0.55 V | 5.51 / 64.6 | 5.45 / 63.7 |
+| 0.95 V | 5.15 / 62.3 | 5.12 / 62.1 |
+| 1.35 V | 8.10 / 63.3 | 7.68 / 63.1 |
+| 1.55 V | 10.54 / 62.3 | 9.13 / 63.0 |
+| 1.65 V | 11.64 / 56.1 | 8.84 / 59.5 |
 
-Every state holds except 1.65 V, where the crossover lies 34 % high (listed miss classab-3.level_1p65). There MP's VSD is 0.15 V, under its VDSsat, and the model takes MP's gm as saturated. The margin is 1 to 3.5 degrees high at the other states. The network is still given by the targets, because the sizing does not yet search RS and CS with this estimate (it takes about 42 s for the 17 states of one corner).
+Every state holds except 1.65 V, where the crossover lies 32 % high (listed miss classab-3.level_1p65). There MP's VSD is 0.15 V, under its VDSsat, and the model takes MP's gm as saturated. The margin lies within 1.3 degrees of the bench at the other states, where the ACM's own charges of commit da2fe66 put it 1 to 3.5 degrees high. The estimate reads the gain margin at 5.6 dB least (1.55 V), where the bench reads 6.81 dB least at tt_27. The network is still given by the targets, because the sizing does not yet search RS and CS with this estimate (it takes about 25 s for the 17 states of one corner).
 
 ## Costs
 

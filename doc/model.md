@@ -26,11 +26,14 @@ Every entry comes from the operating point that the sizing predicts (`gorvik::mo
 - gds is read from the table's gds/ID at the device's own VDS and level (review case R1-5).
 - The selector's rail devices run in the linear region. Their gm, gms and gds (= gmd) come from (3.4) at the diode's level forward and the stack's level subtracted in reverse. The far devices are saturated at the VDS from their joint to line S.
 - The bias generators' series devices run at alpha ifs forward and ifs in reverse, as (3.7) sets them.
-- Each device's intrinsic capacitances are the ACM's whole charge matrix from its forward and reverse levels, with qs and qd = sqrt(1 + i) - 1. The channel charge q(x) follows q^2 + 2q, which falls linearly from source to drain, and the drain takes the share x/L of it (Ward and Dutton's partition). With d = qs + qd + 2, in units of Cox:
+- Each device's intrinsic capacitances are a whole charge matrix C(j,k) = dQj/dVk over gate, drain, source and bulk, and each terminal draws its current from it. In saturation the matrix is the kit's own: the table's charge step holds BSIM4's nine entries over gate, drain and source a finger at eight levels from 0.01 to 30 (doc/acm.md), taken between levels in log level at the device's forward level and held at the first and last outside them. Out of saturation the ACM's own change from its saturated matrix to the one at the device's reverse level is added. The bulk's row and column close every sum to zero.
+- The ACM's matrix follows from its charges. The channel charge q(x) follows q^2 + 2q, which falls linearly from source to drain, and the drain takes the share x/L of it (Ward and Dutton's partition). With qs and qd = sqrt(1 + i) - 1 and d = qs + qd + 2, in units of Cox:
   Cgs = 2 qs (qs + 2 qd + 3)/(3 d^2), Cgd the same with qs and qd swapped,
   Ds = 4 qs (qs^2 + 3 qs qd + qd^2 + 5 qs + 5 qd + 5)/(15 d^3),
-  Dd = 2 qd (8 qs^2 + 9 qs qd + 3 qd^2 + 25 qs + 15 qd + 20)/(15 d^3).
-  The matrix C(j,k) = dQj/dVk has the gate's row (n - 1)/n + (Cgs + Cgd)/n, -Cgd, -Cgs, the drain's -(Ds + Dd), n Dd, n Ds, and the source's Ds + Dd - Cgs - Cgd, n (Cgd - Dd), n (Cgs - Ds) (columns g, d, s), the bulk closing every row and column to zero. It is not symmetric. In saturation the drain's charge follows the source and gate while the gate's does not follow the drain, and for a cascode driven at its source that is a current s n Ds Cox v(s) at the drain beside gms v(s), a delay from source to drain (studies/mainloop). Each terminal draws its current from the matrix. The reciprocal figures that the four-node matrix and the probe's load use are the gate's row, Cgs, Cgd and Cgb = (n - 1)/n (Cox - Cgs - Cgd). In weak inversion Cgs is qs/2, the charge's mean over the channel.
+  Dd = 2 qd (8 qs^2 + 9 qs qd + 3 qd^2 + 25 qs + 15 qd + 20)/(15 d^3),
+  and the rows over g, d, s are (n - 1)/n + (Cgs + Cgd)/n, -Cgd, -Cgs for the gate, -(Ds + Dd), n Dd, n Ds for the drain, and Ds + Dd - Cgs - Cgd, n (Cgd - Dd), n (Cgs - Ds) for the source.
+- Neither matrix is symmetric. In saturation the drain's charge follows the source and gate while the gate's does not follow the drain, and for a cascode driven at its source that is a current s Cds v(s) at the drain beside gms v(s), a delay from source to drain (studies/mainloop). The reciprocal figures that the four-node matrix and the probe's load use are the gate's row, Cgs, Cgd and Cgb.
+- The kit's charge, not the ACM's, is taken in saturation because the two differ by a factor of 2 in moderate inversion (doc/acm.md).
 - The gate-drain overlap and the drain junction come from the table's capacitance step (doc/acm.md), a finger on each side of every finger. A table without that step is refused.
 - CC1, CC2 and CS come from their mim_unit counts and RS from its drawn value.
 
@@ -54,11 +57,11 @@ A second deck of the same process sweeps each held device alone, one finger at t
 
 ngspice's pole-zero analysis returns no usable pole on busdrv (studies/pz/README.md), so the measured poles come from the .ac. The first pole is the -3 dB point of the open loop. The poles above it come from a fit of 1 + a1 s + a2 s^2 to the open loop divided by its first pole, over a quarter to four times the GBW. On commit 526ed2a's model this fit, applied to the model's own response, read the Y side's pole pair about 30 % high, so the second-pole row compares two methods that can differ by that much.
 
-The model reads the main loop's gain margin as the loop bench does: the follower broken at INN with INP at AC ground, T = -v(out)/v(inn). Driving INP instead reads 0.45 dB higher at tt_27, because the pair's tail makes the two inputs differ above 10 MHz.
+The model reads the main loop's gain margin as the loop bench does: the follower broken at INN with INP at AC ground, T = -v(out)/v(inn). Driving INP instead reads 0.93 dB higher at tt_27 (10.90 against 9.97 dB), because the pair's tail makes the two inputs differ above 10 MHz.
 
 ## Results at tt_27
 
-From `bin/gorvik predict` on the files of commit b2a7ea4 (103 judged rows and GBW for information; 102 held and loop_gm missed). The report is build/size/predict.tsv.
+From `bin/gorvik predict` on the files of this change (143 judged rows and GBW for information; 141 held, the second-pole rows missed). The report is build/size/predict.tsv.
 
 | Figure | Predicted | ngspice | Error | Limit |
 |---|---|---|---|---|
@@ -66,29 +69,33 @@ From `bin/gorvik predict` on the files of commit b2a7ea4 (103 judged rows and GB
 | gds, signal path and selector stacks, 24 devices | | | -18.3 to +2.6 % | 20 % |
 | gm, bias network's units and feeds, 11 devices | | | +3.7 to +6.8 % | 20 % |
 | gds, bias network's units and feeds, 11 devices | | | -9.9 to +2.6 % | 20 % |
+| Cgs (dQg/dVs), 20 held devices | | | -1.3 to +0.7 % | 20 % |
+| Cds (dQd/dVs), 20 held devices | | | -3.3 to +0.7 % | 20 % |
 | VDSsat at A = 10, 20 devices | | | -8.0 to -3.3 % | 25 % |
 | DC gain | 90.08 dB | 91.16 dB | +1.09 dB | 3 dB |
-| first pole (OUT) | 643 Hz | 585 Hz | -9.1 % | 40 % |
-| second pole (Y side's pair, largest share at YF, damping 0.89) | 51.8 MHz | 62.1 MHz | +19.8 % | 30 % |
-| pole nearest GBW (the same pair) | 51.8 MHz | 62.1 MHz | +19.8 % | 30 % |
-| GBW | 14.08 MHz | 15.96 MHz | +13.3 % | none |
-| phase margin | 65.2 deg | 72.4 deg | +7.2 deg | 10 deg |
-| main loop's gain margin, from INN (Middlebrook copy) | 12.17 dB | 10.08 dB | -2.09 dB | 2 dB, missed |
+| first pole (OUT) | 642 Hz | 585 Hz | -8.9 % | 40 % |
+| second pole (SY pair, damping 0.70) | 35.6 MHz | 62.1 MHz | +74.2 %, missed | 30 % |
+| pole nearest GBW (the same pair) | 35.6 MHz | 62.1 MHz | +74.2 %, missed | 30 % |
+| GBW | 15.04 MHz | 15.96 MHz | +6.1 % | none |
+| phase margin | 73.1 deg | 72.4 deg | -0.7 deg | 10 deg |
+| main loop's gain margin, from INN (Middlebrook copy) | 9.97 dB | 10.08 dB | +0.11 dB | 2 dB |
 | PSRR from VDD at 100 kHz | 80.3 dB | 79.7 dB | -0.6 dB | 3 dB |
-| class AB crossover at rest | 5.49 MHz | 5.27 MHz | -4.0 % | 30 % |
-| class AB margin at rest | 67.4 deg | 64.1 deg | -3.3 deg | 10 deg |
-| class AB crossover at full sink | 6.81 MHz | 6.42 MHz | -5.7 % | 30 % |
-| class AB margin at full sink | 68.5 deg | 64.4 deg | -4.0 deg | 10 deg |
-| class AB crossover at full source | 12.0 MHz | 8.84 MHz | -26.6 % | 30 % |
-| class AB margin at full source | 60.2 deg | 59.5 deg | -0.8 deg | 10 deg |
+| class AB crossover at rest | 5.33 MHz | 5.27 MHz | -1.2 % | 30 % |
+| class AB margin at rest | 64.4 deg | 64.1 deg | -0.3 deg | 10 deg |
+| class AB crossover at full sink | 6.64 MHz | 6.42 MHz | -3.3 % | 30 % |
+| class AB margin at full sink | 65.7 deg | 64.4 deg | -1.3 deg | 10 deg |
+| class AB crossover at full source | 11.6 MHz | 8.84 MHz | -24.0 % | 30 % |
+| class AB margin at full source | 56.1 deg | 59.5 deg | +3.4 deg | 10 deg |
 
-The Middlebrook copy reads 10.077 dB, the loop bench's own figure at tt_27 in signoff's run of commit 24029b0, so the row's measured side agrees with the bench to the digit. The model reads the main loop's gain margin 2.09 dB high (tests/misses, predict-2.loop_gm.main). Without the charge matrix it read 15.74 dB from INN (16.49 dB from INP), and the patch tests/patches/reciprocal_charges.patch, which takes the matrix out again, fails the row by more (test predict-3.7). What remains is the charge of the folded cascodes M7 and M8 at level 2.5, where the kit's C-V model (capMod 2, noff 3.40, voffcv -0.173 V) holds about twice the ACM's charge. With ngspice's charge matrices for M7 and M8 alone the model reads 10.24 dB (studies/mainloop/README.md).
+The Middlebrook copy reads 10.077 dB, the loop bench's own figure at tt_27 in signoff's run of commit 24029b0, so the row's measured side agrees with the bench to the digit. With reciprocal capacitances, as on commit 526ed2a, the model read 15.74 dB from INN (16.49 dB from INP), and the patch tests/patches/reciprocal_charges.patch, which ignores the matrix again, fails the row (test predict-3.7).
+
+The second-pole rows compare the model's eigenvalue with a second-order fit of ngspice's open loop. The same fit applied to the model's own response reads 64.04 MHz, within 3 % of the fit of ngspice's, so the two responses agree and the rows miss on the fit, which reads this damped pair high (design review E-4; tests/misses).
 
 The widest gds error is SM1A's (-18.4 %), a rail device of the selector in the linear region, whose gds comes from (3.4) and not from the table. M3 and M4 read -10.0 %. Their VSD is 0.260 V in the sizing and 0.267 V in ngspice, on the steep part of the table at level 5.1. The check first read them at -22.3 %, which showed two faults (review case E-7). The table's interpolation between levels 3 and 10 divided the two levels as integers, and the gap from level 3 to 10 was too wide at the pfet mirrors' level, so the table now holds a row at level 5 as well.
 
 The bias network's rows cover the units and feeds that run saturated: M1N, M3N and MA5N of the nfet generator, M1P, M3P, MA5P and M6P of the pfet generator, and the pfet feeds MS1A to MS2B of VCN and VBN. Their VDS comes from the generators' levels, so a wrong level or sign there shows in the gds rows. A copy of lib/gorvik/model.tcl that takes MS1B's VDS as VDD - VSD(MS1A) + VCN in place of VDD - VSD(MS1A) - VCN reads its gds at the table's last VDS. In one run of `gorvik predict` on that copy, ngspice's gds came out 91.6 % over the prediction and the row failed (test predict-2.gds.MS1B), while every other row held. The generators' series devices (MB5N, MB7N, MB5P, MB7P and MA7P) have no row, because the model takes each chain as one device and ngspice reports one device of it.
 
-The model's visible poles are OUT (643 Hz, weight 1.0) and the Y side's pair (51.8 MHz, weight 1.08, its largest share 0.25 at YF) with a second pair at 74.5 MHz (weight 1.26). The class AB network's NS pair at 2.3 MHz has weight 0.32. The poles of the generators and their gate lines lie between 0.5 and 80 MHz with weights under 0.02. The four-node matrix with its capacitances restored gives 90.11 dB, a GBW of 17.33 MHz, 64.9 degrees and poles at 674 Hz (OUT), 16.2 MHz (G), 89.3 MHz (Y) and 565 MHz (X).
+The model's visible poles are OUT (642 Hz, weight 1.0), the SY pair (35.6 MHz, damping 0.70, weight 0.65) and two F1 pairs at 98 and 155 MHz (weights 1.55 and 1.02), with the tail at 284 MHz (weight 1.45). The class AB network's NS pair at 2.3 MHz has weight 0.34. The poles of the generators and their gate lines lie between 1.1 and 136 MHz with weights under 0.07. The four-node matrix with its capacitances restored gives 90.11 dB, a GBW of 17.3 MHz, 64.2 degrees and poles at 673 Hz (OUT), 16.4 MHz (G), 84.4 MHz (Y) and 541 MHz (X).
 
 On commit fe8addb's schematic the class AB margin at full source was 17.6 degrees in ngspice and 16.4 in the model, far under the sizing's own estimate (review case E-5). The sense filter of commit 24029b0 lifted it to 59.5 degrees (doc/classab.md).
 
@@ -123,13 +130,13 @@ tests/predict.test applies each patch to a copy of bin and lib and runs the chec
 | swapped_poles.patch | poles sorted in falling frequency | first_pole and second_pole |
 | farthest_pole.patch | the pole farthest from the crossover taken as nearest | nearest_pole (944 Hz against 55.9 MHz) |
 | no_open_loop_data.patch | ngspice writes no open-loop data | the run stops with an error and writes no report |
-| reciprocal_charges.patch | the charge matrix left out, reciprocal capacitances alone | loop_gm, 2 dB further out than the committed row |
+| reciprocal_charges.patch | the charge matrix ignored, every device drawn with the reciprocal capacitances of its gate row alone | loop_gm, over 2 dB further out than the committed row |
 
 ## Not covered
 
 - The architecture's row for the idle device's current at full sink and full source needs the swing bench, which is not built.
 - The class AB rows run at rest, full sink and full source, not at every output level of the classab bench.
 - The table's cgd and cdb are taken at one bias (level 3, VDS = 0.9 V) for every device.
-- The intrinsic charges are the ACM's from the I-V levels. The kit's C-V model holds more charge in moderate inversion, and the table carries none of it, so the model reads the main loop's gain margin 2.09 dB high at tt_27.
+- The kit's charge matrix is taken at VDS = 0.9 V and VSB = 0, and out of saturation only the ACM's change is added to it. At VDS = 0 the model's Cgs and Cgd of M1 differ by 36 % (test model-5.2, a listed miss), where a symmetric device has them equal, and above level 30 the matrix is held at level 30's (model-5.1).
 - The model's bias generators run at the levels that (3.7) sets, not at their own solved operating point.
 - Every device's n and nb come from the table, which fits them at VSB = 0. A device's VSB moves only its VGS, which the model does not use, so the body effect is missing from the cascodes and the input pair. For MS alone at its own current, ngspice's gm + gmbs + gds falls to 0.9691 of its value when VSB goes from 0 to 1 V, and the model's gms does not move (test model-5.4, a listed miss).

@@ -33,7 +33,7 @@ report.json gives 479 s for the whole spec check with seven jobs. The logs carry
 | fs_85 | 89.36 | 13.92 | 68.16 | 10.38 | 100.1 | 79.07 | 56.77 | 46.93 |
 | limit | 80 | 10 | 55 | 6 | 120 | 45 | none | none |
 
-The main loop crosses 0 dB once at every corner and on every sample. The binding rows loop_gm and loop_gm_mismatch hold its gain margin to 6 dB, and both hold on the schematic. Design review E-8 credits the lift of this margin to the sense filter, which keeps the main loop's swing at X and Y out of the selector. The least phase margin is at ff_85, as before the change. The gain margins above are the loop bench's of signoff's run on commit 24029b0's files. `gorvik predict` reads 10.077 dB at tt_27 from its own Middlebrook copy of the loop bench (commit b2a7ea4), and the full model 12.17 dB (doc/model.md). At the four crossings of the passives' range the loop bench reads 8.69 to 11.30 dB, and the class AB loop's gain margin falls to 5.996 dB at ss devices with low passives at -20 C, which no row of the specification covers (studies/crossings/README.md).
+The main loop crosses 0 dB once at every corner and on every sample. The binding rows loop_gm and loop_gm_mismatch hold its gain margin to 6 dB, and both hold on the schematic. Design review E-8 credits the lift of this margin to the sense filter, which keeps the main loop's swing at X and Y out of the selector. The least phase margin is at ff_85, as before the change. The gain margins above are the loop bench's of signoff's run on commit 24029b0's files. `gorvik predict` reads 10.077 dB at tt_27 from its own Middlebrook copy of the loop bench, and the full model 9.97 dB (doc/model.md). At the four crossings of the passives' range the loop bench reads 8.69 to 11.30 dB, and the class AB loop's gain margin falls to 5.996 dB at ss devices with low passives at -20 C, which no row of the specification covers (studies/crossings/README.md).
 
 ## Mismatch rows
 

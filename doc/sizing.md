@@ -74,21 +74,21 @@ The nfet generator draws its series devices at r = 1/5 for r = 0.206, and the pf
 
 ## Corners
 
-| Corner | Least headroom | Gain (dB) | GBW (MHz) | Settling (ns) | First-estimate PM (deg) | IQ (uA) | Supply (uA) |
-|---|---|---|---|---|---|---|---|
-| tt_27 | M3 at rest, +70.0 mV | 90.2 | 12.16 | 238.4 | 87.5 | 36.34 | 102.5 |
-| tt_m20 | M3 at rest, +52.6 mV | 91.67 | 13.53 | 224.3 | 87.8 | 38.06 | 105.1 |
-| tt_85 | M3 at rest, +83.1 mV | 87.92 | 10.76 | 256.9 | 87.2 | 34.88 | 100.3 |
-| ss_m20 | M3 at rest, +53.7 mV | 91.94 | 13.48 | 224.8 | 87.8 | 38.15 | 105.2 |
-| ss_85 | M3 at rest, +84.0 mV | 88.31 | 10.71 | 257.6 | 87.2 | 35.05 | 100.6 |
-| ff_m20 | M3 at rest, +51.7 mV | 91.37 | 13.58 | 223.9 | 87.8 | 37.98 | 105.0 |
-| ff_85 | M3 at rest, +82.2 mV | 87.47 | 10.8 | 256.1 | 87.2 | 34.70 | 100.1 |
-| sf_m20 | M3 at rest, +53.0 mV | 91.53 | 13.53 | 224.3 | 87.8 | 38.14 | 105.2 |
-| sf_85 | M3 at rest, +83.7 mV | 87.46 | 10.77 | 256.7 | 87.2 | 34.93 | 100.4 |
-| fs_m20 | M3 at rest, +52.3 mV | 91.78 | 13.53 | 224.4 | 87.8 | 37.99 | 105.0 |
-| fs_85 | M0 at rest, +79.8 mV | 88.37 | 10.75 | 257.0 | 87.2 | 34.83 | 100.2 |
+| Corner | Least headroom | Gain (dB) | GBW (MHz) | Settling (ns) | First-estimate PM (deg) | Full model PM (deg) | Full model GM (dB) | IQ (uA) | Supply (uA) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_27 | M3 at rest, +70.0 mV | 90.2 | 12.16 | 238.4 | 87.5 | 70.6 | 9.97 | 36.34 | 102.5 |
+| tt_m20 | M3 at rest, +52.6 mV | 91.67 | 13.53 | 224.3 | 87.8 | 71.1 | 9.56 | 38.06 | 105.1 |
+| tt_85 | M3 at rest, +83.1 mV | 87.92 | 10.76 | 256.9 | 87.2 | 70.0 | 10.4 | 34.88 | 100.3 |
+| ss_m20 | M3 at rest, +53.7 mV | 91.94 | 13.48 | 224.8 | 87.8 | 70.8 | 9.4 | 38.15 | 105.2 |
+| ss_85 | M3 at rest, +84.0 mV | 88.31 | 10.71 | 257.6 | 87.2 | 69.7 | 10.2 | 35.05 | 100.6 |
+| ff_m20 | M3 at rest, +51.7 mV | 91.37 | 13.58 | 223.9 | 87.8 | 71.3 | 9.74 | 37.98 | 105.0 |
+| ff_85 | M3 at rest, +82.2 mV | 87.47 | 10.8 | 256.1 | 87.2 | 70.3 | 10.6 | 34.70 | 100.1 |
+| sf_m20 | M3 at rest, +53.0 mV | 91.53 | 13.53 | 224.3 | 87.8 | 71.1 | 9.65 | 38.14 | 105.2 |
+| sf_85 | M3 at rest, +83.7 mV | 87.46 | 10.77 | 256.7 | 87.2 | 70.2 | 10.5 | 34.93 | 100.4 |
+| fs_m20 | M3 at rest, +52.3 mV | 91.78 | 13.53 | 224.4 | 87.8 | 71.0 | 9.49 | 37.99 | 105.0 |
+| fs_85 | M0 at rest, +79.8 mV | 88.37 | 10.75 | 257.0 | 87.2 | 69.9 | 10.3 | 34.83 | 100.2 |
 
-The gain is (gm1/2) R_X (gm_N + 8 gm_MI) R_L, with R_X the cascoded resistances up and down in parallel, each gds read from the table at its own VDS and level. GBW and settling use the Y-side form of step 2.
+The gain is (gm1/2) R_X (gm_N + 8 gm_MI) R_L, with R_X the cascoded resistances up and down in parallel, each gds read from the table at its own VDS and level. GBW and settling use the Y-side form of step 2. The full model's phase and gain margins are those of the main loop read from INN as the loop bench reads it (doc/model.md), with the mim units and resistors at their typical values. On the schematic the loop bench reads 9.10 to 10.92 dB (doc/schematic.md), within 1.2 dB of these at every corner.
 
 ## Current budget
 
@@ -171,7 +171,7 @@ In the startup stage of `make test` on the files of commit 24029b0 every start e
 
 ## Not yet done
 
-- The network comes from the targets and is not sized. The sizing's first estimate misses the classab bench at every state at tt_27. The full model's class AB estimate (`gorvik classab`) follows the bench at rest and at every level but 1.65 V at tt_27 (doc/classab.md), but it takes about 42 s a corner, and the sizing does not search RS and CS with it yet.
+- The network comes from the targets and is not sized. The sizing's first estimate misses the classab bench at every state at tt_27. The full model's class AB estimate (`gorvik classab`) follows the bench at rest and at every level but 1.65 V at tt_27 (doc/classab.md), but it takes about 25 s a corner, and the sizing does not search RS and CS with it yet.
 - CS at 97 pF is more than twice the area goal of 0.02 mm^2 by itself. It must sit over the devices in few large plates (design review L-1), unless a compensation that reaches the same margins with less capacitance replaces it (doc/attempts.md).
 - The main loop's phase margin estimate leaves out the X path and G's pole. It gives 87.2 to 87.8 degrees, where the loop bench reads 60.29 to 74.33 degrees on the schematic (doc/classab.md).
 - The unit choice of step 1 compares first-order IQ. With the second-order terms the chosen pair gives 36.3 uA at tt_27 (+3.8 % on the target), and 4 units over a diode of 3 would give about 33.8 uA (-3.4 %), so the two lie about equally far from it. The choice was left as it is while the class AB redesign of review case S-1 could move the output stage. That redesign (the sense filter) kept the output stage, and the choice can be taken up again.
