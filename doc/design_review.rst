@@ -29,7 +29,7 @@ How the table is kept
 A later review of the changed plan found cases C-1 to C-5, a feasibility run
 of the topology found F-1 to F-3, a run with a transistor-level selector found
 K-1 to K-4, and a review of the class AB change found D-1 to D-4. Rows E-1 to
-E-10 are cases that the project's own ngspice runs found. A review of the
+E-11 are cases that the project's own ngspice runs found. A review of the
 first runs of the sized schematic found S-1 to S-4. S-1 to S-3 (the class AB
 loop at high output levels, the settle bench's ringing and overshoot) are
 mended on the schematic by the sense filter of S-5 (doc/classab.md), which
@@ -800,6 +800,21 @@ Findings
        the same on both, and the hand-over views must say so.
      - The path split of doc/psrr.md at tt_27 on the schematic. No bench
        drives VDDO alone.
+   * - E-11
+     - The specification pairs slow devices with high passives and fast
+       devices with low ones. At the other pairing, ss devices with low
+       resistors and capacitors at -20 C, the class AB loop's gain margin
+       is 5.996 dB, under the 6 dB of classab_gm. Low passives shrink RS CS
+       and the filter's time constant, as ff_m20's own low passives do
+       (6.08 dB there).
+     - medium
+     - Not mended. The gain margin is bounded at -20 C by the filter's and
+       the selector's poles (doc/attempts.md), and a compensation that
+       widens it without a larger CS is the open step.
+     - studies/crossings, run once outside CI on the schematic of commit
+       24029b0 (the loop, classab and settle benches at the four crossings;
+       every other figure holds). signoff/pending keeps
+       gorvik:study:crossings with this figure.
    * - L-4
      - signoff matches a pending row's item as a pattern over whole item
        names, and ``*`` matches a slash too. The rows busdrv:spec:gain*,
