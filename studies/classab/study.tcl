@@ -240,6 +240,12 @@ if {$bench in {psrr op}} {
             dict set figures $key $value
         }
     }
+} elseif {$bench eq "settle"} {
+    # The settle reader returns its figures and the edges that never settle
+    lassign [gorvik::figures::settle $folder] figures failures
+    if {[llength $failures]} {
+        dict set figures unsettled [join $failures ,]
+    }
 } else {
     set figures [gorvik::figures::$bench $folder]
 }
