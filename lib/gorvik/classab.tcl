@@ -248,11 +248,7 @@ proc gorvik::classab::leveled {design corner levels} {
 # states, with the probe between SO and SI, as {f re im} points at the
 # frequencies given. The model gives SI to SO, which is minus the loop gain.
 proc gorvik::classab::probed {design corner state configuration frequencies} {
-    set probe [gorvik::model::full $design $corner $state $configuration 1]
-    lmap point [gorvik::predict::modelled $probe {si 1} so $frequencies] {
-        lassign $point f re im
-        list $f [expr {-$re}] [expr {-$im}]
-    }
+    gorvik::predict::returned [gorvik::model::full $design $corner $state $configuration 1] si so $frequencies
 }
 
 # The loop's crossing at a state of the classab bench, rest or an output
@@ -261,11 +257,7 @@ proc gorvik::classab::probed {design corner state configuration frequencies} {
 proc gorvik::classab::modelled {design corner state} {
     variable sweep
     known [dict get $design table] $corner
-    set steps [expr {round([dict get $sweep points] * log10([dict get $sweep stop] / [dict get $sweep start]))}]
-    set frequencies {}
-    for {set k 0} {$k <= $steps} {incr k} {
-        lappend frequencies [expr {[dict get $sweep start] * pow(10.0, double($k) / [dict get $sweep points])}]
-    }
+    set frequencies [gorvik::predict::grid [dict get $sweep start] [dict get $sweep stop] [dict get $sweep points]]
     if {$state eq "rest"} {
         set points [probed $design $corner rest follower $frequencies]
     } elseif {$state in $::gorvik::figures::levels} {

@@ -35,14 +35,19 @@ proc gorvik::predict::deck {table corner conditions targets ports netlist} {
         $lines $netlist
 }
 
-# Every operating-point vector of the devices of the model, on the open copy,
-# and BSIM4's dQg/dVs and dQd/dVs of the held devices
+# The operating-point parameters read of a device: BSIM4's dQg/dVs and
+# dQd/dVs as well for a held device
+proc gorvik::predict::parameters {name} {
+    variable held
+    concat {id gm gds gmbs vgs vds vbs} [expr {$name in $held ? {cgs cds} : {}}]
+}
+
+# Every operating-point vector of the devices of the model, on the open copy
 proc gorvik::predict::vectors {sizes} {
     variable compared
-    variable held
     set result {}
     foreach name $compared {
-        foreach parameter [concat {id gm gds gmbs vgs vds vbs} [expr {$name in $held ? {cgs cds} : {}}]] {
+        foreach parameter [parameters $name] {
             lappend result [gorvik::opcheck::vector open $name [dict get $sizes $name] $parameter]
         }
     }
@@ -156,7 +161,7 @@ proc gorvik::predict::measure {values sizes vdd} {
     foreach name $compared {
         set device [dict get $sizes $name]
         set count [expr {[dict get $device fingers] * [dict get $device parallel]}]
-        foreach parameter {id gm gds gmbs vgs vds vbs} {
+        foreach parameter [parameters $name] {
             set $parameter [dict get $values [string tolower [gorvik::opcheck::vector open $name $device $parameter]]]
         }
         # Terminal voltages against ground, the bulk at its rail; ngspice
@@ -168,9 +173,8 @@ proc gorvik::predict::measure {values sizes vdd} {
             gds [expr {abs($gds) * $count}] gms [expr {(abs($gm) + abs($gmbs) + abs($gds)) * $count}] \
             vb $vb vs $vs vg [expr {$vs + $sign * $vgs}] vds [expr {abs($vds)}]]
         if {$name in $held} {
-            foreach parameter {cgs cds} {
-                dict set result $name $parameter [expr {[dict get $values [string tolower [gorvik::opcheck::vector open $name $device $parameter]]] * $count}]
-            }
+            dict set result $name cgs [expr {$cgs * $count}]
+            dict set result $name cds [expr {$cds * $count}]
         }
     }
     return $result
@@ -217,6 +221,26 @@ proc gorvik::predict::modelled {network drive node frequencies} {
     lmap f $frequencies {
         list $f {*}[gorvik::model::transfer $network $drive $node $f]
     }
+}
+
+# The gain of a loop broken at an input, -v(node)/v(input), where node is
+# the loop's return
+proc gorvik::predict::returned {network input node frequencies} {
+    lmap point [modelled $network [list $input 1] $node $frequencies] {
+        lassign $point f re im
+        list $f [expr {-$re}] [expr {-$im}]
+    }
+}
+
+# Frequencies from start to stop at points a decade, as an .ac dec sweep
+# lists them
+proc gorvik::predict::grid {start stop points} {
+    set steps [expr {round($points * log10($stop / $start))}]
+    set frequencies {}
+    for {set k 0} {$k <= $steps} {incr k} {
+        lappend frequencies [expr {$start * pow(10.0, double($k) / $points)}]
+    }
+    return $frequencies
 }
 
 # The first pole of a tabulated open loop: where its magnitude falls 3 dB
@@ -310,14 +334,10 @@ proc gorvik::predict::row {figure where predicted measured limit kind unit} {
         limit $limit kind $kind unit $unit verdict $verdict
 }
 
-# The main loop as the loop bench reads it: the follower broken at INN with
-# INP at AC ground, T = -v(out)/v(inn)
-proc gorvik::predict::mainloop {design corner frequencies} {
-    set open [gorvik::model::full $design $corner rest open]
-    gorvik::figures::crossing [lmap point [modelled $open {inn 1} out $frequencies] {
-        lassign $point f re im
-        list $f [expr {-$re}] [expr {-$im}]
-    }]
+# The main loop as the loop bench reads it, from the open follower's model:
+# broken at INN with INP at AC ground, T = -v(out)/v(inn)
+proc gorvik::predict::mainloop {open frequencies} {
+    gorvik::figures::crossing [returned $open inn out $frequencies]
 }
 
 # THE PREDICTION
@@ -361,7 +381,7 @@ proc gorvik::predict::prediction {design corner frequencies} {
     dict set result loop $loop
     dict set result response $response
     dict set result fit [upper $response [dominant $response] [dict get $loop crossover]]
-    dict set result mainloop [mainloop $design $corner $frequencies]
+    dict set result mainloop [mainloop $open $frequencies]
 
     set follower [gorvik::model::full $design $corner rest follower]
     dict set result psrr [expr {-20.0 * log10([gorvik::model::cabs [gorvik::model::transfer $follower {vdd 1} out $psrr]])}]

@@ -1247,7 +1247,7 @@ proc gorvik::size::report {design rows} {
     variable steps
     set checks [dict get $design checks]
     set lines $steps
-    set frequencies [lmap k [lsearch -all [lrepeat 241 x] x] {expr {1e3 * 10.0 ** ($k / 40.0)}}]
+    set frequencies [gorvik::predict::grid 1e3 1e9 40]
     foreach row [dict get $checks stacks] {
         lassign $row corner node state level need
         lappend lines [format "stack %s at %s, %s: %.4g V against %.4g V needed (%+.1f mV) %s" $node $corner $state \
@@ -1268,7 +1268,7 @@ proc gorvik::size::report {design rows} {
             }
         }
         set pm [mainloop $design $corner]
-        set full [gorvik::predict::mainloop $design $corner $frequencies]
+        set full [gorvik::predict::mainloop [gorvik::model::full $design $corner rest open] $frequencies]
         lassign $worst name state room
         lappend lines [format "corner %-6s least headroom %s %s %+.1f mV; gain %.4g dB, GBW %.4g MHz, settling %.4g ns, PM %.3g deg at %.4g MHz (Y pair %.3g MHz, damping %.2f, G %.3g MHz at rest and %.3g at full sink), full model's main loop PM %.3g deg at %.4g MHz and gain margin %.3g dB, IQ %.4g uA, supply %.4g uA" \
             $corner $name $state [expr {1e3 * $room}] [dict get $checks gain $corner] [expr {[dict get $checks gbw $corner] * 1e-6}] \

@@ -227,12 +227,8 @@ foreach target $frequencies {
     }
 }
 set points [lmap f $grid {list $f {*}[dict get $measured out $f]}]
-set inverted [lmap point [gorvik::predict::modelled $open {inn 1} out $grid] {
-    lassign $point f re im
-    list $f [expr {-$re}] [expr {-$im}]
-}]
 foreach {label response} [list ngspice [gorvik::predict::opened $points] \
-        model [gorvik::predict::modelled $open {inp 1} out $grid] "model from INN" $inverted] {
+        model [gorvik::predict::modelled $open {inp 1} out $grid] "model from INN" [gorvik::predict::returned $open inn out $grid]] {
     set loop [gorvik::figures::crossing $response]
     puts [format "%s: crossover %.4g MHz, phase margin %.2f deg, gain margin %.2f dB" $label \
         [expr {[dict get $loop crossover] * 1e-6}] [dict get $loop pm] [dict get $loop gm]]
