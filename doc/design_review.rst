@@ -29,7 +29,7 @@ How the table is kept
 A later review of the changed plan found cases C-1 to C-5, a feasibility run
 of the topology found F-1 to F-3, a run with a transistor-level selector found
 K-1 to K-4, and a review of the class AB change found D-1 to D-4. Rows E-1 to
-E-11 are cases that the project's own ngspice runs found. A review of the
+E-12 are cases that the project's own ngspice runs found. A review of the
 first runs of the sized schematic found S-1 to S-4. S-1 to S-3 (the class AB
 loop at high output levels, the settle bench's ringing and overshoot) are
 mended on the schematic by the sense filter of S-5 (doc/classab.md), which
@@ -815,6 +815,13 @@ Findings
        24029b0 (the loop, classab and settle benches at the four crossings;
        every other figure holds). signoff/pending keeps
        gorvik:study:crossings with this figure.
+   * - E-12
+     - The extracted mim_unit carries wiring capacitance beside the device
+       (doc/mim_check.md). With it in place of every schematic capacitor,
+       CS included, the falling 1 V settle edge at ss_85 misses 500 ns.
+     - high
+     - Not mended.
+     - signoff/pending, busdrv:spec:settle.
    * - L-4
      - signoff matches a pending row's item as a pattern over whole item
        names, and ``*`` matches a slash too. The rows busdrv:spec:gain*,

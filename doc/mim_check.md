@@ -42,7 +42,7 @@ The nominal unit was run with `make check-mim`, which extracts the unit with `si
 
 The extracted netlist holds the device and a wiring capacitance `Cw0` of 9.49 fF in parallel between BOT and TOP. The kit's model gives 2e-15 F/um^2 (10.15 um)^2 = 206.0 fF for the device, so the measured 215.5 fF (2.155323e-13 F in the ngspice log) is the device plus `Cw0`.
 
-`Cw0` grows with the plate area (18.36 fF in the twice-area unit), and it matches the metal 4 over metal 3 overlap of Magic's sky130A extraction rules (84.03 aF/um^2 over the 100 um^2 plate, plus fringe). Over the capacitor that metal 4 is the top plate's own connection, shielded from metal 3 by the MIM plate, so the overlap is most likely counted a second time on top of the device. Extracted benches would then see about 4.6 % more compensation capacitance than the silicon has. This was read from the tech file and the two netlists, and not measured. The 10 % check holds either way, and the sizing of CC1 and CC2 must allow for it.
+`Cw0` grows with the plate area (18.36 fF in the twice-area unit), and it matches the metal 4 over metal 3 overlap of Magic's sky130A extraction rules (84.03 aF/um^2 over the 100 um^2 plate, plus fringe). Over the capacitor that metal 4 is the top plate's own connection, shielded from metal 3 by the MIM plate, so the overlap is most likely counted a second time on top of the device. Extracted benches would then see about 4.6 % more compensation capacitance than the silicon has. This was read from the tech file and the two netlists, and not measured. The 10 % check holds either way. The sizing does not allow for it, and with the extracted unit in place of the schematic's capacitors, CS included, the falling 1 V edge at ss_85 misses the settle row (signoff/pending).
 
 The twice-area unit is drawn by `tests/mim.test` from `tests/cases/mim_double/sizes.tcl` (w = l = 14.142 um, which Magic draws as 14.14 um) and extracted with `signoff extract` in a project root of its own under `build/test/`. Its row above is the message of test mim-5.1, which runs the same check on that netlist against the nominal 10 x 10 um hand value. Against its own sizes the same netlist passes (hand 410.7 fF, error 3.9 %, test mim-5.2).
 
